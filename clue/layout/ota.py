@@ -1,0 +1,525 @@
+"""OTA layout: five guarded rows, written as a batch Magic script."""
+
+import json
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from clue import design as design_file
+from clue.layout.geometry import (
+    GATE_PAD_HEIGHT, STUB_WIDTH, TRACK_GAP, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH,
+    VIA1_CUT, VIA1_PAD, VIA2_CUT, VIA2_PAD, Channel, LayoutError, Rect, Slot, Span, assign_tracks,
+    centred, snap, units,
+)
+
+CELL = "ota"
+
+# Floorplan clearances, um
+SLOT_GAP = 0.60
+BLOCK_GAP = 2.00
+LINE_GAP = 1.00
+LANE_TO_TRACK = 0.60
+POLY_END = 0.13
+TRACK_EDGE = 0.30
+RING_WIDTH = 0.50
+RING_CLEAR = 1.00
+RING_CONTACT_INSET = 0.40
+WELL_ENCLOSURE = 0.60
+ROW_GAP_SAME = 1.00
+ROW_GAP_MIXED = 3.00
+PORT_REACH = 1.50
+
+RAILS = {"pfet": "VDD", "nfet": "VSS"}
+TAPS = {"pfet": ("mvnsd", "mvnsc", "ntap"), "nfet": ("mvpsd", "mvpsc", "ptap")}
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+
+# Trunk order from left to right; pairs of matched nets sit at equal distances from the centre line
+TRUNKS = (
+    "VSS", "NB38", "VNB2", "VPB1", "SRCA", "NMIR", "FOLDA", "INP",
+    "TAIL",
+    "INN", "FOLDB", "OUT", "SRCB", "VPB2", "IBIAS", "VDD",
+)
+PORT_SIDE = {"VDD": "top", "VSS": "bottom", "INP": "bottom", "INN": "bottom", "OUT": "bottom", "IBIAS": "bottom"}
+
+
+@dataclass
+class Line:
+    name: str
+    slots: list
+    lane: str = "top"
+    y: float = 0.0
+    tracks: list = field(default_factory=list)
+    offsets: list = field(default_factory=list)
+    top: Channel = field(default_factory=Channel)
+    bottom: Channel = field(default_factory=Channel)
+
+    def up(self):
+        return max(s.outline().gate_contact + GATE_PAD_HEIGHT / 2 if s.lane == "top" else s.w / 2 + POLY_END for s in self.slots)
+
+    def down(self):
+        return max(s.outline().gate_contact + GATE_PAD_HEIGHT / 2 if s.lane == "bottom" else s.w / 2 + POLY_END for s in self.slots)
+
+    def width(self):
+        return self.slots[-1].x + self.slots[-1].outline().half_width - (self.slots[0].x - self.slots[0].outline().half_width)
+
+
+@dataclass
+class Row:
+    number: int
+    type: str
+    lines: list
+    ring: tuple = ()
+    split: bool = False
+    strips: list = field(default_factory=list)
+
+
+# Floorplan
+
+def alternate(source, drain, fingers, mirrored=False):
+    nets = [source if k % 2 == 0 else drain for k in range(fingers + 1)]
+    return nets[::-1] if mirrored else nets
+
+
+def unit(device, index, source, drain, gate, mirrored=False):
+    return Slot(f"{device.name}_{index}", device.type, device.w, device.l, device.fingers,
+                alternate(source, drain, device.fingers, mirrored), gate, device=device.name)
+
+
+def dummy(device, name):
+    rail = RAILS[device.type]
+    return Slot(name, device.type, device.w, device.l, device.fingers, [rail] * (device.fingers + 1), rail,
+                dummy=True, device=device.name)
+
+
+def bank(device, source, drain, gate, first=1, count=None, mirrored=False):
+    count = device.units if count is None else count
+    return [unit(device, first + k, source, drain, gate, mirrored) for k in range(count)]
+
+
+def interdigitate(a_units, b_units, pattern="ABBA"):
+    if len(a_units) != len(b_units) or len(a_units) % 2:
+        raise LayoutError(f"{a_units[0].device} and {b_units[0].device} need equal, even numbers of units to interleave")
+    a_units, b_units, order = list(a_units), list(b_units), []
+    while a_units:
+        for letter in pattern:
+            order.append((a_units if letter == "A" else b_units).pop(0))
+    return order
+
+
+def grouped(slots, name):
+    for slot in slots:
+        slot.group = name
+    return slots
+
+
+def floorplan(design):
+    d = design.devices
+    for name in ("M1", "M2"):
+        if d[name].units % 4:
+            raise LayoutError(f"{name} needs a multiple of four units for the common-centroid quad")
+
+    # Row 1: folding sources and the PMOS bias devices
+    folding = interdigitate(bank(d["M4"], "VDD", "FOLDA", "VPB1"), bank(d["M5"], "VDD", "FOLDB", "VPB1"))
+    row1 = Row(1, "pfet", [
+        Line("1a", bank(d["MB3"], "VDD", "NB38", "VPB1")
+             + grouped([dummy(d["M4"], "DUMMY_1L")] + folding + [dummy(d["M5"], "DUMMY_1R")], "M4M5")
+             + bank(d["MB6"], "VDD", "VNB2", "VPB1")),
+        Line("1b", bank(d["MB5"], "VDD", "VPB2", "VPB2") + bank(d["MB8"], "NB38", "VPB1", "VPB2"), lane="bottom"),
+    ], split=True)
+
+    # Row 2: PMOS cascodes, mirrored
+    row2 = Row(2, "pfet", [
+        Line("2", grouped(bank(d["M6"], "FOLDA", "NMIR", "VPB2")
+                          + bank(d["M7"], "FOLDB", "OUT", "VPB2", mirrored=True), "M6M7")),
+    ])
+
+    # Row 3: NMOS cascodes, mirrored
+    row3 = Row(3, "nfet", [
+        Line("3", grouped(bank(d["M8"], "SRCA", "NMIR", "VNB2")
+                          + bank(d["M9"], "SRCB", "OUT", "VNB2", mirrored=True), "M8M9")),
+    ])
+
+    # Row 4: input quad, tail and reference
+    quarter = d["M1"].units // 4
+    pair_a = bank(d["M1"], "TAIL", "FOLDA", "INP")
+    pair_b = bank(d["M2"], "TAIL", "FOLDB", "INN")
+    upper = interdigitate(pair_a[:2 * quarter], pair_b[:2 * quarter], "ABBA")
+    lower = interdigitate(pair_a[2 * quarter:], pair_b[2 * quarter:], "BAAB")
+    # The tail and MB1 share one unit, so they sit on both sides of the quad in one group
+    tail = bank(d["M3"], "VSS", "TAIL", "IBIAS")
+    upper_count = (len(tail) + 1) * 2 // 5
+    upper_left = upper_count // 2
+    lower_side = tail[upper_count:]
+    lower_left = (len(lower_side) + 2) // 2
+    lower_right = lower_side[lower_left:]
+    lower_right[len(lower_right) // 2:len(lower_right) // 2] = bank(d["MB1"], "VSS", "IBIAS", "IBIAS")
+    row4 = Row(4, "nfet", [
+        Line("4a", grouped(tail[:upper_left], "left") + grouped([dummy(d["M1"], "DUMMY_4AL")] + upper
+             + [dummy(d["M2"], "DUMMY_4AR")], "quad") + grouped(tail[upper_left:upper_count], "right")),
+        Line("4b", grouped(lower_side[:lower_left], "left") + grouped([dummy(d["M2"], "DUMMY_4BL")] + lower
+             + [dummy(d["M1"], "DUMMY_4BR")], "quad") + grouped(lower_right, "right"), lane="bottom"),
+    ])
+
+    # Row 5: bottom mirror and the NMOS bias devices
+    mirror = interdigitate(bank(d["M10"], "VSS", "SRCA", "NMIR"), bank(d["M11"], "VSS", "SRCB", "NMIR"))
+    row5 = Row(5, "nfet", [
+        Line("5a", grouped([dummy(d["M10"], "DUMMY_5L")] + mirror + [dummy(d["M11"], "DUMMY_5R")], "M10M11")),
+        Line("5b", bank(d["MB2"], "VSS", "VPB1", "IBIAS") + bank(d["MB4"], "VSS", "VPB2", "IBIAS")
+             + bank(d["MB7"], "VSS", "VNB2", "VNB2"), lane="bottom"),
+    ])
+
+    rows = [row1, row2, row3, row4, row5]
+    for row in rows:
+        for line in row.lines:
+            for slot in line.slots:
+                slot.lane = line.lane
+    return rows
+
+
+# Placement
+
+def place_line(line):
+    """Put the slots side by side, with the quad or main array centred on x = 0."""
+    x = 0.0
+    positions = []
+    previous = None
+    for slot in line.slots:
+        half = slot.outline().half_width
+        if previous is not None:
+            gap = SLOT_GAP if _same_group(previous, slot) else BLOCK_GAP
+            x += previous.outline().half_width + gap + half
+        positions.append(x)
+        previous = slot
+    core = [k for k, slot in enumerate(line.slots) if slot.dummy] or [0, len(line.slots) - 1]
+    centre = (positions[core[0]] + positions[core[-1]]) / 2
+    for slot, position in zip(line.slots, positions):
+        slot.x = snap(position - centre)
+
+
+def _same_group(left, right):
+    return (left.group or left.device) == (right.group or right.device)
+
+
+def trunk_positions():
+    centre = TRUNKS.index("TAIL")
+    return {net: snap((k - centre) * TRUNK_PITCH) for k, net in enumerate(TRUNKS)}
+
+
+def route_line(line, trunks):
+    """Give each net of the line a track over the devices and each gate net a channel track."""
+    reach = max(slot.w for slot in line.slots) / 2 - TRACK_EDGE
+    count = int(reach // TRACK_PITCH)
+    offsets = [snap(k * TRACK_PITCH) for k in range(-count, count + 1)]
+
+    spans = {}
+    for slot in line.slots:
+        limit = slot.w / 2 - TRACK_EDGE
+        for net, x in zip(slot.stripes, slot.outline().stripes()):
+            span = spans.setdefault(net, Span(net, trunks[net], trunks[net], -reach, reach))
+            span.x1, span.x2 = min(span.x1, slot.x + x), max(span.x2, slot.x + x)
+            span.low, span.high = max(span.low, -limit), min(span.high, limit)
+    for span in spans.values():
+        span.x1 -= VIA2_PAD / 2
+        span.x2 += VIA2_PAD / 2
+    line.tracks = assign_tracks(list(spans.values()), offsets, TRACK_GAP, f"line {line.name}")
+    line.offsets = offsets
+
+    for lane in ("top", "bottom"):
+        gates = {}
+        for slot in line.slots:
+            if slot.lane != lane:
+                continue
+            span = gates.setdefault(slot.gate, Span(slot.gate, trunks[slot.gate], trunks[slot.gate], 0, 99))
+            span.x1, span.x2 = min(span.x1, slot.x), max(span.x2, slot.x)
+        for span in gates.values():
+            span.x1 -= VIA2_PAD / 2
+            span.x2 += VIA2_PAD / 2
+        channel = getattr(line, lane)
+        channel.spans = assign_tracks(list(gates.values()), list(range(100)), TRACK_GAP,
+                                      f"channel {lane} of line {line.name}", inwards=False)
+
+
+def channel_height(channel):
+    if not channel.count():
+        return 0.0
+    return LANE_TO_TRACK + (channel.count() - 1) * TRACK_PITCH + TRACK_WIDTH / 2
+
+
+def stack(rows):
+    """Set the y of every line from the top down, and each row's ring centre line."""
+    y = 0.0
+    previous = None
+    for row in rows:
+        if previous is not None:
+            y -= ROW_GAP_SAME if previous.type == row.type else ROW_GAP_MIXED + WELL_ENCLOSURE
+        ring_top = y - RING_WIDTH / 2
+        y -= RING_WIDTH + RING_CLEAR
+        for index, line in enumerate(row.lines):
+            if index and row.split:
+                y -= RING_CLEAR
+                row.strips.append(snap(y - RING_WIDTH / 2))
+                y -= RING_WIDTH + RING_CLEAR
+            elif index:
+                y -= LINE_GAP
+            y -= channel_height(line.top)
+            line.y = snap(y - line.up())
+            y = line.y - line.down() - channel_height(line.bottom)
+        y -= RING_CLEAR + RING_WIDTH
+        row.ring = [None, ring_top, None, snap(y + RING_WIDTH / 2)]
+        previous = row
+
+
+# Shapes
+
+@dataclass
+class Drawing:
+    paint: list = field(default_factory=list)
+    contacts: list = field(default_factory=list)
+    devices: list = field(default_factory=list)
+    labels: list = field(default_factory=list)
+    points: dict = field(default_factory=dict)
+
+    def via1(self, x, y):
+        self.paint.append(centred("metal1", x, y, VIA1_PAD, VIA1_PAD))
+        self.paint.append(centred("metal2", x, y, VIA1_PAD, VIA1_PAD))
+        self.contacts.append(centred("via1", x, y, VIA1_CUT, VIA1_CUT))
+
+    def via2(self, x, y):
+        self.paint.append(centred("metal2", x, y, VIA2_PAD, VIA2_PAD))
+        self.paint.append(centred("metal3", x, y, VIA2_PAD, VIA2_PAD))
+        self.contacts.append(centred("via2", x, y, VIA2_CUT, VIA2_CUT))
+        self.touch(x, y)
+
+    def touch(self, x, y):
+        net = self.current
+        low, high = self.points.get(net, (y, y))
+        self.points[net] = (min(low, y), max(high, y))
+
+
+def track_y(line, span):
+    return snap(line.y + line.offsets[span.track])
+
+
+def channel_y(line, lane, index):
+    if lane == "top":
+        return snap(line.y + line.up() + LANE_TO_TRACK + index * TRACK_PITCH)
+    return snap(line.y - line.down() - LANE_TO_TRACK - index * TRACK_PITCH)
+
+
+def draw_line(drawing, line, trunks):
+    for slot in line.slots:
+        slot.y = line.y
+        drawing.devices.append(slot)
+
+    # Vias from every diffusion stripe to its net's track
+    for span in line.tracks:
+        y = track_y(line, span)
+        drawing.paint.append(Rect("metal2", snap(span.x1), y - TRACK_WIDTH / 2, snap(span.x2), y + TRACK_WIDTH / 2))
+        for slot in line.slots:
+            for net, x in zip(slot.stripes, slot.outline().stripes()):
+                if net == span.net:
+                    drawing.via1(snap(slot.x + x), y)
+        drawing.current = span.net
+        drawing.via2(trunks[span.net], y)
+
+    # Gate bars, stubs and channel tracks
+    for lane in ("top", "bottom"):
+        channel = getattr(line, lane)
+        index = {span.net: span.track for span in channel.spans}
+        for span in channel.spans:
+            y = channel_y(line, lane, span.track)
+            drawing.paint.append(Rect("metal2", snap(span.x1), y - TRACK_WIDTH / 2, snap(span.x2), y + TRACK_WIDTH / 2))
+            drawing.current = span.net
+            drawing.via2(trunks[span.net], y)
+        for slot in line.slots:
+            if slot.lane != lane:
+                continue
+            outline = slot.outline()
+            sign = 1 if lane == "top" else -1
+            pad_y = snap(line.y + sign * outline.gate_contact)
+            gates = outline.gates()
+            half = outline.gate_pad_width / 2
+            drawing.paint.append(Rect("metal1", snap(slot.x + gates[0] - half), pad_y - GATE_PAD_HEIGHT / 2,
+                                      snap(slot.x + gates[-1] + half), pad_y + GATE_PAD_HEIGHT / 2))
+            y = channel_y(line, lane, index[slot.gate])
+            low, high = sorted((pad_y, y))
+            drawing.paint.append(Rect("metal1", snap(slot.x - STUB_WIDTH / 2), low, snap(slot.x + STUB_WIDTH / 2), high))
+            drawing.via1(slot.x, y)
+
+
+def draw_ring(drawing, row, x1, x2):
+    diffusion, contact, kind = TAPS[row.type]
+    _, top, _, bottom = row.ring
+    row.ring = [x1, top, x2, bottom]
+    half = RING_WIDTH / 2
+    sides = [
+        (x1 - half, top - half, x2 + half, top + half, "h"),
+        (x1 - half, bottom - half, x2 + half, bottom + half, "h"),
+        (x1 - half, bottom - half, x1 + half, top + half, "v"),
+        (x2 - half, bottom - half, x2 + half, top + half, "v"),
+    ]
+    # A tall row gets a tap strip across it, to keep every diffusion within the latch-up distance of a tap
+    sides += [(x1 - half, y - half, x2 + half, y + half, "h") for y in row.strips]
+    for left, low, right, high, direction in sides:
+        for layer in (diffusion, "locali", "metal1"):
+            drawing.paint.append(Rect(layer, snap(left), snap(low), snap(right), snap(high)))
+        inset = RING_CONTACT_INSET + half
+        cut = 0.085
+        if direction == "h":
+            strip = (left + inset, (low + high) / 2 - cut, right - inset, (low + high) / 2 + cut)
+        else:
+            strip = ((left + right) / 2 - cut, low + inset, (left + right) / 2 + cut, high - inset)
+        for layer in (contact, "mcon"):
+            drawing.contacts.append(Rect(layer, *(snap(value) for value in strip)))
+    return {"row": row.number, "kind": kind, "net": RAILS[row.type], "centre_line": [x1, top, x2, bottom],
+            "strips": row.strips, "width": RING_WIDTH}
+
+
+def build(design):
+    rows = floorplan(design)
+    trunks = trunk_positions()
+    for row in rows:
+        for line in row.lines:
+            place_line(line)
+            route_line(line, trunks)
+    stack(rows)
+
+    drawing = Drawing()
+    for row in rows:
+        for line in row.lines:
+            draw_line(drawing, line, trunks)
+
+    # Rings, all as wide as the widest row
+    extent = max(
+        max(abs(slot.x) + slot.outline().half_width for line in row.lines for slot in line.slots)
+        for row in rows
+    )
+    spans = [span for row in rows for line in row.lines for span in [*line.tracks, *line.top.spans, *line.bottom.spans]]
+    extent = max(extent, max(abs(span.x1) for span in spans), max(abs(span.x2) for span in spans),
+                 max(abs(x) for x in trunks.values()) + TRUNK_WIDTH)
+    ring_x = snap(extent + RING_CLEAR + RING_WIDTH / 2)
+    rings = [draw_ring(drawing, row, -ring_x, ring_x) for row in rows]
+
+    # Rail trunks tie every ring of their rows
+    for row in rows:
+        rail = RAILS[row.type]
+        drawing.current = rail
+        for y in (row.ring[1], row.ring[3]):
+            drawing.via1(trunks[rail], y)
+            drawing.via2(trunks[rail], y)
+
+    # Wells over the PMOS rows
+    wells = [row for row in rows if row.type == "pfet"]
+    if wells:
+        outer = ring_x + RING_WIDTH / 2 + WELL_ENCLOSURE
+        top = max(row.ring[1] for row in wells) + RING_WIDTH / 2 + WELL_ENCLOSURE
+        bottom = min(row.ring[3] for row in wells) - RING_WIDTH / 2 - WELL_ENCLOSURE
+        drawing.paint.insert(0, Rect("nwell", snap(-outer), snap(top), snap(outer), snap(bottom)))
+
+    # Trunks, with each port carried to its edge of the block
+    block_top = max(rect.y2 for rect in drawing.paint) + PORT_REACH
+    block_bottom = min(rect.y1 for rect in drawing.paint) - PORT_REACH
+    for net, x in trunks.items():
+        if net not in drawing.points:
+            raise LayoutError(f"trunk {net} connects nothing")
+        low, high = drawing.points[net]
+        if PORT_SIDE.get(net) == "top":
+            high = block_top
+        elif PORT_SIDE.get(net) == "bottom":
+            low = block_bottom
+        drawing.paint.append(Rect("metal3", snap(x - TRUNK_WIDTH / 2), snap(low - VIA2_PAD / 2),
+                                  snap(x + TRUNK_WIDTH / 2), snap(high + VIA2_PAD / 2)))
+        if net in PORTS:
+            y = high if PORT_SIDE[net] == "top" else low
+            edge = 1 if PORT_SIDE[net] == "top" else -1
+            label = Rect("metal3", snap(x - TRUNK_WIDTH / 2), snap(min(y, y - edge * 1.0)),
+                         snap(x + TRUNK_WIDTH / 2), snap(max(y, y - edge * 1.0)))
+            drawing.labels.append((net, label))
+
+    dummies = [
+        {"name": slot.name, "row": row.number, "line": line.name, "type": slot.type, "rail": slot.gate,
+         "fingers": slot.fingers, "centre": [slot.x, line.y]}
+        for row in rows for line in row.lines for slot in line.slots if slot.dummy
+    ]
+    declaration = {
+        "cell": CELL,
+        "generator": "clue layout",
+        "source": design.path.as_posix(),
+        "rings": rings,
+        "dummies": dummies,
+        "dummy_devices": sum(entry["fingers"] for entry in dummies),
+        "rows": [{"row": row.number, "type": row.type, "lines": [line.name for line in row.lines]} for row in rows],
+    }
+    return drawing, declaration
+
+
+# Magic script
+
+def _box(rect):
+    return f"box values {rect.x1:.3f}um {rect.y1:.3f}um {rect.x2:.3f}um {rect.y2:.3f}um"
+
+
+def _device_cell(slot):
+    top = int(slot.lane == "top")
+    return f"ota_{slot.type}_w{slot.w:g}_l{slot.l:g}_nf{slot.fingers}_{'t' if top else 'b'}".replace(".", "p")
+
+
+def script(drawing, source):
+    for rect in [*drawing.paint, *drawing.contacts]:
+        for value in (rect.x1, rect.y1, rect.x2, rect.y2):
+            units(value)
+    lines = [
+        "# OTA layout for batch Magic",
+        f"# Generated by `clue layout` from {source}; edit that file or the generator, not this script.",
+        "drc off",
+        "snap internal",
+        "",
+        "# Draw each device shape once with the kit's generator",
+    ]
+    cells = {}
+    for slot in drawing.devices:
+        cells.setdefault(_device_cell(slot), slot)
+    for name, slot in cells.items():
+        model = design_file.MODELS[slot.type]
+        top = int(slot.lane == "top")
+        lines += [
+            f"load {name} -silent",
+            "box values 0 0 0 0",
+            f"sky130::{model}_draw [dict merge [sky130::{model}_defaults] "
+            f"{{w {slot.w:g} l {slot.l:g} nf {slot.fingers} m 1 guard 0 topc {top} botc {1 - top}}}]",
+        ]
+    lines += ["", f"# Place the devices in {CELL}", f"load {CELL} -silent", "box values 0 0 0 0"]
+    for slot in drawing.devices:
+        lines += [
+            f"getcell {_device_cell(slot)} child 0 0 parent {slot.x:.3f}um {slot.y:.3f}um",
+            f"identify {slot.name}",
+        ]
+    lines += ["", "# Wells, rings, tracks and trunks"]
+    for rect in drawing.paint:
+        lines += [_box(rect), f"paint {rect.layer}"]
+    lines += ["", "# Contacts and vias, after the metal they join"]
+    for rect in drawing.contacts:
+        lines += [_box(rect), f"paint {rect.layer}"]
+    lines += ["", "# Ports on metal3"]
+    for index, (net, rect) in enumerate(drawing.labels, start=1):
+        lines += [_box(rect), f"label {net} c metal3", f"port make {index}"]
+    lines += [
+        "",
+        "# Write the layout",
+        "select top cell",
+        "box values 0 0 0 0",
+        f"gds write {CELL}.gds",
+        "quit -noprompt",
+        "",
+    ]
+    return "\n".join(lines)
+
+
+def write(design_path, out_path, declared_path):
+    design = design_file.load(design_path)
+    drawing, declaration = build(design)
+    out_path, declared_path = Path(out_path), Path(declared_path)
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    declared_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(script(drawing, design.path.as_posix()))
+    declared_path.write_text(json.dumps(declaration, indent=2) + "\n")
+    return out_path, declared_path
