@@ -11,6 +11,9 @@ cload OUT 0 {cload}
 vprobe INN OUT dc 0 ac 1
 iprobe 0 INN dc 0 ac 0
 
+* KLU solves the extracted resistor network faster than the default solver
+.options klu
+
 .control
 set num_threads=1
 
@@ -18,14 +21,17 @@ set num_threads=1
 ac dec 50 10 10g
 let voltage_ratio = -v(out)/v(inn)
 
-* Current injection
+* Current injection: the probe's share returns through the loop, the rest enters INN
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 50 10 10g
-let current_ratio = i(vprobe)/(1 - i(vprobe))
+let returned = i(vprobe)
+let entering = 1 - i(vprobe)
 
-* Loop gain, after Tian: T = (Tv Ti - 1)/(Tv + Ti + 2)
-let loop = (ac1.voltage_ratio*current_ratio - 1)/(ac1.voltage_ratio + current_ratio + 2)
+* Loop gain, after Tian: T = (Tv Ti - 1)/(Tv + Ti + 2) with Ti = returned/entering,
+* multiplied through by entering, which is zero for an input with no load
+let tv = ac1.voltage_ratio
+let loop = (tv*returned - entering)/(tv*entering + returned + 2*entering)
 let loop_db = db(loop)
 let loop_deg = 180/pi*cph(loop)
 

@@ -10,6 +10,8 @@ GATE_TO_DIFFCONT = 0.145
 CONTACT = 0.17
 DIFF_SURROUND = 0.06
 GATE_TO_POLYCONT = {"nfet": 0.275, "pfet": 0.32}
+POLY_SURROUND = 0.08
+POLY_EXTENSION = 0.13
 
 # Own routing pitches, um
 TRACK_WIDTH = 0.40
@@ -88,6 +90,12 @@ class Outline:
     def gate_contact(self):
         """Distance from the centre to the poly contact rows."""
         return self.w / 2 + GATE_TO_POLYCONT[self.type]
+
+    @property
+    def shift(self):
+        """How far the generator moves the gate off the cell's origin to centre the cell's outline."""
+        reach = GATE_TO_POLYCONT[self.type] + CONTACT / 2 + POLY_SURROUND - POLY_EXTENSION
+        return -reach / 2 if self.top else reach / 2
 
     @property
     def gate_pad_width(self):

@@ -53,13 +53,21 @@ class Line:
     bottom: Channel = field(default_factory=Channel)
 
     def up(self):
-        return max(s.outline().gate_contact + GATE_PAD_HEIGHT / 2 if s.lane == "top" else s.w / 2 + POLY_END for s in self.slots)
+        return max(_reach(slot, "top") for slot in self.slots)
 
     def down(self):
-        return max(s.outline().gate_contact + GATE_PAD_HEIGHT / 2 if s.lane == "bottom" else s.w / 2 + POLY_END for s in self.slots)
+        return max(_reach(slot, "bottom") for slot in self.slots)
 
     def width(self):
         return self.slots[-1].x + self.slots[-1].outline().half_width - (self.slots[0].x - self.slots[0].outline().half_width)
+
+
+def _reach(slot, side):
+    """Extent of a device above (top) or below (bottom) its cell's origin."""
+    outline = slot.outline()
+    sign = 1 if side == "top" else -1
+    edge = outline.gate_contact + GATE_PAD_HEIGHT / 2 if slot.lane == side else slot.w / 2 + POLY_END
+    return edge + sign * outline.shift
 
 
 @dataclass
@@ -212,11 +220,13 @@ def route_line(line, trunks):
 
     spans = {}
     for slot in line.slots:
+        outline = slot.outline()
         limit = slot.w / 2 - TRACK_EDGE
-        for net, x in zip(slot.stripes, slot.outline().stripes()):
+        for net, x in zip(slot.stripes, outline.stripes()):
             span = spans.setdefault(net, Span(net, trunks[net], trunks[net], -reach, reach))
             span.x1, span.x2 = min(span.x1, slot.x + x), max(span.x2, slot.x + x)
-            span.low, span.high = max(span.low, -limit), min(span.high, limit)
+            span.low = max(span.low, outline.shift - limit)
+            span.high = min(span.high, outline.shift + limit)
     for span in spans.values():
         span.x1 -= VIA2_PAD / 2
         span.x2 += VIA2_PAD / 2
@@ -335,7 +345,7 @@ def draw_line(drawing, line, trunks):
                 continue
             outline = slot.outline()
             sign = 1 if lane == "top" else -1
-            pad_y = snap(line.y + sign * outline.gate_contact)
+            pad_y = snap(line.y + outline.shift + sign * outline.gate_contact)
             gates = outline.gates()
             half = outline.gate_pad_width / 2
             drawing.paint.append(Rect("metal1", snap(slot.x + gates[0] - half), pad_y - GATE_PAD_HEIGHT / 2,
@@ -370,8 +380,9 @@ def draw_ring(drawing, row, x1, x2):
             strip = ((left + right) / 2 - cut, low + inset, (left + right) / 2 + cut, high - inset)
         for layer in (contact, "mcon"):
             drawing.contacts.append(Rect(layer, *(snap(value) for value in strip)))
-    return {"row": row.number, "kind": kind, "net": RAILS[row.type], "centre_line": [x1, top, x2, bottom],
-            "strips": row.strips, "width": RING_WIDTH}
+    return {"row": row.number, "kind": kind, "net": RAILS[row.type],
+            "centre_line": [round(value, 3) for value in (x1, top, x2, bottom)],
+            "strips": [round(y, 3) for y in row.strips], "width": RING_WIDTH}
 
 
 def build(design):
@@ -435,10 +446,12 @@ def build(design):
                          snap(x + TRUNK_WIDTH / 2), snap(max(y, y - edge * 1.0)))
             drawing.labels.append((net, label))
 
+    # One entry for each dummy device as extraction sees it, a finger each
     dummies = [
-        {"name": slot.name, "row": row.number, "line": line.name, "type": slot.type, "rail": slot.gate,
-         "fingers": slot.fingers, "centre": [slot.x, line.y]}
+        {"name": f"{slot.name}.{finger + 1}", "row": row.number, "line": line.name, "type": slot.type,
+         "rail": slot.gate, "gate_x": round(slot.x + x, 3), "y": round(line.y, 3)}
         for row in rows for line in row.lines for slot in line.slots if slot.dummy
+        for finger, x in enumerate(slot.outline().gates())
     ]
     declaration = {
         "cell": CELL,
@@ -446,7 +459,6 @@ def build(design):
         "source": design.path.as_posix(),
         "rings": rings,
         "dummies": dummies,
-        "dummy_devices": sum(entry["fingers"] for entry in dummies),
         "rows": [{"row": row.number, "type": row.type, "lines": [line.name for line in row.lines]} for row in rows],
     }
     return drawing, declaration
@@ -502,7 +514,17 @@ def script(drawing, source):
     lines += ["", "# Ports on metal3"]
     for index, (net, rect) in enumerate(drawing.labels, start=1):
         lines += [_box(rect), f"label {net} c metal3", f"port make {index}"]
+    names = " ".join(sorted(slot.name for slot in drawing.devices))
     lines += [
+        "",
+        "# Check that every device was placed under its own name",
+        "select top cell",
+        "set placed [lsort [instance list children]]",
+        f"set wanted [lsort {{{names}}}]",
+        "if {$placed ne $wanted} {",
+        '    puts stderr "layout: placed devices differ from the floorplan"',
+        "    exit 1",
+        "}",
         "",
         "# Write the layout",
         "select top cell",

@@ -1,0 +1,415 @@
+#!/usr/bin/env python3
+# Operating point bench
+
+import argparse
+import dataclasses
+import json
+import math
+import os
+import re
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+BENCH_NETS = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "out", "OUT": "out", "IBIAS": "ibias"}
+MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
+ADDRESSABLE = re.compile(r"[a-z][a-z0-9_]*")
+# ngspice can run an error message onto the end of a number, so no word boundary leads "error"
+ERROR_LINE = re.compile(r"error\b|\baborted\b", re.IGNORECASE)
+
+SWEEP_START = 1.4
+SWEEP_STEP = 0.05
+SWEEP_HEADROOM = 0.6
+BIAS_CURRENT = "10u"
+LOAD_CAP = "3p"
+
+DECLARED_DEFAULT = "build/ota/ota.layout.json"
+DECK_NAME = "op.sp"
+LOG_NAME = "op.log"
+POINT_NAME = "op_point.txt"
+SWEEP_NAME = "op_sweep.txt"
+
+
+class BenchError(Exception):
+    pass
+
+
+@dataclasses.dataclass(frozen=True)
+class Device:
+    name: str
+    model: str
+    drain: str
+    gate: str
+    source: str
+    bulk: str
+
+
+@dataclasses.dataclass(frozen=True)
+class Margin:
+    margin_mv: float
+    device: Device
+    inp: float
+
+
+# Netlist
+
+def logical_lines(text):
+    lines = []
+    for raw in text.splitlines():
+        line = re.sub(r"\s\$.*$|;.*$", "", raw).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise BenchError(f"continuation line with nothing to continue: {raw.strip()}")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def parse_device(line):
+    # Join "name = value" so that every parameter is one token
+    tokens = re.sub(r"\s*=\s*", "=", line).split()
+    plain = [token for token in tokens[1:] if "=" not in token]
+    name = tokens[0]
+    if not plain:
+        return None
+    model = plain[-1]
+    nodes = plain[:-1]
+    if not MOS_MODEL.fullmatch(model):
+        if name[0] in "mM":
+            raise BenchError(f"MOS device {name} uses model {model}, which is not a kit MOS model")
+        return None
+    if len(nodes) != 4:
+        raise BenchError(f"cannot parse MOS device {name}: {len(nodes)} nodes where drain, gate, source "
+                         f"and bulk are expected: {line}")
+    drain, gate, source, bulk = nodes
+    return Device(name.lower(), model.lower(), drain, gate, source, bulk)
+
+
+def parse_netlist(text, cell="ota"):
+    """Return the ports of the cell and its MOS devices in netlist order."""
+    stack = []
+    ports = None
+    devices = []
+    for line in logical_lines(text):
+        keyword = line.split()[0].lower()
+        if keyword == ".subckt":
+            fields = line.split()
+            if len(fields) < 2:
+                raise BenchError(f"cannot parse subcircuit line: {line}")
+            stack.append(fields[1].lower())
+            if stack == [cell]:
+                if ports is not None:
+                    raise BenchError(f"netlist defines .subckt {cell} twice")
+                ports = [field for field in fields[2:] if "=" not in field]
+            continue
+        if keyword == ".ends":
+            if not stack:
+                raise BenchError(".ends without .subckt in netlist")
+            stack.pop()
+            continue
+        if stack != [cell] or keyword[0] not in "xm":
+            continue
+        device = parse_device(line)
+        if device is not None:
+            devices.append(device)
+
+    if stack:
+        raise BenchError(f"netlist ends inside .subckt {stack[-1]}")
+    if ports is None:
+        raise BenchError(f"netlist holds no .subckt {cell}")
+    if not devices:
+        raise BenchError(f"no MOS devices found in .subckt {cell}")
+
+    names = [device.name for device in devices]
+    for device in devices:
+        if not ADDRESSABLE.fullmatch(device.name):
+            raise BenchError(f"device name {device.name} cannot be addressed in ngspice")
+        if names.count(device.name) > 1:
+            raise BenchError(f"device name {device.name} appears more than once")
+    return ports, devices
+
+
+def base_net(net):
+    return net.split("__", 1)[0].lower()
+
+
+def is_dummy(device):
+    return base_net(device.gate) == base_net(device.drain) == base_net(device.source)
+
+
+def split_dummies(devices):
+    active = [device for device in devices if not is_dummy(device)]
+    dummies = [device for device in devices if is_dummy(device)]
+    return active, dummies
+
+
+def declared_dummies(path):
+    path = Path(path)
+    if not path.is_file():
+        raise BenchError(f"layout declaration {path} is missing")
+    try:
+        data = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise BenchError(f"cannot parse layout declaration {path}: {error}") from None
+    if not isinstance(data, dict) or "dummies" not in data:
+        raise BenchError(f"layout declaration {path} has no key \"dummies\"")
+    if not isinstance(data["dummies"], list):
+        raise BenchError(f"\"dummies\" in {path} is not a list")
+    return len(data["dummies"])
+
+
+def check_dummies(found, declared):
+    if found != declared:
+        raise BenchError(f"found {found} dummy devices in the netlist, the layout declares {declared}")
+
+
+# Deck
+
+def vector_name(device, quantity):
+    if device.name.startswith("x"):
+        return f"@m.xdut.{device.name}.m{device.model}[{quantity}]"
+    return f"@m.xdut.{device.name}[{quantity}]"
+
+
+def number(value):
+    return format(value, ".12g")
+
+
+def sweep_points(vdd):
+    stop = vdd - SWEEP_HEADROOM
+    count = round((stop - SWEEP_START) / SWEEP_STEP) + 1
+    if count < 1:
+        raise BenchError(f"sweep of INP from {SWEEP_START} V to {number(stop)} V holds no points")
+    return [SWEEP_START + index * SWEEP_STEP for index in range(count)]
+
+
+def dut_line(ports):
+    upper = [port.upper() for port in ports]
+    unknown = [port for port in ports if port.upper() not in PORTS]
+    missing = [port for port in PORTS if port not in upper]
+    if unknown or missing or len(set(upper)) != len(upper):
+        raise BenchError(f"ports of .subckt ota are {' '.join(ports)}, expected {' '.join(PORTS)} in any order")
+    return "xdut " + " ".join(BENCH_NETS[port] for port in upper) + " ota"
+
+
+def sweep_vectors(devices):
+    names = ["v(inp)"]
+    for device in devices:
+        names += [vector_name(device, "vds"), vector_name(device, "vdsat")]
+    return names
+
+
+def build_deck(header, netlist, ports, devices, vdd):
+    """Return the deck text for the active devices."""
+    points = sweep_points(vdd)
+    lines = [
+        "* op bench",
+        f'.include "{header}"',
+        f'.include "{netlist}"',
+        "",
+        f"vdd vdd 0 {number(vdd)}",
+        f"vinp inp 0 {number(vdd / 2)}",
+        f"ib vdd ibias {BIAS_CURRENT}",
+        dut_line(ports),
+        f"cload out 0 {LOAD_CAP}",
+        "",
+        "* KLU solves the extracted resistor network about three times faster than the default solver",
+        ".options klu",
+        ".save v(inp) i(vdd)",
+    ]
+    lines += [f".save {name}" for name in sweep_vectors(devices)[1:]]
+    lines += [
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "op",
+        f"wrdata {POINT_NAME} v(inp) i(vdd)",
+        f"dc vinp {number(points[0])} {number(points[-1])} {number(SWEEP_STEP)}",
+        f"wrdata {SWEEP_NAME} " + " ".join(sweep_vectors(devices)),
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# Results
+
+def check_log(text):
+    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    if errors:
+        raise BenchError("ngspice reported an error: " + " | ".join(errors[:5]))
+
+
+def parse_table(text, names, rows=None):
+    """Read a wrdata file written with one scale column and vector names."""
+    lines = [line for line in text.splitlines() if line.strip()]
+    if not lines:
+        raise BenchError("ngspice wrote an empty data file")
+    header = lines[0].split()
+    expected = [name.lower() for name in names]
+    if [name.lower() for name in header[1:]] != expected:
+        absent = [name for name in expected if name not in [field.lower() for field in header]]
+        detail = f", missing {' '.join(absent)}" if absent else ""
+        raise BenchError(f"ngspice data header does not match the vectors asked for{detail}: {lines[0].strip()}")
+
+    table = {name: [] for name in expected}
+    for line in lines[1:]:
+        fields = line.split()
+        if len(fields) != len(header):
+            raise BenchError(f"ngspice data line has {len(fields)} columns, expected {len(header)}: {line.strip()}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise BenchError(f"cannot parse ngspice data line: {line.strip()}") from None
+        if not all(math.isfinite(value) for value in values):
+            raise BenchError(f"ngspice data line holds a value that is not finite: {line.strip()}")
+        for name, value in zip(expected, values[1:]):
+            table[name].append(value)
+
+    count = len(lines) - 1
+    if rows is not None and count != rows:
+        raise BenchError(f"ngspice returned {count} points, expected {rows}")
+    return table
+
+
+def check_sweep(table, points):
+    for value, point in zip(table["v(inp)"], points):
+        if abs(value - point) > 1e-6:
+            raise BenchError(f"sweep point at INP {number(value)} V, expected {number(point)} V")
+
+
+def least_margin(devices, table):
+    """Return the least |VDS| - |VDSAT| over the devices and the sweep."""
+    least = None
+    for device in devices:
+        drain = table[vector_name(device, "vds")]
+        saturation = table[vector_name(device, "vdsat")]
+        for inp, vds, vdsat in zip(table["v(inp)"], drain, saturation):
+            margin_mv = (abs(vds) - abs(vdsat)) * 1e3
+            if least is None or margin_mv < least.margin_mv:
+                least = Margin(margin_mv, device, inp)
+    if least is None:
+        raise BenchError("no sweep data for the active devices")
+    return least
+
+
+# Run
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise BenchError(f"environment variable {name} is not set")
+    return value
+
+
+def existing_file(name):
+    path = Path(environment(name))
+    if not path.is_file():
+        raise BenchError(f"{name} names {path}, which does not exist")
+    return path.resolve()
+
+
+def run_ngspice(directory, deck):
+    if shutil.which("ngspice") is None:
+        raise BenchError("ngspice is not on PATH")
+    (directory / DECK_NAME).write_text(deck)
+
+    # Remove results of an earlier run so that none is read by mistake
+    for name in (POINT_NAME, SWEEP_NAME):
+        (directory / name).unlink(missing_ok=True)
+
+    result = subprocess.run(
+        ["ngspice", "-b", DECK_NAME],
+        cwd=directory,
+        env=dict(os.environ, OMP_NUM_THREADS="1"),
+        stdout=subprocess.PIPE,
+        stderr=subprocess.STDOUT,
+        text=True,
+        errors="replace",
+    )
+    (directory / LOG_NAME).write_text(result.stdout)
+    if result.returncode != 0:
+        raise BenchError(f"ngspice exited with status {result.returncode}, see {directory / LOG_NAME}")
+    check_log(result.stdout)
+
+
+def read_result(directory, name):
+    path = directory / name
+    if not path.is_file():
+        raise BenchError(f"ngspice did not write {path}")
+    return path.read_text()
+
+
+def arguments(argv):
+    parser = argparse.ArgumentParser(description="Supply current and saturation margin of the OTA.")
+    group = parser.add_mutually_exclusive_group()
+    group.add_argument("--declared", default=DECLARED_DEFAULT, metavar="PATH",
+                       help="layout declaration with the list of dummies")
+    group.add_argument("--declared-count", type=int, metavar="N",
+                       help="number of dummies, for a netlist without a layout")
+    return parser.parse_args(argv)
+
+
+def bench(options):
+    netlist = existing_file("SIGNOFF_NETLIST")
+    header = existing_file("SIGNOFF_HEADER")
+    directory = Path(environment("SIGNOFF_DIR"))
+    if not directory.is_dir():
+        raise BenchError(f"SIGNOFF_DIR names {directory}, which is not a folder")
+    try:
+        vdd = float(environment("SIGNOFF_VDD"))
+    except ValueError:
+        raise BenchError(f"SIGNOFF_VDD is not a number: {os.environ['SIGNOFF_VDD']}") from None
+    if not math.isfinite(vdd) or vdd <= 0:
+        raise BenchError(f"SIGNOFF_VDD must be positive, not {number(vdd)}")
+
+    # Sort the devices
+    ports, devices = parse_netlist(netlist.read_text(errors="replace"))
+    active, dummies = split_dummies(devices)
+    if options.declared_count is not None:
+        declared = options.declared_count
+    else:
+        declared = declared_dummies(options.declared)
+    check_dummies(len(dummies), declared)
+    if not active:
+        raise BenchError("every MOS device in .subckt ota is a dummy")
+    print(f"op: {len(active)} active devices and {len(dummies)} dummies at corner "
+          f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')}", file=sys.stderr)
+
+    # Simulate
+    deck = build_deck(header, netlist, ports, active, vdd)
+    run_ngspice(directory, deck)
+
+    # Read the operating point and the sweep
+    point = parse_table(read_result(directory, POINT_NAME), ["v(inp)", "i(vdd)"], rows=1)
+    if abs(point["v(inp)"][0] - vdd / 2) > 1e-9:
+        raise BenchError(f"operating point at INP {number(point['v(inp)'][0])} V, expected {number(vdd / 2)} V")
+    points = sweep_points(vdd)
+    sweep = parse_table(read_result(directory, SWEEP_NAME), sweep_vectors(active), rows=len(points))
+    check_sweep(sweep, points)
+    least = least_margin(active, sweep)
+
+    print(f"supply_ua = {-point['i(vdd)'][0] * 1e6:.4f}")
+    print(f"sat_margin_mv = {least.margin_mv:.3f}")
+    print(f"least margin: {least.device.name} ({least.device.model}) at INP {least.inp:.2f} V")
+
+
+def main(argv=None):
+    options = arguments(argv)
+    try:
+        bench(options)
+    except BenchError as error:
+        print(f"op: error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,49 @@
+# clue
+
+clue sizes analog cells on SKY130 by the classic folded-cascode procedure, corrects the sizes with gm/ID data, and proves each block by simulation, layout and extraction. Its first block is a 3.3 V folded-cascode OTA for leaky integrate-and-fire neurons, built from the kit's `nfet_g5v0d10v5` and `pfet_g5v0d10v5` devices and working from a 3.0 V to 3.6 V rail at -40 C to 125 C.
+
+## Quick start
+
+On a fresh machine with the tools below, run from the repository's root:
+
+```
+make         # build the OTA's netlist and layout and sign it off
+make test    # run the unit tests and the sign-off
+```
+
+`make` writes the netlist (build/ota/ota.spice), the Magic script and its layout (build/ota/ota.tcl, build/ota/ota.gds) and runs `signoff run signoff/ota.toml`. A block is signed off only when the last line of that run reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending, the list of open items, which CI prints.
+
+## Tools
+
+| Tool | Used for |
+|---|---|
+| Python 3.11 with Jinja2 and pytest | the `clue` package and its tests (`pip install -e ".[test]"`) |
+| ngspice | every bench and the tests that simulate |
+| Magic with the sky130A kit | the layout, from its device generators, in batch mode |
+| netgen | LVS, run by `signoff` |
+| KLayout | the kit's DRC deck, run by `signoff` |
+| `signoff` | the machine's tested sign-off command: DRC, LVS, extraction and every row of the specification at every corner |
+
+The kit is read from `$PDK_ROOT` (default /opt/pdk).
+
+## Commands
+
+| Command | Writes |
+|---|---|
+| `clue netlist` | build/ota/ota.spice from design/ota.toml |
+| `clue layout` | build/ota/ota.tcl, the batch Magic script, and build/ota/ota.layout.json, which declares its guard rings and dummies |
+| `make layout` | build/ota/ota.gds, by running the script in Magic with the kit's magicrc |
+| `make signoff` | the sign-off report in build/signoff/ota/ |
+
+## The OTA
+
+The OTA is an NMOS-input, single-ended folded cascode with a wide-swing bottom mirror and its own bias network, fed by a 10 uA reference current. See doc/ota.md for the circuit, its first-cut sizes, the layout and the signed-off figures, and doc/design_review.rst for the faults found in its plan and how each is covered.
+
+| Port | Direction | Description |
+|---|---|---|
+| VDD | supply | 3.0 V to 3.6 V |
+| VSS | supply | ground and substrate |
+| INP | input | non-inverting input, 1.4 V to VDD - 0.6 V |
+| INN | input | inverting input |
+| OUT | output | needs a load of 3 pF or more to ground, because the load compensates the amplifier |
+| IBIAS | input | 10 uA sunk from an external reference; with IBIAS open, no branch carries current and OUT is undefined |
