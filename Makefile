@@ -27,9 +27,11 @@ $(BUILD)/ota.gds: $(BUILD)/ota.tcl
 	test -s $@
 
 signoff: netlist layout
+	@echo "== signoff run signoff/ota.toml"
 	signoff run signoff/ota.toml
 
 unit: netlist layout
+	@echo "== unit tests"
 	$(PYTHON) -m pytest -q
 
 test: unit signoff
