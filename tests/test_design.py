@@ -1,6 +1,5 @@
 """Reading design/ota.toml."""
 
-import shutil
 import tomllib
 from pathlib import Path
 
@@ -70,28 +69,19 @@ def test_unknown_device_fails(tmp_path):
         design.load(path)
 
 
-def test_width_just_under_the_kit_minimum_fails(tmp_path):
-    text = DESIGN.read_text()
-    start = text.index("[device.MB7]")
-    path = tmp_path / "ota.toml"
-    path.write_text(text[:start] + text[start:].replace("w = 3.0", "w = 0.41", 1))
+def test_width_just_under_the_kit_minimum_fails(changed_design):
+    path = changed_design("MB7", "w = 3.0", "w = 0.41")
     with pytest.raises(design.DesignError, match="under the kit"):
         design.load(path)
 
 
-def test_width_at_the_kit_minimum_loads(tmp_path):
-    text = DESIGN.read_text()
-    start = text.index("[device.MB7]")
-    path = tmp_path / "ota.toml"
-    path.write_text(text[:start] + text[start:].replace("w = 3.0", "w = 0.42", 1))
+def test_width_at_the_kit_minimum_loads(changed_design):
+    path = changed_design("MB7", "w = 3.0", "w = 0.42")
     assert design.load(path)["MB7"].w == 0.42
 
 
-def test_fractional_unit_count_fails(tmp_path):
-    text = DESIGN.read_text()
-    start = text.index("[device.M3]")
-    path = tmp_path / "ota.toml"
-    path.write_text(text[:start] + text[start:].replace("units = 9", "units = 4.5", 1))
+def test_fractional_unit_count_fails(changed_design):
+    path = changed_design("M3", "units = 9", "units = 4.5")
     with pytest.raises(design.DesignError, match="whole number"):
         design.load(path)
 

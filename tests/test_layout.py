@@ -150,11 +150,8 @@ def test_span_with_no_free_track_fails():
         geometry.assign_tracks(spans, [0.0, 0.8])
 
 
-def test_quad_needs_four_units_per_side(tmp_path):
-    text = DESIGN.read_text()
-    start = text.index("[device.M1]")
-    path = tmp_path / "ota.toml"
-    path.write_text(text[:start] + text[start:].replace("units = 4", "units = 3", 1))
+def test_quad_needs_four_units_per_side(changed_design):
+    path = changed_design("M1", "units = 4", "units = 3")
     with pytest.raises(geometry.LayoutError, match="multiple of four"):
         ota.build(design.load(path))
 
