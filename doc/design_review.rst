@@ -4,8 +4,8 @@ Design review of the OTA plan
 Two sets of findings were raised against the plan of the OTA before its
 first layout. Findings R1 to R10 came from cases worked on a schematic of the
 plan's square-law sizes. Cases S1 to S3 came from a reading of the plan and
-the specification, without simulation, and each was then run here as the
-table says. This table keeps each finding,
+the specification, without simulation; the table says which of them was run
+here and what it showed. This table keeps each finding,
 what was done about it, and the test or sign-off run that covers it. A finding
 whose part is not built yet says so and stays in signoff/pending.
 

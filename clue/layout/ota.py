@@ -58,9 +58,6 @@ class Line:
     def down(self):
         return max(_reach(slot, "bottom") for slot in self.slots)
 
-    def width(self):
-        return self.slots[-1].x + self.slots[-1].outline().half_width - (self.slots[0].x - self.slots[0].outline().half_width)
-
 
 def _reach(slot, side):
     """Extent of a device above (top) or below (bottom) its cell's origin."""
@@ -98,9 +95,8 @@ def dummy(device, name):
                 dummy=True, device=device.name)
 
 
-def bank(device, source, drain, gate, first=1, count=None, mirrored=False):
-    count = device.units if count is None else count
-    return [unit(device, first + k, source, drain, gate, mirrored) for k in range(count)]
+def bank(device, source, drain, gate, mirrored=False):
+    return [unit(device, k + 1, source, drain, gate, mirrored) for k in range(device.units)]
 
 
 def interdigitate(a_units, b_units, pattern="ABBA"):
@@ -152,19 +148,23 @@ def floorplan(design):
     pair_b = bank(d["M2"], "TAIL", "FOLDB", "INN")
     upper = interdigitate(pair_a[:2 * quarter], pair_b[:2 * quarter], "ABBA")
     lower = interdigitate(pair_a[2 * quarter:], pair_b[2 * quarter:], "BAAB")
-    # The tail and MB1 share one unit, so they sit on both sides of the quad in one group
+    # Tail units flank the quad, four beside the upper line and the rest beside the lower,
+    # with MB1, which shares their unit, among the lower right ones
     tail = bank(d["M3"], "VSS", "TAIL", "IBIAS")
-    upper_count = (len(tail) + 1) * 2 // 5
-    upper_left = upper_count // 2
-    lower_side = tail[upper_count:]
-    lower_left = (len(lower_side) + 2) // 2
-    lower_right = lower_side[lower_left:]
-    lower_right[len(lower_right) // 2:len(lower_right) // 2] = bank(d["MB1"], "VSS", "IBIAS", "IBIAS")
+    if len(tail) < 5:
+        raise LayoutError("M3 needs five units or more to flank both lines of the quad")
+    upper_tail, lower_tail = tail[:4], tail[4:]
+    half = (len(lower_tail) + 1) // 2
+    lower_left, lower_right = lower_tail[:half], lower_tail[half:]
+    middle = len(lower_right) // 2
+    lower_right = lower_right[:middle] + bank(d["MB1"], "VSS", "IBIAS", "IBIAS") + lower_right[middle:]
     row4 = Row(4, "nfet", [
-        Line("4a", grouped(tail[:upper_left], "left") + grouped([dummy(d["M1"], "DUMMY_4AL")] + upper
-             + [dummy(d["M2"], "DUMMY_4AR")], "quad") + grouped(tail[upper_left:upper_count], "right")),
-        Line("4b", grouped(lower_side[:lower_left], "left") + grouped([dummy(d["M2"], "DUMMY_4BL")] + lower
-             + [dummy(d["M1"], "DUMMY_4BR")], "quad") + grouped(lower_right, "right"), lane="bottom"),
+        Line("4a", grouped(upper_tail[:2], "left")
+             + grouped([dummy(d["M1"], "DUMMY_4AL")] + upper + [dummy(d["M2"], "DUMMY_4AR")], "quad")
+             + grouped(upper_tail[2:], "right")),
+        Line("4b", grouped(lower_left, "left")
+             + grouped([dummy(d["M2"], "DUMMY_4BL")] + lower + [dummy(d["M1"], "DUMMY_4BR")], "quad")
+             + grouped(lower_right, "right"), lane="bottom"),
     ])
 
     # Row 5: bottom mirror and the NMOS bias devices
@@ -293,14 +293,11 @@ class Drawing:
         self.paint.append(centred("metal2", x, y, VIA1_PAD, VIA1_PAD))
         self.contacts.append(centred("via1", x, y, VIA1_CUT, VIA1_CUT))
 
-    def via2(self, x, y):
+    def via2(self, net, x, y):
+        """A via up to the net's trunk, which must then reach y."""
         self.paint.append(centred("metal2", x, y, VIA2_PAD, VIA2_PAD))
         self.paint.append(centred("metal3", x, y, VIA2_PAD, VIA2_PAD))
         self.contacts.append(centred("via2", x, y, VIA2_CUT, VIA2_CUT))
-        self.touch(x, y)
-
-    def touch(self, x, y):
-        net = self.current
         low, high = self.points.get(net, (y, y))
         self.points[net] = (min(low, y), max(high, y))
 
@@ -328,8 +325,7 @@ def draw_line(drawing, line, trunks):
             for net, x in zip(slot.stripes, slot.outline().stripes()):
                 if net == span.net:
                     drawing.via1(snap(slot.x + x), y)
-        drawing.current = span.net
-        drawing.via2(trunks[span.net], y)
+        drawing.via2(span.net, trunks[span.net], y)
 
     # Gate bars, stubs and channel tracks
     for lane in ("top", "bottom"):
@@ -338,8 +334,7 @@ def draw_line(drawing, line, trunks):
         for span in channel.spans:
             y = channel_y(line, lane, span.track)
             drawing.paint.append(Rect("metal2", snap(span.x1), y - TRACK_WIDTH / 2, snap(span.x2), y + TRACK_WIDTH / 2))
-            drawing.current = span.net
-            drawing.via2(trunks[span.net], y)
+            drawing.via2(span.net, trunks[span.net], y)
         for slot in line.slots:
             if slot.lane != lane:
                 continue
@@ -413,10 +408,9 @@ def build(design):
     # Rail trunks tie every ring of their rows
     for row in rows:
         rail = RAILS[row.type]
-        drawing.current = rail
         for y in (row.ring[1], row.ring[3]):
             drawing.via1(trunks[rail], y)
-            drawing.via2(trunks[rail], y)
+            drawing.via2(rail, trunks[rail], y)
 
     # Wells over the PMOS rows
     wells = [row for row in rows if row.type == "pfet"]
