@@ -14,11 +14,11 @@ design/ota.toml holds the sizes. They come from a hand calculation with the squa
 | Folding sources | I4 = I5 = 1.33 x I3 = 120 uA, twelve units | M4, M5 = 12 x 20/2 um |
 | Headroom above OUT | (3.0 V - 2.4 V)/2 = 0.3 V for each of M5 and M7, less 50 mV, gives VDSAT = 0.25 V and S = 2 x 120 uA/(46 uA/V^2 x 0.25^2) = 83 | widened to S = 120 for M5 and S = 192 for M7, see below |
 | Headroom below OUT | 0.5 V/2 = 0.25 V for each of M9 and M11, less 50 mV, gives VDSAT = 0.2 V and S = 2 x 120 uA/(145 uA/V^2 x 0.2^2) = 41 | M8, M9 = 2 x 2 x 10/1 um; M10, M11 = 8 x 10/2 um |
-| Input pair | gm1 = 2 pi x 30 MHz x 3.4 pF = 0.64 mS; the square law gives S1 = gm1^2/(KN I3) = 32, which moderate inversion does not reach | M1, M2 = 4 x 2 x 10/1 um, the 80/1 um that the plan's review found to give 25 MHz at ss and 125 C |
+| Input pair | gm1 = 2 pi x 30 MHz x 3.4 pF = 0.64 mS; the square law gives S1 = gm1^2/(KN I3) = 32, which moderate inversion does not reach | M1, M2 = 4 x 2 x 10/1 um, the 80/1 um of finding R9 of the design review, sized for the 3.4 pF that OUT carries |
 | Bias | 10 uA per branch from units of M3 and M4 | MB2, MB4 = 7/2 um; MB3, MB6 = 20/2 um; MB8 = 2 x 8/0.5 um |
 | Cascode diodes | VSG of MB5 = VSD5 + VSG7 with M7's body effect; VGS of MB7 = VGS8 + VDS10 | MB5 = 6/2 um, MB7 = 3/4 um |
 
-The square-law share of 0.25 V each for M5 and M7 does not fit at ss and 125 C, where VDSAT grows by about a fifth and the two shares with their margins need more than the 0.6 V between OUT at 2.4 V and VDD at 3.0 V. The margin of M7 depends only on VPB2 and the threshold of M7, while the margin of M5 falls by the overdrive of M7. The first cut therefore widens M5 to S = 120 and M7 to 96/0.5 um, then sets MB5 so that the smaller of the two margins is as large as the temperature drift of VPB2 allows. MB8 is two units of the M6 size, so that it runs at about the current density of M6 and MB3 sees the source-drain voltage of M4.
+The square-law share of 0.25 V each for M5 and M7 does not fit at ss and 125 C, where VDSAT grows by about a fifth and the two shares with their margins need more than the 0.6 V between OUT at 2.4 V and VDD at 3.0 V. To first order the margin of M7 depends only on VPB2 and the threshold of M7, while the margin of M5 falls by the overdrive of M7. The first cut therefore widens M5 to S = 120 and M7 to 96/0.5 um, then sets MB5 so that the smaller of the two margins is as large as the temperature drift of VPB2 allows. MB5, MB8 and the widths of M6 and M7 were chosen from schematic DC sweeps of the follower at tt 27 C, ss 125 C, ff -40 C, ss -40 C and ff 125 C, run while this first cut was drawn up; that script is not kept, and the sign-off figures below are the record of the result. MB8 is two units of the M6 size, so that it runs at about the current density of M6 and MB3 sees the source-drain voltage of M4.
 
 | Budget at tt, 3.3 V, 27 C | Design | Sign-off run |
 |---|---|---|
