@@ -22,7 +22,7 @@ $(BUILD)/ota.tcl $(BUILD)/ota.layout.json &: design/ota.toml clue/design.py clue
 # Magic reports a bad command and goes on, so the script ends by checking its own cell
 $(BUILD)/ota.gds: $(BUILD)/ota.tcl
 	rm -f $@
-	cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) ota.tcl > magic.log 2>&1 || { tail -20 $(BUILD)/magic.log; exit 1; }
+	(cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) ota.tcl > magic.log 2>&1) || { tail -20 $(BUILD)/magic.log; exit 1; }
 	! grep -iE "cannot be parsed|unrecognized|unknown|no such|not found|error" $(BUILD)/magic.log
 	test -s $@
 
