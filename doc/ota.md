@@ -54,6 +54,17 @@ Every figure below is on the netlist that `signoff` extracts from the layout wit
 
 The least saturation margin falls on one unit of M5 at every corner, with the input at its highest. The slew, offset and stretch rows wait for their benches and stand in signoff/pending.
 
+## Figure of merit
+
+Every sign-off run records the small-signal figure of merit fom_s = UGB x CL / supply current in report.json, with CL = 3 pF, the load of the benches. signoff takes the UGB and the supply current each at its own worst corner, so fom_s is the figure that the block guarantees, not one that any single corner reaches. The figure gates nothing. Run: `signoff run signoff/ota.toml`, signoff 1.6c, on 2026-12-25, with the sizes and layout of this page.
+
+| Figure | UGB | Supply current | Value |
+|---|---|---|---|
+| fom_s, worst corners | 25.73 MHz (ss_3v0_125c) | 288.2 uA (ff_3v6_m40c) | 267.8 MHz pF/mA |
+| FoM_S at tt_3v3_27c alone | 33.94 MHz | 286.7 uA | 355.2 MHz pF/mA |
+
+The tt figure is worked out by hand from that corner's two figures in the same run's spec/values.csv, and is not recorded by signoff.
+
 ## Light loads
 
 Only the load compensates this OTA, so its phase margin falls as the load shrinks. Run: `signoff sim signoff/ota.toml ac --corner tt_3v3_27c --at cload=0.65p,1.5p,3p`, on the extracted netlist, 2026-12-25.
