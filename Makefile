@@ -1,23 +1,35 @@
 # clue: build and sign off the OTA
 
-PYTHON ?= python3
 PDK_ROOT ?= /opt/pdk
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build/ota
+TABLES := build/tables
+VENV := .venv
+PYTHON := $(VENV)/bin/python
+CLUE := $(PYTHON) -m clue.cli
 
-.PHONY: all netlist layout signoff test unit clean
+.PHONY: all venv netlist layout tables devices-doc check-devices-doc signoff test unit clean
 
 all: signoff
+
+# The project's own venv, made once and remade when pyproject.toml changes
+$(VENV)/installed: pyproject.toml
+	python3 -m venv $(VENV)
+	$(PYTHON) -m pip install --quiet --no-cache-dir --upgrade pip
+	$(PYTHON) -m pip install --quiet --no-cache-dir -e ".[test]"
+	touch $@
+
+venv: $(VENV)/installed
 
 netlist: $(BUILD)/ota.spice
 
 layout: $(BUILD)/ota.gds
 
-$(BUILD)/ota.spice: design/ota.toml clue/design.py clue/netlist/jinja_ota.py clue/netlist/templates/ota.spice.j2
-	$(PYTHON) -m clue.cli netlist --design design/ota.toml --out $@
+$(BUILD)/ota.spice: $(VENV)/installed design/ota.toml clue/design.py clue/netlist/jinja_ota.py clue/netlist/templates/ota.spice.j2
+	$(CLUE) netlist --design design/ota.toml --out $@
 
-$(BUILD)/ota.tcl $(BUILD)/ota.layout.json &: design/ota.toml clue/design.py clue/layout/ota.py clue/layout/geometry.py
-	$(PYTHON) -m clue.cli layout --design design/ota.toml --out $(BUILD)/ota.tcl --declared $(BUILD)/ota.layout.json
+$(BUILD)/ota.tcl $(BUILD)/ota.layout.json &: $(VENV)/installed design/ota.toml clue/design.py clue/layout/ota.py clue/layout/geometry.py
+	$(CLUE) layout --design design/ota.toml --out $(BUILD)/ota.tcl --declared $(BUILD)/ota.layout.json
 
 # Magic reports a bad command and goes on, so the script ends by checking its own cell
 $(BUILD)/ota.gds: $(BUILD)/ota.tcl
@@ -25,6 +37,22 @@ $(BUILD)/ota.gds: $(BUILD)/ota.tcl
 	(cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) ota.tcl > magic.log 2>&1) || { tail -20 $(BUILD)/magic.log; exit 1; }
 	! grep -iE "cannot be parsed|unrecognized|unknown|no such|not found|error" $(BUILD)/magic.log
 	test -s $@
+
+# Device sweeps: 30 ngspice runs, one per device, process and temperature
+tables: $(TABLES)/done
+
+$(TABLES)/done: $(VENV)/installed clue/devices/sweep.py
+	rm -rf $(TABLES)
+	$(CLUE) sweep --out $(TABLES)
+	touch $@
+
+devices-doc: $(TABLES)/done
+	$(CLUE) devices-doc --tables $(TABLES) --out doc/devices.md --plots doc/devices
+
+# The committed page must be the one that the sweeps give
+check-devices-doc: $(TABLES)/done
+	$(CLUE) devices-doc --tables $(TABLES) --out build/devices-doc/devices.md --plots build/devices-doc/devices
+	diff -u doc/devices.md build/devices-doc/devices.md
 
 signoff: netlist layout
 	@echo "== signoff run signoff/ota.toml"
@@ -34,7 +62,7 @@ unit: netlist layout
 	@echo "== unit tests"
 	$(PYTHON) -m pytest -q
 
-test: unit signoff
+test: unit check-devices-doc signoff
 
 clean:
 	rm -rf build

@@ -4,6 +4,8 @@ import argparse
 import sys
 
 from clue.design import DesignError
+from clue.devices.sweep import SweepError
+from clue.devices.tables import TableError
 
 
 def netlist(args):
@@ -18,6 +20,35 @@ def layout(args):
 
     script, declaration = ota.write(args.design, args.out, args.declared)
     print(f"clue layout: wrote {script} and {declaration}")
+
+
+def sweep(args):
+    from clue.devices import sweep as device_sweep
+
+    corners = None
+    if args.corner:
+        known = {corner.name: corner for corner in device_sweep.all_corners()}
+        unknown = [name for name in args.corner if name not in known]
+        if unknown:
+            raise device_sweep.SweepError(f"unknown corner {', '.join(unknown)}; names look like nfet_tt_m40c")
+        corners = [known[name] for name in args.corner]
+    device_sweep.run(args.out, jobs=args.jobs, corners=corners)
+
+
+def table_slice(args):
+    from clue.devices import tables
+
+    table = tables.load(args.table)
+    command = " ".join(["clue", "slice"] + args.words)
+    tables.write_slice(table, args.out, args.l, args.vsb, args.vds, args.vgs, command)
+    print(f"clue slice: wrote {args.out}")
+
+
+def devices_doc(args):
+    from clue.devices import report
+
+    path = report.write(args.tables, args.out, args.plots)
+    print(f"clue devices-doc: wrote {path} and its plots in {args.plots}")
 
 
 def main(argv=None):
@@ -35,10 +66,32 @@ def main(argv=None):
     command.add_argument("--declared", default="build/ota/ota.layout.json")
     command.set_defaults(run=layout)
 
+    command = commands.add_parser("sweep", help="sweep both 5 V devices over process and temperature")
+    command.add_argument("--out", default="build/tables")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    command.add_argument("--corner", nargs="+", help="only these runs, such as nfet_tt_27c")
+    command.set_defaults(run=sweep)
+
+    command = commands.add_parser("slice", help="write part of a sweep table for the unit tests")
+    command.add_argument("--table", required=True)
+    command.add_argument("--l", type=float, required=True)
+    command.add_argument("--vsb", type=float, nargs="+", required=True)
+    command.add_argument("--vds", type=float, nargs="+", required=True)
+    command.add_argument("--vgs", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
+    command.add_argument("--out", required=True)
+    command.set_defaults(run=table_slice)
+
+    command = commands.add_parser("devices-doc", help="write doc/devices.md and its plots from the sweep tables")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="doc/devices.md")
+    command.add_argument("--plots", default="doc/devices")
+    command.set_defaults(run=devices_doc)
+
     args = parser.parse_args(argv)
+    args.words = list(argv if argv is not None else sys.argv[1:])[1:]
     try:
         args.run(args)
-    except DesignError as error:
+    except (DesignError, SweepError, TableError) as error:
         print(f"clue {args.command}: {error}", file=sys.stderr)
         return 2
     return 0

@@ -1,0 +1,1 @@
+"""Device sweeps and gm/ID tables of the kit's 5 V devices."""

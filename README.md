@@ -11,13 +11,13 @@ make         # build the OTA's netlist and layout and sign it off
 make test    # run the unit tests and the sign-off
 ```
 
-`make` writes the netlist (build/ota/ota.spice), the Magic script and its layout (build/ota/ota.tcl, build/ota/ota.gds) and runs `signoff run signoff/ota.toml`. A block is signed off only when the last line of that run reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending, the list of open items, which CI prints.
+`make` first makes the project's venv (.venv, with every Python package that clue needs), then writes the netlist (build/ota/ota.spice), the Magic script and its layout (build/ota/ota.tcl, build/ota/ota.gds) and runs `signoff run signoff/ota.toml`. `make test` also sweeps both 5 V devices (build/tables) and checks that doc/devices.md is the page that the sweeps give. A block is signed off only when the last line of that run reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending, the list of open items, which CI prints.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 with Jinja2 and pytest | the `clue` package and its tests (`pip install -e ".[test]"`) |
+| Python 3.11 | the `clue` package and its tests, in a venv that `make` fills with Jinja2, NumPy, Matplotlib and pytest |
 | ngspice | every bench and the tests that simulate |
 | Magic with the sky130A kit | the layout, from its device generators, in batch mode |
 | netgen | LVS, run by `signoff` |
@@ -30,6 +30,8 @@ The kit is read from `$PDK_ROOT` (default /opt/pdk).
 
 | Command | Writes |
 |---|---|
+| `clue sweep` (`make tables`) | build/tables/*.csv, the ngspice sweeps of both 5 V devices at five processes and three temperatures |
+| `clue devices-doc` (`make devices-doc`) | doc/devices.md, KN, KP and VTH at every process and temperature, with gm/ID plots |
 | `clue netlist` | build/ota/ota.spice from design/ota.toml |
 | `clue layout` | build/ota/ota.tcl, the batch Magic script, and build/ota/ota.layout.json, which declares its guard rings and dummies |
 | `make layout` | build/ota/ota.gds, by running the script in Magic with the kit's magicrc |
