@@ -192,7 +192,11 @@ def run_corner(corner, out, library):
     return path, time.monotonic() - start
 
 
-def run(out, jobs=None, corners=None, pdk_root=None, report=print):
+def say(text):
+    print(text, flush=True)
+
+
+def run(out, jobs=None, corners=None, pdk_root=None, report=say):
     out = Path(out)
     out.mkdir(parents=True, exist_ok=True)
     library = kit_library(pdk_root)
