@@ -8,7 +8,8 @@ VENV := .venv
 PYTHON := $(VENV)/bin/python
 CLUE := $(PYTHON) -m clue.cli
 
-.PHONY: all venv netlist layout tables devices-doc check-devices-doc signoff test unit clean
+.PHONY: all venv netlist layout tables devices-doc check-devices-doc size check-sizing check-prediction \
+	prediction-doc check-slewing check-offset signoff test unit clean
 
 all: signoff
 
@@ -54,6 +55,28 @@ check-devices-doc: $(TABLES)/done
 	$(CLUE) devices-doc --tables $(TABLES) --out build/devices-doc/devices.md --plots build/devices-doc/devices
 	diff -u doc/devices.md build/devices-doc/devices.md
 
+# Sizing: the eight steps, the gm/ID correction and the offset budget
+size: $(TABLES)/done
+	$(CLUE) size --out design/ota.toml --square-law build/sizing/square_law.toml
+
+# The committed sizes must be the tool's own
+check-sizing: $(TABLES)/done
+	$(CLUE) size --out build/sizing/ota.toml --square-law build/sizing/square_law.toml
+	diff -u design/ota.toml build/sizing/ota.toml
+
+check-prediction: $(TABLES)/done
+	$(CLUE) check-prediction --out build/prediction --doc build/prediction/prediction.md
+	diff -u doc/prediction.md build/prediction/prediction.md
+
+prediction-doc: $(TABLES)/done
+	$(CLUE) check-prediction --out build/prediction --doc doc/prediction.md
+
+check-slewing: $(VENV)/installed
+	$(CLUE) check-slewing --design design/ota.toml --out build/slewing
+
+check-offset: $(TABLES)/done
+	$(CLUE) check-offset --design design/ota.toml --out build/offset
+
 signoff: netlist layout
 	@echo "== signoff run signoff/ota.toml"
 	signoff run signoff/ota.toml
@@ -62,7 +85,7 @@ unit: netlist layout
 	@echo "== unit tests"
 	$(PYTHON) -m pytest -q
 
-test: unit check-devices-doc signoff
+test: unit check-devices-doc check-sizing check-prediction check-slewing check-offset signoff
 
 clean:
 	rm -rf build

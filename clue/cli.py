@@ -6,6 +6,8 @@ import sys
 from clue.design import DesignError
 from clue.devices.sweep import SweepError
 from clue.devices.tables import TableError
+from clue.sizing.targets import SizingError
+from clue.spice import SpiceError
 
 
 def netlist(args):
@@ -51,6 +53,31 @@ def devices_doc(args):
     print(f"clue devices-doc: wrote {path} and its plots in {args.plots}")
 
 
+def size(args):
+    from clue.sizing import run as sizing
+
+    written = sizing.size(args.targets, args.tables, args.out, args.square_law)
+    print(f"clue size: wrote {' and '.join(str(path) for path in written)}")
+
+
+def check_prediction(args):
+    from clue.sizing import study
+
+    return study.run(args.targets, args.tables, args.out, args.misses, args.doc)
+
+
+def check_slewing(args):
+    from clue.sizing import slewing
+
+    return slewing.run(args.design, args.out)
+
+
+def check_offset(args):
+    from clue.sizing import offset
+
+    return offset.check(args.design, args.tables, args.targets, args.out, args.samples)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="clue", description="Size, netlist and lay out analog cells on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -87,14 +114,42 @@ def main(argv=None):
     command.add_argument("--plots", default="doc/devices")
     command.set_defaults(run=devices_doc)
 
+    command = commands.add_parser("size", help="size the OTA by the eight steps and the gm/ID correction")
+    command.add_argument("--targets", default="design/ota_targets.toml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="design/ota.toml")
+    command.add_argument("--square-law", default="build/sizing/square_law.toml")
+    command.set_defaults(run=size)
+
+    command = commands.add_parser("check-prediction", help="both sizings against the ngspice operating point at tt")
+    command.add_argument("--targets", default="design/ota_targets.toml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/prediction")
+    command.add_argument("--misses", default="tests/cases/prediction_misses.txt")
+    command.add_argument("--doc", default="build/prediction/prediction.md")
+    command.set_defaults(run=check_prediction)
+
+    command = commands.add_parser("check-slewing", help="I6 and I7 while the follower slews, at three corners")
+    command.add_argument("--design", default="design/ota.toml")
+    command.add_argument("--out", default="build/slewing")
+    command.set_defaults(run=check_slewing)
+
+    command = commands.add_parser("check-offset", help="the offset budget against a Monte Carlo run of the schematic")
+    command.add_argument("--design", default="design/ota.toml")
+    command.add_argument("--targets", default="design/ota_targets.toml")
+    command.add_argument("--tables", default="build/tables")
+    command.add_argument("--out", default="build/offset")
+    command.add_argument("--samples", type=int, default=200)
+    command.set_defaults(run=check_offset)
+
     args = parser.parse_args(argv)
     args.words = list(argv if argv is not None else sys.argv[1:])[1:]
     try:
-        args.run(args)
-    except (DesignError, SweepError, TableError) as error:
+        status = args.run(args)
+    except (DesignError, SweepError, TableError, SizingError, SpiceError) as error:
         print(f"clue {args.command}: {error}", file=sys.stderr)
         return 2
-    return 0
+    return status or 0
 
 
 if __name__ == "__main__":

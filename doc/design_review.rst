@@ -38,27 +38,38 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - No step sizes the devices for the 3 mV offset row; the load devices
        carry most of the offset.
      - high
-     - Not built yet: the offset budget comes with the sizing tool, and the
-       offset bench with its 30 mismatch samples is not written.
-     - open (ota:spec:offset_sigma and clue:procedure in signoff/pending)
+     - The offset budget of ``clue size`` works out sigma from the kit's
+       matching coefficients and the gm ratios and would lengthen the pair
+       with the largest share at constant W/L; the corrected sizes give
+       1.94 mV against the 2.2 mV budget, and 200 mismatch samples of the
+       schematic give 2.01 mV. The offset bench with its 30 samples on the
+       extracted netlist is not written.
+     - tests/test_sizing.py (``test_budget_against_a_hand_calculation``,
+       ``test_growth_takes_the_greatest_share``); ``make check-offset``;
+       the offset row is open (ota:spec:offset_sigma).
    * - R3
      - The tail sized at ff and -40 C leaves M3 in triode at an input of
        1.4 V at ss and 125 C.
      - high
-     - The first cut gives M3 a VDSAT of about 0.2 V at tt, so that it keeps
-       its margin at ss and 125 C; the sizing tool will size it there.
+     - The gm/ID correction sizes M3 for a 1.30 V floor at each of the five
+       corners, with VGS1 at the pair's real source voltage and the 50 mV
+       margin on M3, and keeps the widest. The floor binds at ss and
+       -40 C, not at ss and 125 C as the finding expected, because the
+       threshold of M1 is 0.2 V higher there.
      - the op row on the extracted netlist at 1.4 V and all five corners,
-       including ss_3v0_m40c; the tool's own sizing is open.
+       including ss_3v0_m40c.
    * - R4
      - The cascode bias ignores the body effect of M6 to M9, which sit 0.2 V
        to 0.3 V off their body, so M4 and M5 lose their margin.
      - high
-     - The first cut sets the reduced-aspect diodes MB5 and MB7 by schematic
-       runs at tt, ss and ff and at -40 C and 125 C, and widens M6 and M7 so
-       that the margin left in the 0.6 V above the output is larger. The VSB
-       tables come with the device sweeps.
-     - the op row on the extracted netlist at all five corners; the test that
-       the tables hold VSB is open (clue:sweeps).
+     - The sweeps carry VSB from 0 V to 1.0 V. ``clue size`` sizes MB5 and
+       MB7 from the tables, with the body effect of M7 and M9, for the
+       greatest least margin of both devices of each stack over the five
+       corners (75 mV and 70 mV by the tables). Fingers are 10 um wide, the
+       swept width, because a narrower finger falls in another model bin
+       and the tables then misjudge VSG7 by about 15 mV.
+     - the op row on the extracted netlist at all five corners;
+       tests/test_tables.py (``test_tables_hold_the_body_axis``).
    * - R5
      - Diode references sit at 1.0 V to 1.2 V while their copies run at 0.2 V
        to 0.6 V, so I3 and I4 come out 10 % to 25 % low and the cascode
@@ -67,10 +78,14 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - VPB1 comes from the wide-swing reference, with MB3 under MB8; MB8 is
        two units of the M6 size, so that MB3 runs near the VSD of M4. M3,
        MB1, M4, M5 and MB3 have L = 2 um, and I3 and I4 are whole units.
+       ``clue check-prediction`` holds I3, I4 and I6 within 10 % on the
+       corrected sizes (1.2 %, 1.0 % and 2.2 %), and ``clue check-slewing``
+       finds the starved cascode at 39 % to 46 % of its quiescent current
+       while the output slews at three corners.
      - tests/test_netlist.py (``test_wide_swing_reference_sits_under_mb8``,
-       ``test_tail_current_is_nine_reference_units``) and
-       tests/test_design.py (``test_long_devices_keep_two_microns``);
-       check-prediction and check-slewing are open.
+       ``test_tail_current_is_nine_reference_units``),
+       tests/test_design.py (``test_long_devices_keep_two_microns``),
+       ``make check-prediction`` and ``make check-slewing``.
    * - R6
      - A tail-halved fault planted in the unit that M3 shares with MB1 scales
        the whole bias network and leaves I3 unchanged.
@@ -83,8 +98,12 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - The gm/ID correction erases a swap of KN and KP, so the prediction
        check cannot see it after correction.
      - medium
-     - Not built yet: the prediction check comes with the sizing tool.
-     - open (clue:prediction, clue:fault:kn-kp-swapped)
+     - ``clue check-prediction`` runs the square-law sizes and the corrected
+       sizes and fails when either run misses. The swap shows in the
+       square-law run, where M4 to M11 miss their claimed VDSAT by 37 % to
+       48 %.
+     - the kn_kp_swapped fault entry of signoff/ota.toml
+       (``make check-prediction``); tests/test_sizing.py.
    * - R8
      - The CI budget does not close on 2 cores on paper.
      - medium
@@ -94,8 +113,9 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - The UGB at the slow corner was sized for 3 pF while the output node
        carries about 3.4 pF.
      - medium
-     - The first cut keeps M1 and M2 at 80/1 um, sized for the larger load;
-       the sizing tool will set GB at ss and 125 C.
+     - The gm/ID correction sizes M1 for 25 MHz into 3.4 pF at each corner
+       and keeps the widest, which is ss and 125 C (69 um, rounded to
+       80 um).
      - the ugb row on the extracted netlist at ss_3v0_125c.
    * - R10
      - MB6, a pfet, was placed in an NMOS row.

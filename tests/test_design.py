@@ -70,18 +70,18 @@ def test_unknown_device_fails(tmp_path):
 
 
 def test_width_just_under_the_kit_minimum_fails(changed_design):
-    path = changed_design("MB7", "w = 3.0", "w = 0.41")
+    path = changed_design("MB7", "w", "0.41")
     with pytest.raises(design.DesignError, match="under the kit"):
         design.load(path)
 
 
 def test_width_at_the_kit_minimum_loads(changed_design):
-    path = changed_design("MB7", "w = 3.0", "w = 0.42")
+    path = changed_design("MB7", "w", "0.42")
     assert design.load(path)["MB7"].w == 0.42
 
 
 def test_fractional_unit_count_fails(changed_design):
-    path = changed_design("M3", "units = 9", "units = 4.5")
+    path = changed_design("M3", "units", "4.5")
     with pytest.raises(design.DesignError, match="whole number"):
         design.load(path)
 

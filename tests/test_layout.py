@@ -55,9 +55,9 @@ def order(drawing, a, b, y=None):
 
 
 def test_folding_sources_and_mirror_interleave_abba(built):
-    _, drawing, _ = built
-    assert order(drawing, "M4", "M5") == "ABBA" * 6
-    assert order(drawing, "M10", "M11") == "ABBA" * 4
+    design, drawing, _ = built
+    for first, second in (("M4", "M5"), ("M10", "M11")):
+        assert order(drawing, first, second) == "ABBA" * (design[first].units // 2)
 
 
 def test_input_pair_is_a_common_centroid_quad(built):
@@ -151,7 +151,7 @@ def test_span_with_no_free_track_fails():
 
 
 def test_quad_needs_four_units_per_side(changed_design):
-    path = changed_design("M1", "units = 4", "units = 3")
+    path = changed_design("M1", "units", "3")
     with pytest.raises(geometry.LayoutError, match="multiple of four"):
         ota.build(design.load(path))
 

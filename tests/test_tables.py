@@ -255,7 +255,7 @@ def test_missing_file_fails(tmp_path):
 
 
 def test_tables_hold_the_body_axis():
-    assert BODY == (0.0, 0.2, 0.4, 0.6)
+    assert BODY == (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
     assert "vsb" in COLUMNS
     assert list(tables.load(NFET).body) == [0.0, 0.2, 0.4]
 
@@ -273,3 +273,33 @@ def test_extreme_of_a_tie_or_of_nothing_fails():
         extreme({"a": 1.0, "b": 1.0, "c": 0.5}, greatest=True)
     with pytest.raises(TableError, match="no values"):
         extreme({}, greatest=False)
+
+
+# Inverse lookups
+
+def test_current_and_vdsat_lookups_return_the_vgs_they_came_from():
+    table = tables.load(NFET)
+    point = table.point(1.0, 1.1, 0.9, 0.2)
+    by_current = table.at_current(1.0, point.id_w, 0.9, 0.2)
+    by_vdsat = table.at_vdsat(1.0, point["vdsat"], 0.9, 0.2)
+    print(f"VGS 1.1 V: by ID/W {by_current.vgs:.4f} V, by VDSAT {by_vdsat.vgs:.4f} V")
+    assert by_current.vgs == pytest.approx(1.1, abs=0.002)
+    assert by_vdsat.vgs == pytest.approx(1.1, abs=0.005)
+
+
+def test_diode_settles_where_vds_equals_vgs():
+    table = tables.load(NFET)
+    point = table.point(1.0, 0.9, 0.9, 0.0)
+    diode = table.diode(1.0, point.id_w)
+    assert diode.vgs == pytest.approx(0.9, abs=0.002) and diode.vds == pytest.approx(diode.vgs, abs=1e-3)
+
+
+@pytest.mark.parametrize("lookup, words", [
+    (lambda table: table.at_current(1.0, 1e-3, 0.9, 0.2), "ID/W = 0.001 A/um is outside"),
+    (lambda table: table.at_current(1.0, 1e-15, 0.9, 0.2), "ID/W = 1e-15 A/um is outside"),
+    (lambda table: table.at_vdsat(1.0, 2.0, 0.9, 0.2), "VDSAT = 2 V is outside"),
+    (lambda table: table.diode(1.0, table.point(1.0, 1.4, 1.0, 0.0).id_w), "VDS = 1.4"),
+])
+def test_inverse_lookups_outside_the_sweep_fail(lookup, words):
+    with pytest.raises(TableError, match=f"nfet_tt_27c_slice.csv: {words}"):
+        lookup(tables.load(NFET))

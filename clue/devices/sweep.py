@@ -18,7 +18,8 @@ TEMPERATURES = (-40, 27, 125)
 
 WIDTH = 10.0
 LENGTHS = (0.5, 0.8, 1.0, 2.0, 4.0, 8.0)
-BODY = (0.0, 0.2, 0.4, 0.6)
+# VSB reaches 1.0 V for the input pair, whose source sits up to 0.8 V above its body at VDD/2
+BODY = (0.0, 0.2, 0.4, 0.6, 0.8, 1.0)
 GATE_STEP = 0.01
 GATE_MAX = 3.3
 

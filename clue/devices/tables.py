@@ -169,6 +169,47 @@ class Table:
             vgs = self.gates[peak + step - 1] + fraction * (self.gates[peak + step] - self.gates[peak + step - 1])
         return self._at(curves, vgs, l, vds, vsb)
 
+    def _crossing(self, curve, target, start, what, l, vds, vsb):
+        """The VGS at which a rising curve first reaches target, at or above index start."""
+        rising = curve[start:]
+        if not (rising[0] <= target <= rising[-1]):
+            raise TableError(f"{self.path}: {what} is outside {rising[0]:.4g} to {rising[-1]:.4g} "
+                             f"at L = {l:g} um, VDS = {vds:g} V, VSB = {vsb:g} V")
+        step = int(np.argmax(rising >= target))
+        if step == 0:
+            return float(self.gates[start])
+        below, above = rising[step - 1], rising[step]
+        low_gate, high_gate = self.gates[start + step - 1], self.gates[start + step]
+        return float(low_gate + (target - below) / (above - below) * (high_gate - low_gate))
+
+    def at_current(self, l, id_w, vds, vsb=0.0):
+        """The device at the VGS that gives this drain current per um of width."""
+        curves = self.curves(l, vds, vsb)
+        current = np.maximum(curves["id"], 1e-30)
+        target = id_w * self.width
+        # ID rises with VGS; the log keeps the search even over decades
+        vgs = self._crossing(np.log(current), math.log(target), 0, f"ID/W = {id_w:.4g} A/um", l, vds, vsb)
+        return self._at(curves, vgs, l, vds, vsb)
+
+    def at_vdsat(self, l, vdsat, vds, vsb=0.0):
+        """The device at the VGS above the gm/ID peak where VDSAT reaches this value."""
+        curves = self.curves(l, vds, vsb)
+        with np.errstate(divide="ignore", invalid="ignore"):
+            ratio = np.where(curves["id"] > 0, curves["gm"] / curves["id"], -np.inf)
+        start = int(np.argmax(ratio))
+        vgs = self._crossing(curves["vdsat"], vdsat, start, f"VDSAT = {vdsat:g} V", l, vds, vsb)
+        return self._at(curves, vgs, l, vds, vsb)
+
+    def diode(self, l, id_w, vsb=0.0, tries=50):
+        """A diode-connected device, VDS = VGS, at this current per um of width."""
+        vds = float(np.clip(1.0, self.drain[0], self.drain[-1]))
+        for _ in range(tries):
+            point = self.at_current(l, id_w, vds, vsb)
+            if abs(point.vgs - vds) < 1e-4:
+                return point
+            vds = point.vgs
+        raise TableError(f"{self.path}: the diode at ID/W = {id_w:.4g} A/um did not settle in {tries} tries")
+
     def fit_k(self, l, vds, vsb=0.0, overdrive=(0.15, 0.35)):
         """Fit ID = K/2 (W/L) (VGS - VTH)^2 over the overdrive range; return K in A/V^2 and VTH."""
         curves = self.curves(l, vds, vsb)

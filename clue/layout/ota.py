@@ -121,13 +121,13 @@ def floorplan(design):
         if d[name].units % 4:
             raise LayoutError(f"{name} needs a multiple of four units for the common-centroid quad")
 
-    # Row 1: folding sources and the PMOS bias devices
+    # Row 1: folding sources, and below the tap strip the PMOS bias devices, which keeps the
+    # folding line within the block's width
     folding = interdigitate(bank(d["M4"], "VDD", "FOLDA", "VPB1"), bank(d["M5"], "VDD", "FOLDB", "VPB1"))
     row1 = Row(1, "pfet", [
-        Line("1a", bank(d["MB3"], "VDD", "NB38", "VPB1")
-             + grouped([dummy(d["M4"], "DUMMY_1L")] + folding + [dummy(d["M5"], "DUMMY_1R")], "M4M5")
-             + bank(d["MB6"], "VDD", "VNB2", "VPB1")),
-        Line("1b", bank(d["MB5"], "VDD", "VPB2", "VPB2") + bank(d["MB8"], "NB38", "VPB1", "VPB2"), lane="bottom"),
+        Line("1a", grouped([dummy(d["M4"], "DUMMY_1L")] + folding + [dummy(d["M5"], "DUMMY_1R")], "M4M5")),
+        Line("1b", bank(d["MB3"], "VDD", "NB38", "VPB1") + bank(d["MB8"], "NB38", "VPB1", "VPB2")
+             + bank(d["MB5"], "VDD", "VPB2", "VPB2") + bank(d["MB6"], "VDD", "VNB2", "VPB1"), lane="bottom"),
     ], split=True)
 
     # Row 2: PMOS cascodes, mirrored

@@ -1,0 +1,258 @@
+"""The gm/ID correction: each width from the sweep tables, at the corner that binds it."""
+
+import math
+from dataclasses import replace
+
+import numpy as np
+
+from clue.devices.tables import TableError
+from clue.sizing.folded_cascode import (
+    Result, Sized, WIDTH_GRID, bias_units, currents, finger_units, headroom, order, to_devices,
+)
+from clue.sizing.targets import SizingError
+
+# Process, temperature and supply of the sign-off corners and the crossings of the ranges
+CORNERS = (("tt", 27, 3.3), ("ss", 125, 3.0), ("ff", -40, 3.6), ("ss", -40, 3.0), ("ff", 125, 3.0))
+TRIES = 60
+
+
+def binding(widths):
+    """The corner that needs the widest device, and that width; the first of equals wins."""
+    if not widths:
+        raise SizingError("no corner to choose from")
+    corner = max(widths, key=lambda key: widths[key])
+    return corner, widths[corner]
+
+
+def corner_name(corner):
+    process, temp, _ = corner
+    return f"{process} {temp} C"
+
+
+def settle(step, start, what):
+    """Repeat value = step(value) until it moves by less than 0.1 mV."""
+    value = start
+    for _ in range(TRIES):
+        new = step(value)
+        if abs(new - value) < 1e-4:
+            return new
+        value = new
+    raise SizingError(f"{what} did not settle in {TRIES} tries")
+
+
+def inside(step, start, room, what):
+    """Settle the voltage across the lower device of a stack; None when it leaves the room of the stack."""
+    value = start
+    for _ in range(TRIES):
+        if not 0.1 <= value <= room - 0.1:
+            return None
+        new = step(value)
+        if abs(new - value) < 1e-4:
+            return new if 0.1 <= new <= room - 0.1 else None
+        value = new
+    raise SizingError(f"{what} did not settle in {TRIES} tries")
+
+
+class Correction:
+    def __init__(self, tables, targets):
+        self.tables = tables
+        self.targets = targets
+        self.widths = {}
+        tail_units, fold_units = currents(targets)
+        self.i3 = tail_units * targets.ibias
+        self.i4 = fold_units * targets.ibias
+        self.quiescent = self.i4 - self.i3 / 2
+        self.tail_units = tail_units
+        self.fold_units = fold_units
+        self.vsd_top, self.vds_bottom = headroom(targets)
+        # Each output device sits at its saturation voltage plus the margin
+        self.top = self.vsd_top + targets.margin
+        self.bottom = self.vds_bottom + targets.margin
+
+    def table(self, device, corner):
+        process, temp, _ = corner
+        return self.tables.get(device, process, temp)
+
+    # Input pair and tail
+
+    def pair_width(self, corner):
+        """M1 for gm1 at the corner, with its source where the follower at VDD/2 puts it."""
+        _, _, vdd = corner
+        table = self.table("nfet", corner)
+        gm1 = 2 * math.pi * self.targets.gb * self.targets.load
+        gm_id = gm1 / (self.i3 / 2)
+        fold = vdd - self.top
+        length = self.targets.length("M1")
+        found = {}
+
+        def step(source):
+            found["point"] = table.at_gm_id(length, gm_id, fold - source, source)
+            return vdd / 2 - found["point"].vgs
+
+        settle(step, 0.4, f"the source of M1 at {corner_name(corner)}")
+        return (self.i3 / 2) / found["point"].id_w
+
+    def tail_width(self, corner, pair_width):
+        """M3 for the input floor: VGS1 at the floor plus VDSAT3 and the margin."""
+        _, _, vdd = corner
+        nfet = self.table("nfet", corner)
+        fold = vdd - self.top
+        length = self.targets.length("M1")
+        id_w = (self.i3 / 2) / pair_width
+
+        def step(source):
+            return self.targets.vin_min - nfet.at_current(length, id_w, fold - source, source).vgs
+
+        tail = settle(step, 0.3, f"the tail node at the floor at {corner_name(corner)}")
+        vdsat = tail - self.targets.margin
+        if vdsat <= 0.05:
+            raise SizingError(f"at {corner_name(corner)} VGS1 leaves {tail:.3f} V for M3 at the "
+                              f"{self.targets.vin_min} V floor")
+        return self.i3 / nfet.at_vdsat(self.targets.length("M3"), vdsat, tail, 0.0).id_w
+
+    # Output branches
+
+    def saturation_width(self, name, device, corner, vdsat, vds, vsb, current):
+        point = self.table(device, corner).at_vdsat(self.targets.length(name), vdsat, vds, vsb)
+        return current / point.id_w
+
+    def main_devices(self):
+        """Every device but the cascode diodes, each from the corner that binds it."""
+        t = self.targets
+        chosen = {}
+
+        def bind(name, width_at):
+            widths = {}
+            for corner in CORNERS:
+                widths[corner] = width_at(corner)
+            corner, width = binding(widths)
+            chosen[name] = corner
+            self.widths[name] = widths
+            return width
+
+        pair = bind("M1", self.pair_width)
+        tail = bind("M3", lambda corner: self.tail_width(corner, pair))
+        # Departs: like the paper, M6 to M11 are sized for I4, the current they carry while slewing
+        fold = bind("M4", lambda corner: self.saturation_width("M4", "pfet", corner, self.vsd_top,
+                                                                self.top, 0.0, self.i4))
+        cascode_p = bind("M6", lambda corner: self.saturation_width("M6", "pfet", corner, self.vsd_top,
+                                                                     self.top, self.top, self.i4))
+        cascode_n = bind("M8", lambda corner: self.saturation_width("M8", "nfet", corner, self.vds_bottom,
+                                                                     self.bottom, self.bottom, self.i4))
+        mirror = bind("M10", lambda corner: self.saturation_width("M10", "nfet", corner, self.vds_bottom,
+                                                                   self.bottom, 0.0, self.i4))
+
+        def fingers(name, width, even=False):
+            units, rounded = finger_units(width, even)
+            return rounded, t.length(name), units
+
+        gm1 = 2 * math.pi * t.gb * t.load
+        devices = {
+            "M1": Sized("M1", pair, t.length("M1"), t.units["M1"], self.i3 / 2,
+                        f"gm1 = {gm1 * 1e6:.0f} uS at {corner_name(chosen['M1'])}"),
+            "M3": Sized("M3", tail, t.length("M3"), self.tail_units, self.i3,
+                        f"input floor {t.vin_min} V at {corner_name(chosen['M3'])}"),
+            "M4": Sized("M4", fold, t.length("M4"), self.fold_units, self.i4,
+                        f"VDSAT {self.vsd_top:.3f} V at {corner_name(chosen['M4'])}"),
+            "M6": Sized("M6", *fingers("M6", cascode_p), self.quiescent,
+                        f"VDSAT {self.vsd_top:.3f} V at I4, {corner_name(chosen['M6'])}"),
+            "M8": Sized("M8", *fingers("M8", cascode_n), self.quiescent,
+                        f"VDSAT {self.vds_bottom:.3f} V at I4, {corner_name(chosen['M8'])}"),
+            "M10": Sized("M10", *fingers("M10", mirror, even=True), self.quiescent,
+                         f"VDSAT {self.vds_bottom:.3f} V at I4, {corner_name(chosen['M10'])}"),
+        }
+        return devices
+
+    # Cascode diodes
+
+    def top_margins(self, corner, devices, diode_width):
+        """Margins of M5 and M7 with VPB2 from MB5, M7's output at VDD - (VDD - vout_max)."""
+        pfet = self.table("pfet", corner)
+        room = self.targets.vdd - self.targets.vout_max
+        vsg = pfet.diode(self.targets.length("MB5"), self.targets.ibias / diode_width).vgs
+        cascode = devices["M7"]
+        source = devices["M5"]
+
+        def cascode_at(vsd5):
+            return pfet.at_current(cascode.l, self.quiescent / cascode.total_width, room - vsd5, vsd5)
+
+        vsd5 = inside(lambda vsd5: vsg - cascode_at(vsd5).vgs, 0.3, room, f"VSD5 at {corner_name(corner)}")
+        if vsd5 is None:
+            return -1.0, -1.0
+        fold = pfet.at_current(source.l, self.i4 / source.total_width, vsd5, 0.0)
+        return vsd5 - fold["vdsat"], room - vsd5 - cascode_at(vsd5)["vdsat"]
+
+    def bottom_margins(self, corner, devices, diode_width):
+        """Margins of M11 and M9 with VNB2 from MB7, M9's output at vout_min."""
+        nfet = self.table("nfet", corner)
+        room = self.targets.vout_min - self.targets.vss
+        vgs = nfet.diode(self.targets.length("MB7"), self.targets.ibias / diode_width).vgs
+        cascode = devices["M9"]
+        mirror = devices["M11"]
+
+        def cascode_at(vds11):
+            return nfet.at_current(cascode.l, self.quiescent / cascode.total_width, room - vds11, vds11)
+
+        vds11 = inside(lambda vds11: vgs - cascode_at(vds11).vgs, 0.25, room, f"VDS11 at {corner_name(corner)}")
+        if vds11 is None:
+            return -1.0, -1.0
+        mirror_point = nfet.at_current(mirror.l, self.quiescent / mirror.total_width, vds11, 0.0)
+        return vds11 - mirror_point["vdsat"], room - vds11 - cascode_at(vds11)["vdsat"]
+
+    def diode_width(self, margins, what):
+        """The width whose least margin over the corners is greatest."""
+        def least(width):
+            try:
+                return min(min(margins(corner, width)) for corner in CORNERS)
+            except TableError:
+                return -1.0
+
+        coarse = np.geomspace(0.5, 40.0, 60)
+        scores = [least(width) for width in coarse]
+        best = int(np.argmax(scores))
+        low, high = coarse[max(best - 1, 0)], coarse[min(best + 1, len(coarse) - 1)]
+        fine = np.arange(math.floor(low / WIDTH_GRID), math.ceil(high / WIDTH_GRID) + 1) * WIDTH_GRID
+        fine = fine[fine >= 0.5]
+        scores = [least(width) for width in fine]
+        best = int(np.argmax(scores))
+        if scores[best] < self.targets.margin:
+            raise SizingError(f"{what}: the best width, {fine[best]:.2f} um, leaves {scores[best] * 1000:.0f} mV, "
+                              f"under the {self.targets.margin * 1000:.0f} mV margin")
+        return round(float(fine[best]), 2), scores[best]
+
+
+def correct(tables, targets, grow=None):
+    """Size by gm/ID; grow(devices) may enlarge the loads for the offset before the diodes are sized."""
+    correction = Correction(tables, targets)
+    devices = correction.main_devices()
+    mb8_units = max(1, round(devices["M6"].units * targets.ibias / correction.quiescent))
+    devices.update(bias_units(devices, targets, mb8_units))
+    notes = []
+    if grow:
+        devices, grown = grow(correction, devices)
+        notes += grown
+    rounded = to_devices(Result("gm/ID", order({**devices, **placeholders(devices, targets)})))
+
+    p_width, p_margin = correction.diode_width(lambda corner, width: correction.top_margins(corner, rounded, width),
+                                               "MB5")
+    n_width, n_margin = correction.diode_width(lambda corner, width: correction.bottom_margins(corner, rounded, width),
+                                               "MB7")
+    devices["MB5"] = Sized("MB5", p_width, targets.length("MB5"), 1, targets.ibias,
+                           f"diode for VPB2, least margin of M5 and M7 {p_margin * 1000:.0f} mV")
+    devices["MB7"] = Sized("MB7", n_width, targets.length("MB7"), 1, targets.ibias,
+                           f"diode for VNB2, least margin of M11 and M9 {n_margin * 1000:.0f} mV")
+    for name, widths in correction.widths.items():
+        notes.append(f"{name} needs " + ", ".join(f"{width:.1f} um at {corner_name(corner)}"
+                                                   for corner, width in widths.items()))
+    gm1 = 2 * math.pi * targets.gb * targets.load
+    return Result("gm/ID", order(devices), {
+        "i3": correction.i3, "i4": correction.i4, "quiescent": correction.quiescent, "gm1": gm1,
+        "slew": correction.i3 / targets.load, "supply": correction.i3 + 2 * correction.quiescent + 4 * targets.ibias,
+        "pdiss": (targets.vdd - targets.vss) * (correction.i3 + 2 * correction.quiescent),
+    }, notes)
+
+
+def placeholders(devices, targets):
+    """Stand-ins for the diodes while the devices they bias are rounded."""
+    return {name: Sized(name, 1.0, targets.length(name), 1, targets.ibias) for name in ("MB5", "MB7")
+            if name not in devices}

@@ -1,0 +1,117 @@
+"""Sizing targets, read from design/ota_targets.toml."""
+
+import math
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+from clue.devices.sweep import LENGTHS
+
+
+class SizingError(ValueError):
+    pass
+
+
+SPECIFICATION = (
+    "slew_v_us", "load_pf", "gb_mhz", "vdd", "vss", "vout_min", "vout_max", "vin_min", "vin_max",
+    "margin_mv", "fold_ratio", "ibias_ua", "offset_mv",
+)
+LENGTH_KEYS = ("M1", "M3", "M4", "M6", "M8", "M10", "MB5", "MB7")
+UNIT_KEYS = ("M1",)
+
+
+@dataclass(frozen=True)
+class Targets:
+    path: Path
+    slew: float          # V/s
+    load: float          # F
+    gb: float            # Hz
+    vdd: float
+    vss: float
+    vout_min: float
+    vout_max: float
+    vin_min: float
+    vin_max: float
+    margin: float        # V
+    fold_ratio: float
+    ibias: float         # A
+    offset: float        # V
+    lengths: dict        # um
+    units: dict
+
+    def length(self, name):
+        """The channel length of a device, from the device that sets it for its group."""
+        return self.lengths[GROUP.get(name, name)]
+
+
+# Devices that take the length of another
+GROUP = {
+    "M2": "M1", "MB1": "M3", "MB2": "M3", "MB4": "M3", "M5": "M4", "MB3": "M4", "MB6": "M4",
+    "M7": "M6", "MB8": "M6", "M9": "M8", "M11": "M10",
+}
+
+
+def load(path):
+    path = Path(path)
+    if not path.is_file():
+        raise SizingError(f"{path}: no such targets file")
+    try:
+        data = tomllib.loads(path.read_text())
+    except tomllib.TOMLDecodeError as error:
+        raise SizingError(f"{path}: {error}") from error
+
+    numbers = {}
+    table = data.get("specification", {})
+    for key in SPECIFICATION:
+        value = table.get(key)
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise SizingError(f"{path}: specification.{key} must be a number, not {value!r}")
+        numbers[key] = float(value)
+    unknown = set(table) - set(SPECIFICATION)
+    if unknown:
+        raise SizingError(f"{path}: unknown key specification.{sorted(unknown)[0]}")
+
+    lengths = {}
+    for key in LENGTH_KEYS:
+        value = data.get("length", {}).get(key)
+        if not isinstance(value, (int, float)) or not any(math.isclose(value, swept) for swept in LENGTHS):
+            raise SizingError(f"{path}: length.{key} must be one of the swept lengths "
+                              f"{', '.join(f'{swept:g}' for swept in LENGTHS)} um, not {value!r}")
+        lengths[key] = float(value)
+    units = {}
+    for key in UNIT_KEYS:
+        value = data.get("units", {}).get(key)
+        if isinstance(value, bool) or not isinstance(value, int) or value < 1:
+            raise SizingError(f"{path}: units.{key} must be a whole number of 1 or more, not {value!r}")
+        units[key] = value
+    if units["M1"] % 4:
+        raise SizingError(f"{path}: units.M1 must be a multiple of four for the common-centroid quad")
+
+    if not numbers["vss"] < numbers["vout_min"] < numbers["vout_max"] < numbers["vdd"]:
+        raise SizingError(f"{path}: the output range must lie between vss and vdd")
+    if not numbers["vss"] < numbers["vin_min"] < numbers["vin_max"] <= numbers["vdd"]:
+        raise SizingError(f"{path}: the input range must lie between vss and vdd")
+    for key in ("slew_v_us", "load_pf", "gb_mhz", "margin_mv", "ibias_ua", "offset_mv"):
+        if numbers[key] <= 0:
+            raise SizingError(f"{path}: specification.{key} must be positive")
+    if not 1.2 <= numbers["fold_ratio"] <= 1.5:
+        raise SizingError(f"{path}: specification.fold_ratio must lie in 1.2 to 1.5, the range of step 2")
+
+    return Targets(
+        path=path,
+        slew=numbers["slew_v_us"] * 1e6,
+        load=numbers["load_pf"] * 1e-12,
+        gb=numbers["gb_mhz"] * 1e6,
+        vdd=numbers["vdd"],
+        vss=numbers["vss"],
+        vout_min=numbers["vout_min"],
+        vout_max=numbers["vout_max"],
+        vin_min=numbers["vin_min"],
+        vin_max=numbers["vin_max"],
+        margin=numbers["margin_mv"] * 1e-3,
+        fold_ratio=numbers["fold_ratio"],
+        ibias=numbers["ibias_ua"] * 1e-6,
+        offset=numbers["offset_mv"] * 1e-3,
+        lengths=lengths,
+        units=units,
+    )

@@ -11,7 +11,7 @@ make         # build the OTA's netlist and layout and sign it off
 make test    # run the unit tests and the sign-off
 ```
 
-`make` first makes the project's venv (.venv, with every Python package that clue needs), then writes the netlist (build/ota/ota.spice), the Magic script and its layout (build/ota/ota.tcl, build/ota/ota.gds) and runs `signoff run signoff/ota.toml`. `make test` also sweeps both 5 V devices (build/tables) and checks that doc/devices.md is the page that the sweeps give. A block is signed off only when the last line of that run reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending, the list of open items, which CI prints.
+`make` first makes the project's venv (.venv, with every Python package that clue needs), then writes the netlist (build/ota/ota.spice), the Magic script and its layout (build/ota/ota.tcl, build/ota/ota.gds) and runs `signoff run signoff/ota.toml`. `make test` also sweeps both 5 V devices (build/tables), checks that doc/devices.md, design/ota.toml and doc/prediction.md are what the sweeps and the sizing give, and runs the prediction, slewing and offset checks. A block is signed off only when the last line of that run reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending, the list of open items, which CI prints.
 
 ## Tools
 
@@ -32,6 +32,10 @@ The kit is read from `$PDK_ROOT` (default /opt/pdk).
 |---|---|
 | `clue sweep` (`make tables`) | build/tables/*.csv, the ngspice sweeps of both 5 V devices at five processes and three temperatures |
 | `clue devices-doc` (`make devices-doc`) | doc/devices.md, KN, KP and VTH at every process and temperature, with gm/ID plots |
+| `clue size` (`make size`) | design/ota.toml, by the eight steps of the folded-cascode procedure, the gm/ID correction and the offset budget, from design/ota_targets.toml and the sweeps |
+| `clue check-prediction` (`make check-prediction`) | both sizings against the ngspice operating point at tt, and doc/prediction.md (`make prediction-doc`) |
+| `clue check-slewing` (`make check-slewing`) | nothing; fails when a cascode of the output branches starves while the follower slews |
+| `clue check-offset` (`make check-offset`) | nothing; fails when the offset budget and 200 mismatch samples of the schematic disagree |
 | `clue netlist` | build/ota/ota.spice from design/ota.toml |
 | `clue layout` | build/ota/ota.tcl, the batch Magic script, and build/ota/ota.layout.json, which declares its guard rings and dummies |
 | `make layout` | build/ota/ota.gds, by running the script in Magic with the kit's magicrc |
@@ -39,7 +43,7 @@ The kit is read from `$PDK_ROOT` (default /opt/pdk).
 
 ## The OTA
 
-The OTA is an NMOS-input, single-ended folded cascode with a wide-swing bottom mirror and its own bias network, fed by a 10 uA reference current. See doc/ota.md for the circuit, its first-cut sizes, the layout and the signed-off figures, and doc/design_review.rst for the faults found in its plan and how each is covered.
+The OTA is an NMOS-input, single-ended folded cascode with a wide-swing bottom mirror and its own bias network, fed by a 10 uA reference current. See doc/ota.md for the circuit, its sizing, the layout and the signed-off figures, and doc/design_review.rst for the faults found in its plan and how each is covered.
 
 | Port | Direction | Description |
 |---|---|---|

@@ -4,35 +4,50 @@ The OTA is the NMOS-input, single-ended folded cascode of Design of Folded-Casco
 
 A 10 uA reference enters IBIAS and is copied into three bias branches. VPB1 comes from a wide-swing reference, in which MB3 sits under MB8 and takes its gate from MB8's drain, so that MB3 copies M4 at nearly the same source-drain voltage. VPB2 and VNB2 come from the diodes MB5 and MB7, whose reduced aspect leaves room for the folding sources and the bottom mirror under the cascodes.
 
-## First-cut sizes
+## Sizing
 
-design/ota.toml holds the sizes. They come from a hand calculation with the square law, KN = 145 uA/V^2 and KP = 46 uA/V^2 at tt, and the design point of the plan at VDD = 3.0 V with the output between 0.5 V and 2.4 V. The sizing tool replaces them later.
+`clue size` (`make size`) writes design/ota.toml from the sizing targets in design/ota_targets.toml and the device sweeps of doc/devices.md. CI sizes the OTA again from fresh sweeps and fails when the result differs from the committed file. The sizing has three parts.
 
-| Step | Working | Result |
-|---|---|---|
-| Tail | I3 = 26 V/us x 3.4 pF = 88 uA, rounded to nine 10 uA units | M3 = 9 x 7/2 um, VDSAT about 0.2 V at tt so that M3 keeps its margin at 1.4 V in at ss and 125 C |
-| Folding sources | I4 = I5 = 1.33 x I3 = 120 uA, twelve units | M4, M5 = 12 x 20/2 um |
-| Headroom above OUT | (3.0 V - 2.4 V)/2 = 0.3 V for each of M5 and M7, less 50 mV, gives VDSAT = 0.25 V and S = 2 x 120 uA/(46 uA/V^2 x 0.25^2) = 83 | widened to S = 120 for M5 and S = 192 for M7, see below |
-| Headroom below OUT | 0.5 V/2 = 0.25 V for each of M9 and M11, less 50 mV, gives VDSAT = 0.2 V and S = 2 x 120 uA/(145 uA/V^2 x 0.2^2) = 41 | M8, M9 = 2 x 2 x 10/1 um; M10, M11 = 8 x 10/2 um |
-| Input pair | gm1 = 2 pi x 30 MHz x 3.4 pF = 0.64 mS; the square law gives S1 = gm1^2/(KN I3) = 32, which moderate inversion does not reach | M1, M2 = 4 x 2 x 10/1 um, the 80/1 um of finding R9 of the design review, sized for the 3.4 pF that OUT carries |
-| Bias | 10 uA per branch from units of M3 and M4 | MB2, MB4 = 7/2 um; MB3, MB6 = 20/2 um; MB8 = 2 x 8/0.5 um |
-| Cascode diodes | VSG of MB5 = VSD5 + VSG7 with M7's body effect; VGS of MB7 = VGS8 + VDS10 | MB5 = 6/2 um, MB7 = 3/4 um |
+The eight steps of Design of Folded-Cascode Operational Amplifier for High Frequency Application (Section IV, design equations 1 to 10) come first, by the square law, with KN and KP fitted at tt and 27 C at each device's own length. The steps run at the lowest supply, 3.0 V, with the output between 0.5 V and 2.4 V, and the 50 mV margin of the saturation row comes off each device's share of the headroom, so M4 to M7 get a VDSAT of 0.25 V and M8 to M11 one of 0.20 V. I3 is 26 V/us into 3.4 pF, rounded up to nine reference units (90 uA), and I4 is 1.33 x I3, twelve units (120 uA). The code departs from the printed text in four places, each marked in clue/sizing/folded_cascode.py. The square root of step 6 covers I3/(KN S1) alone. Step 7 uses Vin(max) where the paper prints Vin(min). Step 4 sizes S8 to S11, where the printed heading names S3 to S6. The margin is taken off each share. Like the paper, the code sizes M6 to M11 for the full I4 that they carry while slewing.
 
-The square-law share of 0.25 V each for M5 and M7 does not fit at ss and 125 C, where VDSAT grows by about a fifth and the two shares with their margins need more than the 0.6 V between OUT at 2.4 V and VDD at 3.0 V. To first order the margin of M7 depends only on VPB2 and the threshold of M7, while the margin of M5 falls by the overdrive of M7. The first cut therefore widens M5 to S = 120 and M7 to 96/0.5 um, then sets MB5 so that the smaller of the two margins is as large as the temperature drift of VPB2 allows. MB5, MB8 and the widths of M6 and M7 were chosen from schematic DC sweeps of the follower at tt 27 C, ss 125 C, ff -40 C, ss -40 C and ff 125 C, run while this first cut was drawn up; that script is not kept, and the sign-off figures below are the record of the result. MB8 is two units of the M6 size, so that it runs at about the current density of M6 and MB3 sees the source-drain voltage of M4.
+The gm/ID correction keeps the procedure's currents and lengths and takes each width from the sweep tables at the device's estimated bias. Each width is worked out at the five corners of the sign-off (tt 27 C 3.3 V, ss 125 C 3.0 V, ff -40 C 3.6 V, ss -40 C 3.0 V, ff 125 C 3.0 V), and the widest is kept. M1 is sized for gm1 = 2 pi x 25 MHz x 3.4 pF = 534 uS with its source where the follower at VDD/2 puts it, M3 for an input floor of 1.30 V with VGS1 at the pair's real source voltage and the margin on M3, and the output devices for their VDSAT. The reduced-aspect diodes MB5 and MB7 are then sized for the greatest least margin of the two devices of their stacks over the five corners, from the tables with body effect. Widths are rounded up to whole fingers of 10 um, the width that the tables were swept at, because ngspice picks a different model bin for a narrower finger: near threshold a 4.55/0.5 um pfet carries 25 % more current per um than a 10/0.5 um one. A unit narrower than one finger keeps its own width.
 
-| Budget at tt, 3.3 V, 27 C | Design | Sign-off run |
-|---|---|---|
-| I3 | 90 uA | not printed by a bench yet |
-| I4 = I5 | 120 uA | not printed by a bench yet |
-| Supply current with the reference | 280 uA | 286.7 uA |
+The offset budget works out sigma of the input offset from the kit's matching coefficients (8.2 mV um for the nfet and 12 mV um for the pfet) and the gm of M1, M4 and M10 at tt. It would lengthen the pair that carries most of the variance at constant W/L until sigma is 2.2 mV or less. The corrected sizes already give 1.94 mV, so nothing is grown.
+
+| Device | Square law | gm/ID, design/ota.toml | Bound at |
+|---|---|---|---|
+| M1, M2 | 4 x 5.8/1 um | 4 x 2 x 10/1 um | gm1 at ss 125 C |
+| M3 | 9 x 5.3/2 um | 9 x 4.75/2 um | the floor at ss -40 C |
+| M4, M5 | 12 x 2 x 10/2 um, from 180 um | 12 x 2 x 10/2 um | VDSAT at ss 125 C |
+| M6, M7 | 4 x 10/0.5 um | 6 x 10/0.5 um | VDSAT at ss 125 C |
+| M8, M9 | 5 x 10/1 um | 8 x 10/1 um | VDSAT at ss 125 C |
+| M10, M11 | 12 x 10/2 um | 14 x 10/2 um | VDSAT at ss 125 C |
+| MB5 | 3.8/2 um | 5.2/2 um | least margin of M5 and M7 |
+| MB7 | 4.3/4 um | 4.6/4 um | least margin of M11 and M9 |
+
+MB1, MB2 and MB4 are units of M3, MB3 and MB6 units of M4, and MB8 one unit of M6, so that it runs near the current density of M6 and MB3 sees the source-drain voltage of M4. Run: `clue size` on 2026-12-25, which printed the width that each corner needs. The input floor binds at ss and -40 C (42.9 um of M3 against 36.3 um at ss and 125 C), not at ss and 125 C as the plan expected, because the threshold of M1 is 0.2 V higher there while VDSAT3 shrinks less. gm1 needs 69.1 um of M1 at ss and 125 C against 30.1 um at tt, because hot devices reach a lower gm/ID.
+
+### Prediction check
+
+`clue check-prediction` (`make check-prediction`) simulates the operating point of both sizings at tt, 27 C and 3.3 V and compares each figure that the sizing claims with ngspice: gm1, I3, the slew rate I3/CL, and every device's drain current and VDSAT. A figure off by more than 30 % fails the check unless it stands with its reason in tests/cases/prediction_misses.txt, which may never hold gm1, I3, the slew rate or a device of M4 to M11. The corrected run must also hold I3, I4 and I6 within 10 %. doc/prediction.md is the generated side-by-side list. On this design no figure of either sizing is off by more than 30 %, so the list of misses is empty. Each square-law claim of VDSAT is carried to the width that rounding gives, and lies up to 20 % above ngspice's, because BSIM4 reaches saturation below the square law's overdrive. gm1 of the square-law pair falls 13 % short of its 534 uS. The corrected claims land within 7 %, except the drain current of MB6 and MB7, which is 11 % over the 10 uA that MB6 copies, because MB6 runs at about 2 V against the 0.3 V of MB3. Run: `make prediction-doc` on 2026-12-25.
+
+The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_swapped.patch) leaves the claims unchanged and makes the output devices 2.5 to 3.9 times too narrow or too wide, so M4 to M11 miss by 37 % to 48 % and the check fails.
+
+### Slewing
+
+`clue check-slewing` steps the follower on the schematic from 1.4 V to 2.4 V and back, with 1 ns edges, at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V. It fails when I6 or I7 falls under 20 % of its quiescent current while the output slews, from 20 % to 80 % of the step. With I4 = 1.33 x I3 the cascode on the starved side keeps 30 uA to 35 uA, 39 % to 46 % of its quiescent 77 uA. The input edge itself, before the output moves, pulls the tail node up through the gate-source capacitance of the pair, and for about 2 ns the starved cascode falls to under 10 uA. That dip is printed by the check and not judged, because it is the 1 ns edge of the bench and not the slewing that step 2 of the procedure guards.
+
+### Offset against Monte Carlo
+
+`clue check-offset` compares the budget of design/ota.toml with 200 mismatch samples of the schematic follower at tt, with fixed seeds, and fails when the two sigmas differ by more than 25 %. The budget of the rounded sizes is 1.83 mV (M1 1.30 mV, M4 1.00 mV and M10 0.81 mV) and the samples give 2.01 mV, a ratio of 1.10, with a mean of -0.33 mV and the worst sample at -7.3 mV. Run: `make check-offset` on 2026-12-25.
 
 ## Layout
 
-`clue layout` writes build/ota/ota.tcl, which batch Magic runs with the kit's magicrc to give build/ota/ota.gds. Every device comes from the kit's device generator, with its own guard ring turned off, and one cell of each shape is placed as often as the floorplan needs. The block is 95.6 um x 130.5 um (12,473 um^2).
+`clue layout` writes build/ota/ota.tcl, which batch Magic runs with the kit's magicrc to give build/ota/ota.gds. Every device comes from the kit's device generator, with its own guard ring turned off, and one cell of each shape is placed as often as the floorplan needs. The block is 146.0 um x 123.0 um (17,957 um^2).
 
 | Row | Ring | Devices |
 |---|---|---|
-| 1 | n-tap, with a tap strip across it to keep every p-diffusion within 15 um of a tap | MB3, M4 and M5 interleaved ABBA between two dummies, MB6; below the strip MB5 and MB8 |
+| 1 | n-tap, with a tap strip across it to keep every p-diffusion within 15 um of a tap | M4 and M5 interleaved ABBA between two dummies; below the strip MB3, MB8, MB5 and MB6 |
 | 2 | n-tap, in the same n-well as row 1 | M6 and M7, mirrored about the centre line |
 | 3 | p-tap | M8 and M9, mirrored about the centre line |
 | 4 | p-tap | M1 and M2 as a common-centroid quad, ABBA over BAAB with a dummy at each end of both lines; M3 and MB1 on both sides |
@@ -46,13 +61,13 @@ Every figure below is on the netlist that `signoff` extracts from the layout wit
 
 | Row | Limit | tt_3v3_27c | ss_3v0_125c | ff_3v6_m40c | ss_3v0_m40c | ff_3v0_125c |
 |---|---|---|---|---|---|---|
-| ac.dc_gain_db | >= 55 dB | 63.8 | 60.4 | 65.9 | 64.0 | 60.6 |
-| ac.ugb_mhz | >= 20 MHz | 33.9 | 25.7 | 43.3 | 41.2 | 26.2 |
-| ac.pm_deg | >= 60 deg | 74.6 | 75.9 | 73.5 | 73.6 | 76.0 |
-| op.supply_ua | <= 350 uA | 286.7 | 285.6 | 288.2 | 286.1 | 286.1 |
-| op.sat_margin_mv | >= 50 mV | 84.3 | 74.1 | 92.4 | 71.0 | 93.0 |
+| ac.dc_gain_db | >= 55 dB | 63.6 | 60.0 | 65.8 | 63.7 | 60.3 |
+| ac.ugb_mhz | >= 20 MHz | 32.8 | 24.9 | 41.7 | 39.6 | 25.5 |
+| ac.pm_deg | >= 60 deg | 71.4 | 73.1 | 70.1 | 70.3 | 73.1 |
+| op.supply_ua | <= 350 uA | 281.0 | 280.9 | 281.6 | 279.6 | 281.2 |
+| op.sat_margin_mv | >= 50 mV | 82.0 | 71.5 | 89.6 | 69.4 | 77.3 |
 
-The least saturation margin falls on one unit of M5 at every corner, with the input at its highest. The slew, offset and stretch rows wait for their benches and stand in signoff/pending.
+The least saturation margin falls on one unit of M5 at four corners and on one unit of M7 at ff and 125 C, each with the input at its highest. The schematic of the same sizes keeps 72 mV on M5 at ss and -40 C and 82 mV on M7 at ff and 125 C, so extraction costs 3 mV to 5 mV there. The slew, offset and stretch rows wait for their benches and stand in signoff/pending.
 
 ## Figure of merit
 
@@ -60,8 +75,8 @@ Every sign-off run records the small-signal figure of merit fom_s = UGB x CL / s
 
 | Figure | UGB | Supply current | Value |
 |---|---|---|---|
-| fom_s, worst corners | 25.73 MHz (ss_3v0_125c) | 288.2 uA (ff_3v6_m40c) | 267.8 MHz pF/mA |
-| FoM_S at tt_3v3_27c alone | 33.94 MHz | 286.7 uA | 355.2 MHz pF/mA |
+| fom_s, worst corners | 24.93 MHz (ss_3v0_125c) | 281.6 uA (ff_3v6_m40c) | 265.7 MHz pF/mA |
+| FoM_S at tt_3v3_27c alone | 32.81 MHz | 281.0 uA | 350.3 MHz pF/mA |
 
 The tt figure is worked out by hand from that corner's two figures in the same run's spec/values.csv, and is not recorded by signoff.
 
@@ -71,8 +86,8 @@ Only the load compensates this OTA, so its phase margin falls as the load shrink
 
 | Load on OUT | UGB | Phase margin |
 |---|---|---|
-| 0.65 pF | 96.0 MHz | 50.9 deg |
-| 1.5 pF | 58.5 MHz | 64.1 deg |
-| 3 pF | 33.9 MHz | 74.6 deg |
+| 0.65 pF | 84.8 MHz | 49.8 deg |
+| 1.5 pF | 54.3 MHz | 60.6 deg |
+| 3 pF | 32.8 MHz | 71.4 deg |
 
 A circuit that drives less than 3 pF, such as the neuron's integrator, must add a grounded capacitor at OUT.
