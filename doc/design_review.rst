@@ -100,8 +100,8 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - medium
      - ``clue check-prediction`` runs the square-law sizes and the corrected
        sizes and fails when either run misses. The swap shows in the
-       square-law run, where M4 to M11 miss their claimed VDSAT by 37 % to
-       48 %.
+       square-law run, where M4 to M11 miss their claimed VDSAT by 42 % to
+       61 %.
      - the kn_kp_swapped fault entry of signoff/ota.toml
        (``make check-prediction``); tests/test_sizing.py.
    * - R8

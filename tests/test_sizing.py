@@ -72,11 +72,12 @@ def test_procedure_against_a_hand_calculation():
     widths = {name: device.width for name, device in result.devices.items()}
     # I3 = 26 V/us x 3.4 pF = 88.4 uA, nine units; I4 = 1.33 x 9 units, twelve
     assert result.figures["i3"] == pytest.approx(90e-6) and result.figures["i4"] == pytest.approx(120e-6)
-    # S5 = S7 = 2 x 120 uA / (40 uA/V^2 x 0.25^2) = 96, at L = 2 um and 0.5 um; M6 is whole 10 um fingers
-    assert widths["M4"] == pytest.approx(96 * 2.0) and widths["M6"] == pytest.approx(50.0)
+    # S5 = S7 = 2 x 120 uA / (40 uA/V^2 x 0.25^2) = 96, at L = 2 um and 0.5 um; M6 is an even
+    # number of whole 10 um fingers
+    assert widths["M4"] == pytest.approx(96 * 2.0) and widths["M6"] == pytest.approx(60.0)
     # S9 = S11 = 2 x 120 uA / (100 uA/V^2 x 0.2^2) = 60, at L = 1 um and 2 um, also whole fingers
     assert widths["M8"] == pytest.approx(60.0) and widths["M10"] == pytest.approx(120.0)
-    assert result.devices["M10"].units == 12 and result.devices["M6"].units == 5
+    assert result.devices["M10"].units == 12 and result.devices["M6"].units == 6
     # gm1 = 2 pi 25 MHz 3.4 pF = 534.07 uS; S1 = gm1^2 / (KN I3) = 31.69
     gm1 = 2 * math.pi * 25e6 * 3.4e-12
     assert result.figures["gm1"] == pytest.approx(gm1)
@@ -93,8 +94,8 @@ def test_procedure_against_a_hand_calculation():
 def test_procedure_claims_the_share_of_each_output_device():
     devices = hand_procedure().devices
     assert devices["M4"].vdsat == pytest.approx(0.25)
-    # M6 rounds up from 48 um to 50 um of whole fingers
-    assert devices["M6"].vdsat == pytest.approx(0.25 * math.sqrt(75 / 120 * 48 / 50))
+    # M6 rounds up from 48 um to 60 um of whole fingers
+    assert devices["M6"].vdsat == pytest.approx(0.25 * math.sqrt(75 / 120 * 48 / 60))
     assert devices["M10"].vdsat == pytest.approx(0.20 * math.sqrt(75 / 120))
     assert devices["MB3"].vdsat == pytest.approx(0.25)
 
@@ -128,15 +129,15 @@ def test_units_of_whole_fingers(width, units, expected):
     assert folded_cascode.unit_of(width, units) == pytest.approx(expected)
 
 
-@pytest.mark.parametrize("width, even, expected", [
-    (54.7, False, (6, 60.0)),
-    (131.5, True, (14, 140.0)),
-    (121.0, True, (14, 140.0)),
-    (120.0, True, (12, 120.0)),
-    (3.0, False, (1, 10.0)),
+@pytest.mark.parametrize("width, expected", [
+    (54.7, (6, 60.0)),
+    (131.5, (14, 140.0)),
+    (120.0, (12, 120.0)),
+    (120.1, (14, 140.0)),
+    (3.0, (2, 20.0)),
 ])
-def test_finger_units(width, even, expected):
-    assert folded_cascode.finger_units(width, even) == expected
+def test_finger_units_are_even(width, expected):
+    assert folded_cascode.finger_units(width) == expected
 
 
 def test_shared_units_are_equal():
@@ -144,7 +145,7 @@ def test_shared_units_are_equal():
     for name, owner in (("MB1", "M3"), ("MB2", "M3"), ("MB3", "M4"), ("MB6", "M4"), ("MB8", "M6"), ("M2", "M1")):
         assert (devices[name].w, devices[name].fingers) == (devices[owner].w, devices[owner].fingers)
     assert devices["M3"].units == 9 and devices["M4"].units == 12 and devices["MB1"].units == 1
-    # MB8: 10 uA at the current per unit of M6, 75 uA over five units
+    # MB8: 10 uA at the current per unit of M6, 75 uA over six units
     assert devices["MB8"].units == 1
 
 

@@ -80,10 +80,11 @@ def unit_of(width, units):
     return FINGER, math.ceil(unit_width / FINGER - 1e-6)
 
 
-def finger_units(width, even=False):
-    """Units of one swept finger each, enough for the width, and the width that they make."""
+def finger_units(width):
+    """An even number of units of one swept finger each, enough for the width, and the width
+    that they make; every device sized this way is one of a matched pair."""
     count = max(1, math.ceil(width / FINGER - 1e-6))
-    count = count + 1 if even and count % 2 else count
+    count += count % 2
     return count, count * FINGER
 
 
@@ -155,8 +156,8 @@ def procedure(targets, kn, kp, vt1):
     def sized(name, aspect, units, current, vdsat, basis):
         return Sized(name, aspect * length(name), length(name), units, current, basis, vdsat)
 
-    def fingered(name, aspect, current, vdsat, basis, even=False):
-        units, width = finger_units(aspect * length(name), even)
+    def fingered(name, aspect, current, vdsat, basis):
+        units, width = finger_units(aspect * length(name))
         return Sized(name, width, length(name), units, current, basis, vdsat * math.sqrt(aspect * length(name) / width))
 
     # The saturation voltage that each step claims, carried to the quiescent current by the square law
@@ -168,8 +169,7 @@ def procedure(targets, kn, kp, vt1):
         "M4": sized("M4", s4, fold_units, i4, vsd_top * math.sqrt(s5 / s4), f"VSD(sat) {vsd_top:.3f} V"),
         "M6": fingered("M6", s7, quiescent, vsd_top * at_quiescent, f"VSD(sat) {vsd_top:.3f} V at I4"),
         "M8": fingered("M8", s9, quiescent, vds_bottom * at_quiescent, f"VDS(sat) {vds_bottom:.3f} V at I4"),
-        "M10": fingered("M10", s11, quiescent, vds_bottom * at_quiescent, f"VDS(sat) {vds_bottom:.3f} V at I4",
-                        even=True),
+        "M10": fingered("M10", s11, quiescent, vds_bottom * at_quiescent, f"VDS(sat) {vds_bottom:.3f} V at I4"),
         "MB5": sized("MB5", s_mb5, 1, targets.ibias, vsd_top + targets.margin + vdsat7, "diode for VPB2"),
         "MB7": sized("MB7", s_mb7, 1, targets.ibias, vds_bottom + targets.margin + vdsat9, "diode for VNB2"),
     }

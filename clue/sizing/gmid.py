@@ -142,8 +142,8 @@ class Correction:
         mirror = bind("M10", lambda corner: self.saturation_width("M10", "nfet", corner, self.vds_bottom,
                                                                    self.bottom, 0.0, self.i4))
 
-        def fingers(name, width, even=False):
-            units, rounded = finger_units(width, even)
+        def fingers(name, width):
+            units, rounded = finger_units(width)
             return rounded, t.length(name), units
 
         gm1 = 2 * math.pi * t.gb * t.load
@@ -158,7 +158,7 @@ class Correction:
                         f"VDSAT {self.vsd_top:.3f} V at I4, {corner_name(chosen['M6'])}"),
             "M8": Sized("M8", *fingers("M8", cascode_n), self.quiescent,
                         f"VDSAT {self.vds_bottom:.3f} V at I4, {corner_name(chosen['M8'])}"),
-            "M10": Sized("M10", *fingers("M10", mirror, even=True), self.quiescent,
+            "M10": Sized("M10", *fingers("M10", mirror), self.quiescent,
                          f"VDSAT {self.vds_bottom:.3f} V at I4, {corner_name(chosen['M10'])}"),
         }
         return devices

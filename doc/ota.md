@@ -20,7 +20,7 @@ The offset budget works out sigma of the input offset from the kit's matching co
 | M3 | 9 x 5.3/2 um | 9 x 4.75/2 um | the floor at ss -40 C |
 | M4, M5 | 12 x 2 x 10/2 um, from 180 um | 12 x 2 x 10/2 um | VDSAT at ss 125 C |
 | M6, M7 | 4 x 10/0.5 um | 6 x 10/0.5 um | VDSAT at ss 125 C |
-| M8, M9 | 5 x 10/1 um | 8 x 10/1 um | VDSAT at ss 125 C |
+| M8, M9 | 6 x 10/1 um | 8 x 10/1 um | VDSAT at ss 125 C |
 | M10, M11 | 12 x 10/2 um | 14 x 10/2 um | VDSAT at ss 125 C |
 | MB5 | 3.8/2 um | 5.2/2 um | least margin of M5 and M7 |
 | MB7 | 4.3/4 um | 4.6/4 um | least margin of M11 and M9 |
@@ -31,7 +31,7 @@ MB1, MB2 and MB4 are units of M3, MB3 and MB6 units of M4, and MB8 one unit of M
 
 `clue check-prediction` (`make check-prediction`) simulates the operating point of both sizings at tt, 27 C and 3.3 V and compares each figure that the sizing claims with ngspice: gm1, I3, the slew rate I3/CL, and every device's drain current and VDSAT. A figure off by more than 30 % fails the check unless it stands with its reason in tests/cases/prediction_misses.txt, which may never hold gm1, I3, the slew rate or a device of M4 to M11. The corrected run must also hold I3, I4 and I6 within 10 %. doc/prediction.md is the generated side-by-side list. On this design no figure of either sizing is off by more than 30 %, so the list of misses is empty. Each square-law claim of VDSAT is carried to the width that rounding gives, and lies up to 20 % above ngspice's, because BSIM4 reaches saturation below the square law's overdrive. gm1 of the square-law pair falls 13 % short of its 534 uS. The corrected claims land within 7 %, except the drain current of MB6 and MB7, which is 11 % over the 10 uA that MB6 copies, because MB6 runs at about 2 V against the 0.3 V of MB3. Run: `make prediction-doc` on 2026-12-25.
 
-The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_swapped.patch) leaves the claims unchanged and makes the output devices 2.5 to 3.9 times too narrow or too wide, so M4 to M11 miss by 37 % to 48 % and the check fails.
+The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_swapped.patch) leaves the claims unchanged and makes the output devices 2.5 to 3.9 times too narrow or too wide, so M4 to M11 miss by 42 % to 61 % and the check fails.
 
 ### Slewing
 
