@@ -5,11 +5,12 @@ MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD := build/ota
 TABLES := build/tables
 VENV := .venv
+HDL21_VENV := .venv-hdl21
 PYTHON := $(VENV)/bin/python
 CLUE := $(PYTHON) -m clue.cli
 
-.PHONY: all venv netlist layout tables devices-doc check-devices-doc size check-sizing check-prediction \
-	prediction-doc check-slewing check-offset signoff test unit clean
+.PHONY: all venv venv-hdl21 netlist layout tables devices-doc check-devices-doc size check-sizing check-prediction \
+	prediction-doc check-slewing check-offset signoff crosscheck test unit clean
 
 all: signoff
 
@@ -22,12 +23,22 @@ $(VENV)/installed: pyproject.toml
 
 venv: $(VENV)/installed
 
+# Hdl21 pins its own pydantic, so it has a venv of its own
+$(HDL21_VENV)/installed: requirements-hdl21.txt
+	python3 -m venv $(HDL21_VENV)
+	$(HDL21_VENV)/bin/python -m pip install --quiet --no-cache-dir --upgrade pip
+	$(HDL21_VENV)/bin/python -m pip install --quiet --no-cache-dir -r requirements-hdl21.txt
+	touch $@
+
+venv-hdl21: $(HDL21_VENV)/installed
+
 netlist: $(BUILD)/ota.spice
 
 layout: $(BUILD)/ota.gds
 
-$(BUILD)/ota.spice: $(VENV)/installed design/ota.toml clue/design.py clue/netlist/jinja_ota.py clue/netlist/templates/ota.spice.j2
-	$(CLUE) netlist --design design/ota.toml --out $@
+$(BUILD)/ota.spice: $(VENV)/installed $(HDL21_VENV)/installed design/ota.toml clue/design.py clue/netlist/hdl21_ota.py \
+		clue/netlist/jinja_ota.py clue/netlist/templates/ota.spice.j2
+	$(CLUE) netlist --design design/ota.toml --out $@ --writer hdl21
 
 $(BUILD)/ota.tcl $(BUILD)/ota.layout.json &: $(VENV)/installed design/ota.toml clue/design.py clue/layout/ota.py clue/layout/geometry.py
 	$(CLUE) layout --design design/ota.toml --out $(BUILD)/ota.tcl --declared $(BUILD)/ota.layout.json
@@ -52,6 +63,7 @@ devices-doc: $(TABLES)/done
 
 # The committed page must be the one that the sweeps give
 check-devices-doc: $(TABLES)/done
+	@echo "== check-devices-doc at $$(date +%T)"
 	$(CLUE) devices-doc --tables $(TABLES) --out build/devices-doc/devices.md --plots build/devices-doc/devices
 	diff -u doc/devices.md build/devices-doc/devices.md
 
@@ -61,10 +73,12 @@ size: $(TABLES)/done
 
 # The committed sizes must be the tool's own
 check-sizing: $(TABLES)/done
+	@echo "== check-sizing at $$(date +%T)"
 	$(CLUE) size --out build/sizing/ota.toml --square-law build/sizing/square_law.toml
 	diff -u design/ota.toml build/sizing/ota.toml
 
 check-prediction: $(TABLES)/done
+	@echo "== check-prediction at $$(date +%T)"
 	$(CLUE) check-prediction --out build/prediction --doc build/prediction/prediction.md
 	diff -u doc/prediction.md build/prediction/prediction.md
 
@@ -72,20 +86,27 @@ prediction-doc: $(TABLES)/done
 	$(CLUE) check-prediction --out build/prediction --doc doc/prediction.md
 
 check-slewing: $(VENV)/installed
+	@echo "== check-slewing at $$(date +%T)"
 	$(CLUE) check-slewing --design design/ota.toml --out build/slewing
 
 check-offset: $(TABLES)/done
+	@echo "== check-offset at $$(date +%T)"
 	$(CLUE) check-offset --design design/ota.toml --out build/offset
 
 signoff: netlist layout
-	@echo "== signoff run signoff/ota.toml"
+	@echo "== signoff run signoff/ota.toml at $$(date +%T)"
 	signoff run signoff/ota.toml
 
-unit: netlist layout
-	@echo "== unit tests"
+# The extracted step figures against I3/CL and the ac UGB, from the last sign-off run
+crosscheck: $(VENV)/installed
+	@echo "== crosscheck at $$(date +%T)"
+	$(CLUE) crosscheck --folder build/signoff/ota --out build/crosscheck
+
+unit: netlist layout $(HDL21_VENV)/installed
+	@echo "== unit tests at $$(date +%T)"
 	$(PYTHON) -m pytest -q
 
-test: unit check-devices-doc check-sizing check-prediction check-slewing check-offset signoff
+test: unit check-devices-doc check-sizing check-prediction check-slewing check-offset signoff crosscheck
 
 clean:
 	rm -rf build

@@ -1,20 +1,42 @@
 """The clue command."""
 
 import argparse
+import os
+import subprocess
 import sys
+from pathlib import Path
 
+from clue.crosscheck import CrosscheckError
 from clue.design import DesignError
 from clue.devices.sweep import SweepError
 from clue.devices.tables import TableError
 from clue.sizing.targets import SizingError
 from clue.spice import SpiceError
 
+ROOT = Path(__file__).resolve().parents[1]
+
 
 def netlist(args):
     from clue.netlist import jinja_ota
 
-    path = jinja_ota.write(args.design, args.out)
-    print(f"clue netlist: wrote {path}")
+    python = ROOT / ".venv-hdl21" / "bin" / "python"
+    if args.writer == "jinja" or (args.writer == "auto" and not python.exists()):
+        if args.writer == "auto":
+            print("clue netlist: .venv-hdl21 is absent, so the netlist comes from the Jinja2 template, "
+                  "the fallback; `make venv-hdl21` makes the venv")
+        path = jinja_ota.write(args.design, args.out)
+        print(f"clue netlist: wrote {path} from the Jinja2 template")
+        return 0
+    if not python.exists():
+        raise DesignError(f"{python} is missing; `make venv-hdl21` makes it")
+    # Hdl21 pins its own pydantic, so it runs in its own venv
+    result = subprocess.run([str(python), "-m", "clue.netlist.hdl21_ota", "--design", args.design, "--out", args.out],
+                            env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    print(result.stdout.strip(), file=sys.stdout)
+    if result.returncode != 0:
+        raise DesignError(f"the Hdl21 netlist failed: {result.stderr.strip()}")
+    print(f"clue netlist: wrote {args.out} with Hdl21")
+    return 0
 
 
 def layout(args):
@@ -78,6 +100,12 @@ def check_offset(args):
     return offset.check(args.design, args.tables, args.targets, args.out, args.samples)
 
 
+def crosscheck(args):
+    from clue import crosscheck as check
+
+    return check.run(args.folder, args.design, args.targets, args.out)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="clue", description="Size, netlist and lay out analog cells on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -85,6 +113,8 @@ def main(argv=None):
     command = commands.add_parser("netlist", help="write the OTA netlist from its design file")
     command.add_argument("--design", default="design/ota.toml")
     command.add_argument("--out", default="build/ota/ota.spice")
+    command.add_argument("--writer", choices=("auto", "hdl21", "jinja"), default="auto",
+                         help="Hdl21 when .venv-hdl21 is there, else the Jinja2 template (auto)")
     command.set_defaults(run=netlist)
 
     command = commands.add_parser("layout", help="write the OTA layout script for batch Magic")
@@ -142,11 +172,18 @@ def main(argv=None):
     command.add_argument("--samples", type=int, default=200)
     command.set_defaults(run=check_offset)
 
+    command = commands.add_parser("crosscheck", help="the extracted slew and UGB against I3/CL and a small step")
+    command.add_argument("--folder", default="build/signoff/ota", help="the sign-off run to read")
+    command.add_argument("--design", default="design/ota.toml")
+    command.add_argument("--targets", default="design/ota_targets.toml")
+    command.add_argument("--out", default="build/crosscheck")
+    command.set_defaults(run=crosscheck)
+
     args = parser.parse_args(argv)
     args.words = list(argv if argv is not None else sys.argv[1:])[1:]
     try:
         status = args.run(args)
-    except (DesignError, SweepError, TableError, SizingError, SpiceError) as error:
+    except (DesignError, SweepError, TableError, SizingError, SpiceError, CrosscheckError) as error:
         print(f"clue {args.command}: {error}", file=sys.stderr)
         return 2
     return status or 0

@@ -93,7 +93,11 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - The tail is its own table in design/ota.toml, with its own width.
      - tests/test_design.py
        (``test_tail_is_nine_units_of_its_own_field_at_the_reference_size``);
-       the fault entries are open (clue:fault:tail-halved).
+       tests/faults/tail_halved.patch halves that field alone, and the two
+       fault entries tail_halved_rise and tail_halved_fall of the sign-off
+       must fail spec:slew_rise and spec:slew_fall; tests/test_faults.py
+       (``test_tail_halved_fault_halves_the_tail_current_alone``) holds the
+       patched tail near 45 uA with the reference still at 10 uA.
    * - R7
      - The gm/ID correction erases a swap of KN and KP, so the prediction
        check cannot see it after correction.
@@ -141,10 +145,10 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - medium
      - The transistor crossings ss at -40 C and 3.0 V and ff at 125 C and
        3.0 V are corners of signoff/ota.toml, so every bench and row runs
-       there in each sign-off. The step bench will run there once it is
-       built. The MIM crossings belong to the neuron, which is not built.
-     - the ac and op rows at ss_3v0_m40c and ff_3v0_125c; open for the step
-       bench and the neuron (clue:crossings).
+       there in each sign-off, the step bench included. The MIM crossings
+       belong to the neuron, which is not built.
+     - the ac, op and step rows at ss_3v0_m40c and ff_3v0_125c; open for
+       the neuron (clue:crossings).
    * - S3
      - A Verilog-A view with a fixed pole and a fixed slew rate agrees with
        the extracted netlist at 3 pF and nowhere else.

@@ -26,3 +26,20 @@ def test_fault_says_it_is_deliberate_and_applies(patch):
 @pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
 def test_fault_is_listed_in_the_signoff_configuration(patch):
     assert f'patch = "tests/faults/{patch.name}"' in (ROOT / "signoff" / "ota.toml").read_text()
+
+
+def test_tail_halved_fault_halves_the_tail_current_alone(tmp_path):
+    from clue.sizing import predict
+
+    (tmp_path / "design").mkdir()
+    (tmp_path / "design" / "ota.toml").write_text((ROOT / "design" / "ota.toml").read_text())
+    result = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "tail_halved.patch")],
+                            cwd=tmp_path, capture_output=True, text=True)
+    assert result.returncode == 0, result.stdout + result.stderr
+    simulated = predict.simulate(tmp_path / "design" / "ota.toml", tmp_path / "op")
+    tail, reference = simulated["M3"]["id"], simulated["MB1"]["id"]
+    print(f"patched tail {tail * 1e6:.1f} uA, reference {reference * 1e6:.2f} uA, "
+          f"MB2 {simulated['MB2']['id'] * 1e6:.2f} uA, M4 {simulated['M4']['id'] * 1e6:.1f} uA")
+    assert tail == pytest.approx(45e-6, rel=0.10)
+    assert reference == pytest.approx(10e-6, rel=0.01)
+    assert simulated["M4"]["id"] == pytest.approx(120e-6, rel=0.05)

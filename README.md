@@ -11,13 +11,14 @@ make         # build the OTA's netlist and layout and sign it off
 make test    # run the unit tests and the sign-off
 ```
 
-`make` first makes the project's venv (.venv, with every Python package that clue needs), then writes the netlist (build/ota/ota.spice), the Magic script and its layout (build/ota/ota.tcl, build/ota/ota.gds) and runs `signoff run signoff/ota.toml`. `make test` also sweeps both 5 V devices (build/tables), checks that doc/devices.md, design/ota.toml and doc/prediction.md are what the sweeps and the sizing give, and runs the prediction, slewing and offset checks. A block is signed off only when the last line of that run reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending, the list of open items, which CI prints.
+`make` first makes the project's venv (.venv, with every Python package that clue needs) and the Hdl21 venv (.venv-hdl21, with hdl21 and sky130-hdl21, which pin their own packages), then writes the netlist (build/ota/ota.spice), the Magic script and its layout (build/ota/ota.tcl, build/ota/ota.gds) and runs `signoff run signoff/ota.toml`. `make test` also sweeps both 5 V devices (build/tables), checks that doc/devices.md, design/ota.toml and doc/prediction.md are what the sweeps and the sizing give, runs the prediction, slewing and offset checks, and after the sign-off holds the extracted step figures against I3/CL and the ac UGB (`make crosscheck`). A block is signed off only when the last line of that run reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending, the list of open items, which CI prints.
 
 ## Tools
 
 | Tool | Used for |
 |---|---|
 | Python 3.11 | the `clue` package and its tests, in a venv that `make` fills with Jinja2, NumPy, Matplotlib and pytest |
+| Hdl21 7.0.0 and sky130-hdl21 7.0.0 | the OTA's netlist, in .venv-hdl21, run by `clue netlist` as a subprocess |
 | ngspice | every bench and the tests that simulate |
 | Magic with the sky130A kit | the layout, from its device generators, in batch mode |
 | netgen | LVS, run by `signoff` |
@@ -36,7 +37,8 @@ The kit is read from `$PDK_ROOT` (default /opt/pdk).
 | `clue check-prediction` (`make check-prediction`) | both sizings against the ngspice operating point at tt, and doc/prediction.md (`make prediction-doc`) |
 | `clue check-slewing` (`make check-slewing`) | nothing; fails when a cascode of the output branches starves while the follower slews |
 | `clue check-offset` (`make check-offset`) | nothing; fails when the offset budget and 200 mismatch samples of the schematic disagree |
-| `clue netlist` | build/ota/ota.spice from design/ota.toml |
+| `clue netlist` (`make netlist`) | build/ota/ota.spice from design/ota.toml, written by Hdl21 in .venv-hdl21; when that venv is absent, `--writer auto` falls back to the Jinja2 template and says so |
+| `clue crosscheck` (`make crosscheck`) | nothing but the operating point in build/crosscheck; reads build/signoff/ota and fails when an extracted slew edge at tt is more than 20 % from its slewing current over CL, or the ac UGB at any corner more than 15 % from the step bench's small-step figure |
 | `clue layout` | build/ota/ota.tcl, the batch Magic script, and build/ota/ota.layout.json, which declares its guard rings and dummies |
 | `make layout` | build/ota/ota.gds, by running the script in Magic with the kit's magicrc |
 | `make signoff` | the sign-off report in build/signoff/ota/ |

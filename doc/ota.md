@@ -41,6 +41,10 @@ The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_sw
 
 `clue check-offset` compares the budget of design/ota.toml with 200 mismatch samples of the schematic follower at tt, with fixed seeds, and fails when the two sigmas differ by more than 25 %. The budget of the rounded sizes is 1.83 mV (M1 1.30 mV, M4 1.00 mV and M10 0.81 mV) and the samples give 2.01 mV, a ratio of 1.10, with a mean of -0.33 mV and the worst sample at -7.3 mV. Run: `make check-offset` on 2026-12-25.
 
+## Netlist
+
+`clue netlist` writes build/ota/ota.spice from design/ota.toml as an Hdl21 module, with the kit's devices from sky130-hdl21, in .venv-hdl21. Hdl21 and its kit package pin their own versions of pydantic, so they run in that venv as a subprocess of clue. The Jinja2 template of clue/netlist/templates stays as the fallback: when .venv-hdl21 is absent, `clue netlist` writes the template's netlist and says that it did. tests/test_hdl21.py holds the two netlists equal device by device, in nets, model, W, L and nf.
+
 ## Layout
 
 `clue layout` writes build/ota/ota.tcl, which batch Magic runs with the kit's magicrc to give build/ota/ota.gds. Every device comes from the kit's device generator, with its own guard ring turned off, and one cell of each shape is placed as often as the floorplan needs. The block is 146.0 um x 123.0 um (17,957 um^2).
@@ -66,8 +70,36 @@ Every figure below is on the netlist that `signoff` extracts from the layout wit
 | ac.pm_deg | >= 60 deg | 71.4 | 73.1 | 70.1 | 70.3 | 73.1 |
 | op.supply_ua | <= 350 uA | 281.0 | 280.9 | 281.6 | 279.6 | 281.2 |
 | op.sat_margin_mv | >= 50 mV | 82.0 | 71.5 | 89.6 | 69.4 | 77.3 |
+| step.slew_rise_v_us | >= 20 V/us | 28.42 | 27.96 | 28.52 | 28.29 | 28.08 |
+| step.slew_fall_v_us | >= 20 V/us | 25.68 | 25.42 | 25.80 | 25.50 | 25.68 |
+| step.settle_ns (stretch) | <= 150 ns | 47.8 | 52.8 | 45.1 | 45.8 | 51.8 |
 
-The least saturation margin falls on one unit of M5 at four corners and on one unit of M7 at ff and 125 C, each with the input at its highest. The schematic of the same sizes keeps 72 mV on M5 at ss and -40 C and 82 mV on M7 at ff and 125 C, so extraction costs 3 mV to 5 mV there. The slew, offset and stretch rows wait for their benches and stand in signoff/pending.
+The least saturation margin falls on one unit of M5 at four corners and on one unit of M7 at ff and 125 C, each with the input at its highest. The schematic of the same sizes keeps 72 mV on M5 at ss and -40 C and 82 mV on M7 at ff and 125 C, so extraction costs 3 mV to 5 mV there. The offset row and the stretch rows other than settling wait for their benches and stand in signoff/pending.
+
+## Step response
+
+benches/step.sp drives the follower's INP from 1.4 V to 2.4 V and back with 1 ns edges, holding each level for 1 us, and then steps it by 10 mV at VDD/2. The slew rate of each edge is taken from 20 % to 80 % of the output step, and the settling time is the later of the two edges to come within 1 mV of the level's end. A level whose output still moves by more than 0.5 mV in its last 100 ns has not settled, and the run is voided. The small step gives the loop's time constant as the area between the normalised response and its final value, which is 1/(2 pi UGB) for a loop with one dominant pole. The figures are in the table above.
+
+The rising edge is about 10 % faster than the falling one at every corner, while the two slewing currents of the schematic differ by less than 1 % (see below). The cause of that difference has not been studied.
+
+## Cross-checks
+
+`clue crosscheck` (`make crosscheck`) reads the sign-off run in build/signoff/ota and holds its figures against two simple models. Each slew edge at tt must lie within 20 % of its slewing current over the load. The output can source I5 - I4 + I3 and sink I3 + I4 - I5, both taken from the schematic operating point at tt, 27 C and 3.3 V, and the load is the bench's 3 pF plus the 0.40 pF that the sizing targets give the output node itself. The ac UGB at each corner must lie within 15 % of the small-step figure of the step bench. A halved tail current moves a slew ratio by far more than 20 %, and a UGB off by a factor of 2 moves its ratio by far more than 15 %. The two edges swapped are caught only where their currents differ by more than the tolerance, as in the check's unit test (30 V/us against 20 V/us). On this design the source and sink currents are within 1 % of each other, so a swap of the two edges would pass the check unseen. Run: `make crosscheck` on 2026-12-25, after `signoff run signoff/ota.toml` on the same day.
+
+| Figure | Measured | Model | Ratio |
+|---|---|---|---|
+| slew_rise at tt | 28.42 V/us | 88.6 uA / 3.4 pF = 26.06 V/us | 1.090 |
+| slew_fall at tt | 25.68 V/us | 89.1 uA / 3.4 pF = 26.22 V/us | 0.979 |
+| ugb at tt_3v3_27c | 32.81 MHz | 35.40 MHz | 0.927 |
+| ugb at ss_3v0_125c | 24.93 MHz | 26.56 MHz | 0.939 |
+| ugb at ff_3v6_m40c | 41.73 MHz | 45.55 MHz | 0.916 |
+| ugb at ss_3v0_m40c | 39.59 MHz | 43.00 MHz | 0.921 |
+| ugb at ff_3v0_125c | 25.50 MHz | 27.30 MHz | 0.934 |
+
+The small-step figure lies 6 % to 9 % above the ac UGB at every corner, because the non-dominant poles near the phase margin of 70 deg shorten the area of the step response a little.
+
+The sign-off also plants tests/faults/tail_halved.patch, which halves the width of M3 in its own table of design/ota.toml and leaves the reference unit of MB1 alone. In the same run both slew rows failed at every corner, slew_rise at 12.75 V/us to 13.87 V/us and slew_fall at 12.83 V/us to 13.74 V/us.
+
 
 ## Figure of merit
 
