@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 CLUE := $(PYTHON) -m clue.cli
 
 .PHONY: all venv venv-hdl21 netlist layout tables devices-doc check-devices-doc size check-sizing check-prediction \
-	prediction-doc check-slewing check-offset signoff crosscheck test unit clean
+	prediction-doc check-slewing check-offset check-layout signoff crosscheck mc500 test unit clean
 
 all: signoff
 
@@ -40,7 +40,8 @@ $(BUILD)/ota.spice: $(VENV)/installed $(HDL21_VENV)/installed design/ota.toml cl
 		clue/netlist/jinja_ota.py clue/netlist/templates/ota.spice.j2
 	$(CLUE) netlist --design design/ota.toml --out $@ --writer hdl21
 
-$(BUILD)/ota.tcl $(BUILD)/ota.layout.json &: $(VENV)/installed design/ota.toml clue/design.py clue/layout/ota.py clue/layout/geometry.py
+$(BUILD)/ota.tcl $(BUILD)/ota.layout.json &: $(VENV)/installed design/ota.toml clue/design.py clue/layout/ota.py clue/layout/geometry.py \
+		clue/layout/plan.py
 	$(CLUE) layout --design design/ota.toml --out $(BUILD)/ota.tcl --declared $(BUILD)/ota.layout.json
 
 # Magic reports a bad command and goes on, so the script ends by checking its own cell
@@ -102,11 +103,22 @@ crosscheck: $(VENV)/installed
 	@echo "== crosscheck at $$(date +%T)"
 	$(CLUE) crosscheck --folder build/signoff/ota --out build/crosscheck
 
+# Every guard ring and dummy of the GDS against the [layout] table of the design file
+check-layout: $(BUILD)/ota.gds $(VENV)/installed
+	@echo "== check-layout at $$(date +%T)"
+	$(CLUE) check-layout --gds $(BUILD)/ota.gds --design design/ota.toml
+
+# 500 mismatch samples of the extracted follower at tt; not part of make test
+mc500: netlist layout
+	@echo "== mc500 at $$(date +%T)"
+	signoff sim signoff/ota.toml offset --corner tt_3v3_27c --samples 500
+	$(CLUE) mc-summary --folder build/signoff/ota.sim.offset/spec --corner tt_3v3_27c --samples 500
+
 unit: netlist layout $(HDL21_VENV)/installed
 	@echo "== unit tests at $$(date +%T)"
 	$(PYTHON) -m pytest -q
 
-test: unit check-devices-doc check-sizing check-prediction check-slewing check-offset signoff crosscheck
+test: unit check-layout check-devices-doc check-sizing check-prediction check-slewing check-offset signoff crosscheck
 
 clean:
 	rm -rf build

@@ -10,6 +10,9 @@ from clue.crosscheck import CrosscheckError
 from clue.design import DesignError
 from clue.devices.sweep import SweepError
 from clue.devices.tables import TableError
+from clue.layout.check import LayoutCheckError
+from clue.layout.plan import PlanError
+from clue.montecarlo import MonteCarloError
 from clue.sizing.targets import SizingError
 from clue.spice import SpiceError
 
@@ -106,6 +109,18 @@ def crosscheck(args):
     return check.run(args.folder, args.design, args.targets, args.out)
 
 
+def check_layout(args):
+    from clue.layout import check
+
+    return check.run(args.gds, args.design, args.cell)
+
+
+def mc_summary(args):
+    from clue import montecarlo
+
+    return montecarlo.run(args.folder, args.corner, args.samples)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="clue", description="Size, netlist and lay out analog cells on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -179,11 +194,24 @@ def main(argv=None):
     command.add_argument("--out", default="build/crosscheck")
     command.set_defaults(run=crosscheck)
 
+    command = commands.add_parser("check-layout", help="every guard ring and dummy of the GDS against the floorplan")
+    command.add_argument("--gds", default="build/ota/ota.gds")
+    command.add_argument("--design", default="design/ota.toml", help="the design file with the [layout] table")
+    command.add_argument("--cell", default="ota", help="the top cell")
+    command.set_defaults(run=check_layout)
+
+    command = commands.add_parser("mc-summary", help="sigma, worst sample and share within 3 mV of an offset run")
+    command.add_argument("--folder", default="build/signoff/ota.sim.offset/spec", help="the spec folder of the run")
+    command.add_argument("--corner", default="tt_3v3_27c")
+    command.add_argument("--samples", type=int, default=500)
+    command.set_defaults(run=mc_summary)
+
     args = parser.parse_args(argv)
     args.words = list(argv if argv is not None else sys.argv[1:])[1:]
     try:
         status = args.run(args)
-    except (DesignError, SweepError, TableError, SizingError, SpiceError, CrosscheckError) as error:
+    except (DesignError, SweepError, TableError, SizingError, SpiceError, CrosscheckError,
+            MonteCarloError, PlanError, LayoutCheckError) as error:
         print(f"clue {args.command}: {error}", file=sys.stderr)
         return 2
     return status or 0

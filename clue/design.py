@@ -5,6 +5,8 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from clue.layout import plan as layout_plan
+
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
@@ -51,6 +53,7 @@ class Design:
     path: Path
     ibias_ua: float
     devices: dict
+    plan: object = None
 
     def __getitem__(self, name):
         return self.devices[name]
@@ -109,4 +112,10 @@ def load(path, names=OTA_DEVICES):
             _number(path, where, table, "fingers", int),
             _number(path, where, table, "units", int),
         )
-    return Design(path, ibias, devices)
+    plan = None
+    if "layout" in data:
+        try:
+            plan = layout_plan.parse(data, path)
+        except layout_plan.PlanError as error:
+            raise DesignError(str(error)) from error
+    return Design(path, ibias, devices, plan)

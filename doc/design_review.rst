@@ -42,11 +42,11 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
        matching coefficients and the gm ratios and would lengthen the pair
        with the largest share at constant W/L; the corrected sizes give
        1.94 mV against the 2.2 mV budget, and 200 mismatch samples of the
-       schematic give 2.01 mV. The offset bench with its 30 samples on the
-       extracted netlist is not written.
+       schematic give 2.01 mV. benches/offset.sp runs on 30 samples of the
+       extracted netlist in every sign-off, and ``make mc500`` on 500.
      - tests/test_sizing.py (``test_budget_against_a_hand_calculation``,
        ``test_growth_takes_the_greatest_share``); ``make check-offset``;
-       the offset row is open (ota:spec:offset_sigma).
+       the offset row on the extracted netlist at tt, 30 samples.
    * - R3
      - The tail sized at ff and -40 C leaves M3 in triode at an input of
        1.4 V at ss and 125 C.

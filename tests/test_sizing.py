@@ -43,6 +43,8 @@ def test_targets_load():
     ("gb_mhz = 25.0", "gb_mhz = \"fast\"", "gb_mhz must be a number"),
     ("gb_mhz = 25.0", "gb_mhz = 25.0\nspeed = 1", "unknown key specification.speed"),
     ("[length]", "[length", "targets.toml"),
+    ('ring = "p-tap"', 'ring = "n-well"', "ring must be one of"),
+    ("[[layout.row]]", "[[layout.rows]]", "unknown key layout.rows"),
 ])
 def test_bad_targets_fail(tmp_path, old, new, words):
     with pytest.raises(SizingError, match=words):

@@ -29,7 +29,7 @@ ROW_GAP_MIXED = 3.00
 PORT_REACH = 1.50
 
 RAILS = {"pfet": "VDD", "nfet": "VSS"}
-TAPS = {"pfet": ("mvnsd", "mvnsc", "ntap"), "nfet": ("mvpsd", "mvpsc", "ptap")}
+TAPS = {"n-tap": ("mvnsd", "mvnsc"), "p-tap": ("mvpsd", "mvpsc")}
 PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 
 # Trunk order from left to right; pairs of matched nets sit at equal distances from the centre line
@@ -75,6 +75,7 @@ class Row:
     ring: tuple = ()
     split: bool = False
     strips: list = field(default_factory=list)
+    ring_kind: str = ""
 
 
 # Floorplan
@@ -115,8 +116,22 @@ def grouped(slots, name):
     return slots
 
 
+def ends(plan, line, left_device, right_device, core):
+    """The dummies that the plan asks for at each end of a matched line, around its core."""
+    left, right = plan.dummies(line)
+    tag = line.upper()
+    names = [f"DUMMY_{tag}L" if left == 1 else f"DUMMY_{tag}L{k + 1}" for k in range(left)]
+    left_dummies = [dummy(left_device, name) for name in names]
+    names = [f"DUMMY_{tag}R" if right == 1 else f"DUMMY_{tag}R{k + 1}" for k in range(right)]
+    right_dummies = [dummy(right_device, name) for name in names]
+    return left_dummies + core + right_dummies
+
+
 def floorplan(design):
     d = design.devices
+    plan = design.plan
+    if plan is None:
+        raise LayoutError(f"{design.path}: no [layout] table, so the floorplan has no rows, rings or dummies")
     for name in ("M1", "M2"):
         if d[name].units % 4:
             raise LayoutError(f"{name} needs a multiple of four units for the common-centroid quad")
@@ -125,7 +140,7 @@ def floorplan(design):
     # folding line within the block's width
     folding = interdigitate(bank(d["M4"], "VDD", "FOLDA", "VPB1"), bank(d["M5"], "VDD", "FOLDB", "VPB1"))
     row1 = Row(1, "pfet", [
-        Line("1a", grouped([dummy(d["M4"], "DUMMY_1L")] + folding + [dummy(d["M5"], "DUMMY_1R")], "M4M5")),
+        Line("1a", grouped(ends(plan, "1a", d["M4"], d["M5"], folding), "M4M5")),
         Line("1b", bank(d["MB3"], "VDD", "NB38", "VPB1") + bank(d["MB8"], "NB38", "VPB1", "VPB2")
              + bank(d["MB5"], "VDD", "VPB2", "VPB2") + bank(d["MB6"], "VDD", "VNB2", "VPB1"), lane="bottom"),
     ], split=True)
@@ -160,27 +175,42 @@ def floorplan(design):
     lower_right = lower_right[:middle] + bank(d["MB1"], "VSS", "IBIAS", "IBIAS") + lower_right[middle:]
     row4 = Row(4, "nfet", [
         Line("4a", grouped(upper_tail[:2], "left")
-             + grouped([dummy(d["M1"], "DUMMY_4AL")] + upper + [dummy(d["M2"], "DUMMY_4AR")], "quad")
+             + grouped(ends(plan, "4a", d["M1"], d["M2"], upper), "quad")
              + grouped(upper_tail[2:], "right")),
         Line("4b", grouped(lower_left, "left")
-             + grouped([dummy(d["M2"], "DUMMY_4BL")] + lower + [dummy(d["M1"], "DUMMY_4BR")], "quad")
+             + grouped(ends(plan, "4b", d["M2"], d["M1"], lower), "quad")
              + grouped(lower_right, "right"), lane="bottom"),
     ])
 
     # Row 5: bottom mirror and the NMOS bias devices
     mirror = interdigitate(bank(d["M10"], "VSS", "SRCA", "NMIR"), bank(d["M11"], "VSS", "SRCB", "NMIR"))
     row5 = Row(5, "nfet", [
-        Line("5a", grouped([dummy(d["M10"], "DUMMY_5L")] + mirror + [dummy(d["M11"], "DUMMY_5R")], "M10M11")),
+        Line("5a", grouped(ends(plan, "5a", d["M10"], d["M11"], mirror), "M10M11")),
         Line("5b", bank(d["MB2"], "VSS", "VPB1", "IBIAS") + bank(d["MB4"], "VSS", "VPB2", "IBIAS")
              + bank(d["MB7"], "VSS", "VNB2", "VNB2"), lane="bottom"),
     ])
 
     rows = [row1, row2, row3, row4, row5]
+    check_plan(plan, rows)
     for row in rows:
         for line in row.lines:
             for slot in line.slots:
                 slot.lane = line.lane
     return rows
+
+
+def check_plan(plan, rows):
+    """The plan's rows, lines and rings against the rows that the floorplan builds."""
+    built = [(row.number, row.type, tuple(line.name for line in row.lines)) for row in rows]
+    planned = [(row.number, row.device_type, row.lines) for row in plan.rows]
+    if built != planned:
+        raise LayoutError(f"{plan.path}: the [layout] rows {planned} differ from the floorplan's {built}")
+    matched = {"1a", "4a", "4b", "5a"}
+    for name in plan.lines:
+        if name not in matched:
+            raise LayoutError(f"{plan.path}: line {name} has no matched array to put dummies beside")
+    for row, entry in zip(rows, plan.rows):
+        row.ring_kind = entry.ring
 
 
 # Placement
@@ -352,7 +382,7 @@ def draw_line(drawing, line, trunks):
 
 
 def draw_ring(drawing, row, x1, x2):
-    diffusion, contact, kind = TAPS[row.type]
+    diffusion, contact = TAPS[row.ring_kind]
     _, top, _, bottom = row.ring
     row.ring = [x1, top, x2, bottom]
     half = RING_WIDTH / 2
@@ -375,7 +405,7 @@ def draw_ring(drawing, row, x1, x2):
             strip = ((left + right) / 2 - cut, low + inset, (left + right) / 2 + cut, high - inset)
         for layer in (contact, "mcon"):
             drawing.contacts.append(Rect(layer, *(snap(value) for value in strip)))
-    return {"row": row.number, "kind": kind, "net": RAILS[row.type],
+    return {"row": row.number, "kind": row.ring_kind.replace("-", ""), "net": RAILS[row.type],
             "centre_line": [round(value, 3) for value in (x1, top, x2, bottom)],
             "strips": [round(y, 3) for y in row.strips], "width": RING_WIDTH}
 

@@ -2,6 +2,7 @@
 
 from pathlib import Path
 
+from clue.layout import plan
 from clue.sizing.folded_cascode import to_devices
 
 GROUPS = (
@@ -44,7 +45,9 @@ def text(result, targets, source):
                 "",
             ]
         lines.pop()
-    return "\n".join(lines) + "\n"
+    lines += ["", f"# Floorplan, as {source} gives it: rows from the top down, each in its own guard ring,",
+              "# and the dummies at the left and right end of each matched line"]
+    return "\n".join(lines) + "\n" + plan.text(targets.layout)
 
 
 def write(result, targets, path, source):

@@ -6,6 +6,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from clue.devices.sweep import LENGTHS
+from clue.layout import plan
 
 
 class SizingError(ValueError):
@@ -38,6 +39,7 @@ class Targets:
     offset: float        # V
     lengths: dict        # um
     units: dict
+    layout: dict         # the [layout] table, carried into the design file
 
     def length(self, name):
         """The channel length of a device, from the device that sets it for its group."""
@@ -86,6 +88,10 @@ def load(path):
         units[key] = value
     if units["M1"] % 4:
         raise SizingError(f"{path}: units.M1 must be a multiple of four for the common-centroid quad")
+    try:
+        plan.parse(data, path)
+    except plan.PlanError as error:
+        raise SizingError(str(error)) from error
 
     if not numbers["vss"] < numbers["vout_min"] < numbers["vout_max"] < numbers["vdd"]:
         raise SizingError(f"{path}: the output range must lie between vss and vdd")
@@ -114,4 +120,5 @@ def load(path):
         offset=numbers["offset_mv"] * 1e-3,
         lengths=lengths,
         units=units,
+        layout=data["layout"],
     )

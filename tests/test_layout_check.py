@@ -1,0 +1,297 @@
+"""The guard-ring and dummy check."""
+
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from clue import cli
+from clue.layout import check
+from clue.layout.check import LayoutCheckError
+from clue.layout.plan import PlanError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases" / "layout"
+PLAN = CASES / "plan.toml"
+BLOCK = ROOT / "build" / "ota" / "ota.gds"
+DESIGN = ROOT / "design" / "ota.toml"
+
+
+@pytest.fixture(scope="session")
+def cases(tmp_path_factory):
+    folder = tmp_path_factory.mktemp("layout_cases")
+    result = subprocess.run([sys.executable, str(CASES / "make_cases.py"), str(folder)], capture_output=True,
+                            text=True)
+    print(result.stdout, result.stderr)
+    assert result.returncode == 0, result.stderr
+    return folder
+
+
+def run(path, plan=PLAN, cell="ota"):
+    lines = []
+    result = check.check(path, plan, cell, say=lines.append)
+    print("\n".join(lines))
+    return result, lines
+
+
+def ends(result):
+    return sorted((island.row, island.line, "left" if island.x < 0 else "right", island.type, island.fingers)
+                  for island in result.dummies)
+
+
+# Clean cases
+
+@pytest.mark.parametrize("name", ["clean", "clean_reversed"])
+def test_clean_case_passes(cases, name):
+    result, lines = run(cases / f"{name}.gds")
+    assert result.passed, result.problems
+    assert [(ring.kind, ring.closed, ring.nets) for ring in result.rings] == [
+        ("n-tap", True, ("VDD",)), ("p-tap", True, ("VSS",))]
+    assert ends(result) == [(1, "1a", "left", "pfet", 2), (1, "1a", "right", "pfet", 2),
+                            (2, "2a", "left", "nfet", 1), (2, "2a", "right", "nfet", 1)]
+    assert re.match(r"check-layout: PASS in [0-9.]+ s, 2 rings and 4 dummies in ", lines[-1])
+
+
+# Faulty cases: the message that names the ring or dummy, and how many problems in all
+
+FAULTS = {
+    "ring_gap": (r"^row 1: the n-tap ring is broken, gap at \(3\.000, -0\.250\)", 1),
+    "ring_gap_wide": (r"^row 1: the n-tap ring is broken, gap at \(3\.000, -0\.248\)", 1),
+    "ring_missing": (r"^row 2: no ring round the devices at x -4\.700 to 4\.700, y -25\.000 to -23\.000, "
+                     r"plan has a p-tap ring$", 1),
+    "ring_wrong_kind": (r"^row 2: the ring is n-tap, plan has p-tap", 2),
+    "ring_no_contacts": (r"^row 2: no licon within 1 um of the ring near \(-11\.650, ", 2),
+    "dummy_gate_on_signal": (r"^row 1 line 1a: untied dummy at the right end, pfet, 2 fingers at "
+                             r"\(4\.400, -5\.000\), gates on SIG, S/D on VDD$", 1),
+    "dummy_missing": (r"^row 2 line 2a: 0 dummies at the right end, plan has 1 \(1 missing\)$", 1),
+    "dummy_extra": (r"^row 2 line 2a: 2 dummies at the left end, plan has 1 \(1 extra\)$", 1),
+    "dummy_in_unlisted_line": (r"^row 1 line 1b: 1 dummy at the right end, plan has 0 \(1 extra\)$", 1),
+}
+
+
+@pytest.mark.parametrize("name", sorted(FAULTS))
+def test_faulty_case_fails_and_names_the_fault(cases, name):
+    pattern, count = FAULTS[name]
+    result, lines = run(cases / f"{name}.gds")
+    assert not result.passed
+    assert any(re.search(pattern, problem) for problem in result.problems), \
+        result.problems
+    assert len(result.problems) == count, result.problems
+    assert lines[-1].startswith("check-layout: FAIL")
+
+
+def test_missing_ring_leaves_its_dummies_counted(cases):
+    result, _ = run(cases / "ring_missing.gds")
+    assert [ring.kind for ring in result.rings] == ["n-tap"]
+    assert result.rows[1].ring is None
+    assert ends(result)[2:] == [(2, "2a", "left", "nfet", 1), (2, "2a", "right", "nfet", 1)]
+
+
+def test_other_row_order_in_the_plan_fails(cases, tmp_path):
+    plan = tmp_path / "swapped.toml"
+    text = PLAN.read_text().replace('ring = "n-tap"', 'ring = "x"').replace('ring = "p-tap"', 'ring = "n-tap"')
+    plan.write_text(text.replace('ring = "x"', 'ring = "p-tap"'))
+    result, _ = run(cases / "clean.gds", plan)
+    assert "row 1: the ring is n-tap, plan has p-tap, at x -11.900 to 11.900, y -16.000 to 0.000" in result.problems
+    assert "row 2: the ring is p-tap, plan has n-tap, at x -11.900 to 11.900, y -28.400 to -19.000" in result.problems
+
+
+def test_line_count_against_the_plan(cases, tmp_path):
+    plan = tmp_path / "one_line.toml"
+    plan.write_text(PLAN.read_text().replace('lines = ["1a", "1b"]', 'lines = ["1a"]'))
+    result, _ = run(cases / "clean.gds", plan)
+    assert result.problems == ["row 1: 2 lines of devices found, plan has 1 (1a)"]
+
+
+# Inputs that stop the check
+
+def test_missing_gds_names_the_file(tmp_path):
+    with pytest.raises(LayoutCheckError, match=r"absent\.gds: no such GDS file"):
+        run(tmp_path / "absent.gds")
+
+
+def test_empty_gds_names_the_file(tmp_path):
+    path = tmp_path / "empty.gds"
+    path.write_bytes(b"")
+    with pytest.raises(LayoutCheckError, match=r"empty\.gds: the GDS file is empty"):
+        run(path)
+
+
+def test_text_file_is_not_a_gds(tmp_path):
+    path = tmp_path / "garbled.gds"
+    path.write_text("this is not a GDS stream\n")
+    with pytest.raises(LayoutCheckError, match=r"garbled\.gds: not a GDS file"):
+        run(path)
+
+
+def test_truncated_gds_names_the_file(cases, tmp_path):
+    path = tmp_path / "truncated.gds"
+    path.write_bytes((cases / "clean.gds").read_bytes()[:3000])
+    with pytest.raises(LayoutCheckError, match=r"truncated\.gds: the GDS cannot be read"):
+        run(path)
+
+
+def test_gds_without_the_top_cell(cases):
+    with pytest.raises(LayoutCheckError, match=r"clean\.gds: no cell amp in the GDS \(its top cells: ota\)"):
+        run(cases / "clean.gds", cell="amp")
+
+
+def test_gds_without_labels(cases):
+    with pytest.raises(LayoutCheckError, match=r"no_labels\.gds: no VDD or VSS label on metal3 in cell ota"):
+        run(cases / "no_labels.gds")
+
+
+def test_label_on_no_metal(tmp_path, cases):
+    layout = db.Layout()
+    layout.read(str(cases / "clean.gds"))
+    top = layout.cell("ota")
+    texts = top.shapes(layout.layer(70, 5))
+    texts.clear()
+    texts.insert(db.DText("VDD", db.DTrans(0, 40)))
+    texts.insert(db.DText("VSS", db.DTrans(0, 40)))
+    path = tmp_path / "floating.gds"
+    layout.write(str(path))
+    with pytest.raises(LayoutCheckError, match=r"floating\.gds: the VDD label is on no metal3 shape"):
+        run(path)
+
+
+def test_design_without_a_layout_table(cases, tmp_path):
+    path = tmp_path / "bare.toml"
+    path.write_text("[reference]\nibias_ua = 10\n")
+    with pytest.raises(PlanError, match=r"bare\.toml: no \[layout\] table"):
+        run(cases / "clean.gds", path)
+
+
+# Command line
+
+def test_command_returns_the_verdict(cases, capsys):
+    assert cli.main(["check-layout", "--gds", str(cases / "clean.gds"), "--design", str(PLAN)]) == 0
+    assert cli.main(["check-layout", "--gds", str(cases / "ring_gap.gds"), "--design", str(PLAN)]) == 1
+    assert re.search(r"check-layout: FAIL in [0-9.]+ s, 1 problem in .*ring_gap\.gds, the first: row 1: ",
+                     capsys.readouterr().out)
+
+
+def test_command_fails_on_a_missing_gds(tmp_path, capsys):
+    assert cli.main(["check-layout", "--gds", str(tmp_path / "absent.gds"), "--design", str(PLAN)]) == 2
+    assert "absent.gds: no such GDS file" in capsys.readouterr().err
+
+
+# Limits and orderings
+
+@pytest.mark.parametrize("start, bare", [(0.95, False), (1.05, True)])
+def test_contact_reach_at_a_ring_end(start, bare):
+    ring = db.Region(db.Box(0, 0, 10000, 500))
+    first, last = round(start * 1000), 10000 - round(start * 1000) - 170
+    cuts = db.Region()
+    for x in [*range(first, last, 340), last]:
+        cuts.insert(db.Box(x, 165, x + 170, 335))
+    assert check.uncovered(ring, cuts, round(check.CONTACT_REACH * 1000)).is_empty() is not bare
+
+
+def island(x, y, height=2.0, kind="pfet"):
+    return check.Island(kind, db.DBox(x - 1, y - height / 2, x + 1, y + height / 2), 1, frozenset({"VDD"}),
+                        frozenset({"VDD"}))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_lines_are_ordered_from_the_top_down(reverse):
+    islands = [island(-3, 10), island(3, 10.5, 4), island(0, 4), island(5, 3.5)]
+    lines = check.cluster_lines(islands[::-1] if reverse else islands)
+    assert [[item.x for item in line] for line in lines] == [[-3, 3], [0, 5]]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_rows_are_ordered_from_the_top_down(reverse):
+    rows = [check.FoundRow(None, [island(0, -20)]), check.FoundRow(None, [island(0, 5)]),
+            check.FoundRow(None, [island(0, -3)])]
+    ordered = check.order_rows(rows[::-1] if reverse else rows)
+    assert [row.islands[0].y for row in ordered] == [5, -3, -20]
+
+
+def frame(size, width=500):
+    outer = db.Box(-size, -size, size, size)
+    return db.Region(outer) - db.Region(outer.enlarged(-width, -width))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_devices_go_to_the_innermost_of_nested_rings(reverse):
+    rings = [check.Ring("p-tap", frame(20000).bbox().to_dtype(0.001), 1, frame(20000).holes()),
+             check.Ring("n-tap", frame(10000).bbox().to_dtype(0.001), 1, frame(10000).holes())]
+    rows = check.build_rows(rings[::-1] if reverse else rings, [island(0, 0)], 0.001, [])
+    assert [(row.ring.kind, len(row.islands)) for row in rows] == [("p-tap", 0), ("n-tap", 1)]
+
+
+@pytest.mark.parametrize("split, kind, stray", [(0.7, "n-tap", "psdm"), (0.3, "p-tap", "nsdm")])
+def test_ring_kind_follows_the_implant_over_most_of_it(split, kind, stray):
+    tap = frame(10000)
+    edge = round(-10000 + 20000 * split)
+    regions = {"tap": tap, "li1": tap, "met1": tap, "licon": tap, "mcon": tap, "nwell": db.Region(),
+               "nsdm": db.Region(db.Box(-11000, -11000, edge, 11000)),
+               "psdm": db.Region(db.Box(edge, -11000, 11000, 11000))}
+    ring = check.make_ring(tap, tap, regions, {}, 0.001)
+    assert ring.kind == kind
+    assert any(f"part of the ring is under {stray}" in problem for problem in ring.problems), ring.problems
+
+
+@pytest.mark.parametrize("kind, gates, diffusions, expected", [
+    ("pfet", {"VDD"}, {"VDD"}, "dummy"),
+    ("nfet", {"VSS"}, {"VSS"}, "dummy"),
+    ("pfet", {"SIG"}, {"VDD"}, "untied"),
+    ("nfet", {"VSS"}, {"VSS", "$3"}, "untied"),
+    ("pfet", {"VSS"}, {"VSS"}, "other rail"),
+    ("nfet", {"SIG"}, {"VSS", "OUT"}, "active"),
+    ("pfet", {"SIG"}, {"OUT", "$3"}, "active"),
+])
+def test_islands_are_classified_by_their_nets(kind, gates, diffusions, expected):
+    item = check.Island(kind, db.DBox(0, 0, 1, 1), 1, frozenset(gates), frozenset(diffusions))
+    assert check.classify(item) == expected
+
+
+# The OTA block
+
+def test_block_passes_with_its_planned_rings_and_dummies():
+    if not BLOCK.is_file():
+        pytest.fail(f"{BLOCK} is missing; `make layout` builds it")
+    result, _ = run(BLOCK, DESIGN)
+    assert result.passed, result.problems
+    assert [ring.kind for ring in result.rings] == ["n-tap", "n-tap", "p-tap", "p-tap", "p-tap"]
+    assert [ring.holes for ring in result.rings] == [2, 1, 1, 1, 1]
+    assert all(ring.closed for ring in result.rings)
+    assert ends(result) == [
+        (1, "1a", "left", "pfet", 2), (1, "1a", "right", "pfet", 2),
+        (4, "4a", "left", "nfet", 2), (4, "4a", "right", "nfet", 2),
+        (4, "4b", "left", "nfet", 2), (4, "4b", "right", "nfet", 2),
+        (5, "5a", "left", "nfet", 1), (5, "5a", "right", "nfet", 1),
+    ]
+
+
+def block_with_tap_removed(tmp_path, box):
+    """The block with its tap cut away inside box (um), written beside the test."""
+    if not BLOCK.is_file():
+        pytest.fail(f"{BLOCK} is missing; `make layout` builds it")
+    layout = db.Layout()
+    layout.read(str(BLOCK))
+    top = layout.cell("ota")
+    shapes = top.shapes(layout.layer(65, 44))
+    tap = db.Region(shapes) - db.Region(db.DBox(*box).to_itype(layout.dbu))
+    shapes.clear()
+    shapes.insert(tap)
+    path = tmp_path / "ota.gds"
+    layout.write(str(path))
+    return path
+
+
+def test_block_with_a_ring_deleted_fails_for_its_row(tmp_path):
+    result, _ = run(block_with_tap_removed(tmp_path, (-80, -64, 80, -48)), DESIGN)
+    assert [ring.kind for ring in result.rings] == ["n-tap", "n-tap", "p-tap", "p-tap"]
+    assert len(result.problems) == 1
+    assert re.match(r"row 3: no ring round the devices at .*, plan has a p-tap ring$", result.problems[0])
+
+
+def test_block_with_a_gap_in_a_ring_fails_at_the_gap(tmp_path):
+    result, _ = run(block_with_tap_removed(tmp_path, (30, -120, 31, -119)), DESIGN)
+    assert result.problems == ["row 5: the p-tap ring is broken, gap at (30.500, -119.295) "
+                               "(x 30.000 to 31.000, y -119.545 to -119.045)"]

@@ -1,0 +1,87 @@
+"""The summary of a 500-sample offset run, on made-up sample folders."""
+
+import math
+
+import pytest
+
+from clue import montecarlo
+from clue.montecarlo import MonteCarloError
+
+CORNER = "tt_3v3_27c"
+
+
+def fake_run(folder, values, sigma=None, garble=None):
+    """A `signoff sim` spec folder with one sample folder and run.log for each value."""
+    for number, value in enumerate(values, 1):
+        sample = folder / "offset" / f"{CORNER}_sample_{number}"
+        sample.mkdir(parents=True)
+        text = f"vos_mv = {value}\n"
+        if garble == number:
+            text = "vos_mv = -0.4 1.2\n"
+        (sample / "run.log").write_text(text)
+    if sigma is None:
+        sigma = montecarlo.summary(values)["sigma"]
+    (folder / "values.csv").write_text(f'row,where,value,unit,netlist\noffset_sigma,"{CORNER}, sigma",{sigma},mV,layout\n')
+    return folder
+
+
+def test_summary_against_a_hand_calculation():
+    # Mean 0.5, deviations -1.5, -0.5, 0.5, 1.5: sigma = sqrt(5 / 3)
+    figures = montecarlo.summary([-1.0, 0.0, 1.0, 2.0])
+    print(figures)
+    assert figures["sigma"] == pytest.approx(math.sqrt(5 / 3))
+    assert figures["mean"] == pytest.approx(0.5)
+    assert figures["worst"] == 2.0
+    assert figures["within"] == 1.0
+
+
+@pytest.mark.parametrize("values, worst", [([-3.5, 2.0, 3.0], -3.5), ([3.0, 2.0, -3.5], -3.5),
+                                           ([3.5, -2.0, -3.0], 3.5), ([-3.0, -2.0, 3.5], 3.5)])
+def test_the_worst_sample_is_the_farthest_from_zero_in_either_order(values, worst):
+    assert montecarlo.summary(values)["worst"] == worst
+
+
+@pytest.mark.parametrize("value, inside", [(2.999, True), (3.001, False), (-2.999, True), (-3.001, False)])
+def test_share_just_either_side_of_3_mV(value, inside):
+    assert montecarlo.summary([0.0, value])["within"] == (1.0 if inside else 0.5)
+
+
+def test_a_clean_run_passes(tmp_path):
+    values = [0.3, -1.2, 2.5, -3.4, 0.9]
+    assert montecarlo.run(fake_run(tmp_path, values), CORNER, 5) == 0
+
+
+def test_a_sigma_unlike_signoffs_fails(tmp_path):
+    values = [0.3, -1.2, 2.5, -3.4, 0.9]
+    sigma = montecarlo.summary(values)["sigma"]
+    assert montecarlo.run(fake_run(tmp_path, values, sigma=2 * sigma), CORNER, 5) == 1
+
+
+def test_a_missing_sample_fails(tmp_path):
+    fake_run(tmp_path, [0.1, 0.2, 0.3])
+    with pytest.raises(MonteCarloError, match="1 of 4 samples"):
+        montecarlo.run(tmp_path, CORNER, 4)
+
+
+def test_an_extra_sample_fails(tmp_path):
+    fake_run(tmp_path, [0.1, 0.2, 0.3])
+    with pytest.raises(MonteCarloError, match="beyond 2"):
+        montecarlo.run(tmp_path, CORNER, 2)
+
+
+def test_a_garbled_log_fails(tmp_path):
+    fake_run(tmp_path, [0.1, 0.2, 0.3], garble=2)
+    with pytest.raises(MonteCarloError, match=f"{CORNER}_sample_2/run.log: no vos_mv"):
+        montecarlo.run(tmp_path, CORNER, 3)
+
+
+def test_no_run_fails(tmp_path):
+    with pytest.raises(MonteCarloError, match="make mc500"):
+        montecarlo.run(tmp_path, CORNER, 3)
+
+
+def test_no_sigma_from_signoff_fails(tmp_path):
+    fake_run(tmp_path, [0.1, 0.2, 0.3])
+    (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
+    with pytest.raises(MonteCarloError, match="no offset_sigma row"):
+        montecarlo.run(tmp_path, CORNER, 3)

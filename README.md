@@ -17,7 +17,7 @@ make test    # run the unit tests and the sign-off
 
 | Tool | Used for |
 |---|---|
-| Python 3.11 | the `clue` package and its tests, in a venv that `make` fills with Jinja2, NumPy, Matplotlib and pytest |
+| Python 3.11 | the `clue` package and its tests, in a venv that `make` fills with Jinja2, NumPy, Matplotlib, KLayout's Python module and pytest |
 | Hdl21 7.0.0 and sky130-hdl21 7.0.0 | the OTA's netlist, in .venv-hdl21, run by `clue netlist` as a subprocess |
 | ngspice | every bench and the tests that simulate |
 | Magic with the sky130A kit | the layout, from its device generators, in batch mode |
@@ -39,9 +39,12 @@ The kit is read from `$PDK_ROOT` (default /opt/pdk).
 | `clue check-offset` (`make check-offset`) | nothing; fails when the offset budget and 200 mismatch samples of the schematic disagree |
 | `clue netlist` (`make netlist`) | build/ota/ota.spice from design/ota.toml, written by Hdl21 in .venv-hdl21; when that venv is absent, `--writer auto` falls back to the Jinja2 template and says so |
 | `clue crosscheck` (`make crosscheck`) | nothing but the operating point in build/crosscheck; reads build/signoff/ota and fails when an extracted slew edge at tt is more than 20 % from its slewing current over CL, or the ac UGB at any corner more than 15 % from the step bench's small-step figure |
-| `clue layout` | build/ota/ota.tcl, the batch Magic script, and build/ota/ota.layout.json, which declares its guard rings and dummies |
+| `clue layout` | build/ota/ota.tcl, the batch Magic script, drawn from design/ota.toml with the rows, rings and dummies of its [layout] table, and build/ota/ota.layout.json, which declares the rings and dummies drawn |
 | `make layout` | build/ota/ota.gds, by running the script in Magic with the kit's magicrc |
+| `clue check-layout` (`make check-layout`) | nothing; finds every guard ring and dummy of build/ota/ota.gds from its shapes and nets with KLayout, and fails when they differ from the [layout] table of design/ota.toml |
 | `make signoff` | the sign-off report in build/signoff/ota/ |
+| `make mc500` | 500 mismatch samples of the offset bench on the extracted netlist at tt, through `signoff sim`, in build/signoff/ota.sim.offset/; not part of `make test` |
+| `clue mc-summary` | nothing; prints the sigma, the worst sample and the share within 3 mV of that run, and fails when its sigma is not the one that signoff printed |
 
 ## The OTA
 

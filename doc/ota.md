@@ -57,7 +57,25 @@ The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_sw
 | 4 | p-tap | M1 and M2 as a common-centroid quad, ABBA over BAAB with a dummy at each end of both lines; M3 and MB1 on both sides |
 | 5 | p-tap | M10 and M11 interleaved ABBA between two dummies; below them MB2, MB4 and MB7 |
 
-Dummies have gate, source and drain on their rail. Source and drain stripes join horizontal metal2 tracks over the devices, gate contacts join metal2 tracks in a channel beside each line, and each net runs between rows on one vertical metal3 trunk. Matched nets have their trunks at equal distances from the centre line. Every port is a labelled metal3 shape at the block's edge, VDD at the top and the others at the bottom, and metal4 and above stay free. build/ota/ota.layout.json declares each ring and each dummy finger for the checks that read them.
+Dummies have gate, source and drain on their rail. Source and drain stripes join horizontal metal2 tracks over the devices, gate contacts join metal2 tracks in a channel beside each line, and each net runs between rows on one vertical metal3 trunk. Matched nets have their trunks at equal distances from the centre line. Every port is a labelled metal3 shape at the block's edge, VDD at the top and the others at the bottom, and metal4 and above stay free.
+
+The rows, the kind of each ring and the number of dummies at each end of the matched lines 1a, 4a, 4b and 5a come from the [layout] table of design/ota.toml, which `clue size` carries over from design/ota_targets.toml. The generator draws from that table and refuses one whose rows differ from its floorplan. build/ota/ota.layout.json declares each ring and each dummy finger drawn, for the op bench, which leaves the dummies out of the saturation row.
+
+### Layout check
+
+DRC and LVS cannot see a missing guard ring or dummy, because the dummies are not in the schematic and a ring only ties the substrate or well to a rail that is already connected. `clue check-layout` (`make check-layout`) reads build/ota/ota.gds with KLayout's Python module and finds both from the geometry alone. A ring is a closed loop of tap diffusion, covered by li1 and metal1 along its whole length, with licon and mcon cuts within 1 um of every point, under the implant of its kind and, for an n-tap ring, inside the n-well. A dummy is a diffusion island whose every gate, source and drain lies on the rail of its row, as the nets that KLayout extracts from the layout say. The check holds both against the [layout] table and never reads build/ota/ota.layout.json. It fails on a ring that is missing, broken or of the wrong kind, and on a dummy that is missing, untied or extra. Dummies are counted on each side of x = 0, the centre of every matched array. Run: `make check-layout` on 2026-12-25, 0.4 s.
+
+| Row | Ring found | Line | Dummies found, left and right |
+|---|---|---|---|
+| 1 | n-tap on VDD, closed, two holes (the tap strip) | 1a | 1 and 1, pfet of 2 fingers |
+| 1 | | 1b | none |
+| 2 | n-tap on VDD, closed | 2 | none |
+| 3 | p-tap on VSS, closed | 3 | none |
+| 4 | p-tap on VSS, closed | 4a, 4b | 1 and 1 on each line, nfet of 2 fingers |
+| 5 | p-tap on VSS, closed | 5a | 1 and 1, nfet of 1 finger |
+| 5 | | 5b | none |
+
+Two faults of the sign-off are planted in the generator for this check. tests/faults/ring_deleted.patch leaves out the ring of row 3, and the check prints "row 3: no ring round the devices at x -17.140 to 17.140, y -61.485 to -51.485, plan has a p-tap ring". tests/faults/dummy_deleted.patch leaves the right-hand dummy of the M10/M11 line out of the Magic script and takes out the script's own placement check, and the check prints "row 5 line 5a: 0 dummies at the right end, plan has 1 (1 missing)". tests/test_layout_check.py runs the check on small GDS cases that tests/cases/layout/make_cases.py writes into a temporary folder (a ring with a 1 um gap, a missing ring, a ring of the wrong kind, a dummy with its gate on a signal net, one dummy fewer and one more, and others). No GDS is committed, so the script writes the cases afresh at each run. A ring open in two places is rejoined only when each gap is 4 um or less, and two neighbouring rows that have both lost their rings read as one row, so the check then fails on the row count rather than naming each missing ring.
 
 ## Signed-off figures
 
@@ -73,8 +91,32 @@ Every figure below is on the netlist that `signoff` extracts from the layout wit
 | step.slew_rise_v_us | >= 20 V/us | 28.42 | 27.96 | 28.52 | 28.29 | 28.08 |
 | step.slew_fall_v_us | >= 20 V/us | 25.68 | 25.42 | 25.80 | 25.50 | 25.68 |
 | step.settle_ns (stretch) | <= 150 ns | 47.8 | 52.8 | 45.1 | 45.8 | 51.8 |
+| offset.vos_mv, sigma of 30 samples | <= 3 mV | 1.97 | | | | |
+| cmrr.cmrr_db (stretch) | >= 70 dB | 93.0 | 92.1 | 92.6 | 77.2 | 102.1 |
+| psrr.psrr_vdd_db (stretch) | >= 60 dB | 77.0 | 71.9 | 80.2 | 78.6 | 72.5 |
+| psrr.psrr_vss_db (stretch) | >= 60 dB | 66.1 | 62.9 | 68.2 | 63.5 | 62.9 |
+| swing.vout_low_v (stretch) | <= 0.5 V | 0.367 | 0.446 | 0.313 | 0.315 | 0.446 |
+| swing.vout_high_v (stretch) | >= 2.8 V | 2.860 | **2.469** | 3.224 | **2.618** | **2.482** |
+| noise.vn_1mhz_nv (stretch) | <= 30 nV/rtHz | 15.2 | 19.8 | 12.3 | 12.5 | 19.6 |
 
-The least saturation margin falls on one unit of M5 at four corners and on one unit of M7 at ff and 125 C, each with the input at its highest. The schematic of the same sizes keeps 72 mV on M5 at ss and -40 C and 82 mV on M7 at ff and 125 C, so extraction costs 3 mV to 5 mV there. The offset row and the stretch rows other than settling wait for their benches and stand in signoff/pending.
+The least saturation margin falls on one unit of M5 at four corners and on one unit of M7 at ff and 125 C, each with the input at its highest. The schematic of the same sizes keeps 72 mV on M5 at ss and -40 C and 82 mV on M7 at ff and 125 C, so extraction costs 3 mV to 5 mV there. The offset row is taken at tt alone, on 30 mismatch samples, as the specification asks.
+
+The stretch row swing_high misses at the three corners of 3.0 V, where the highest output within the 1 % band is 2.47 V to 2.62 V against the row's 2.8 V. The output can rise only to VDD less the saturation voltages of M5 and M7 and their margins, and the eight steps sized that stack for an output of 2.4 V at 3.0 V, the extreme that the procedure takes from the saturation row, so the row cannot be met at 3.0 V without a different output stage. The row is a stretch row and gates nothing. The CMRR at ss and -40 C is 15 dB lower than at the other corners. A schematic operating point there puts M3 at a VDS of 0.39 V against 0.58 V at tt, with 2.6 times the output conductance per unit, which raises the common-mode gain, and the rest of that drop has not been traced.
+
+## Offset
+
+benches/offset.sp holds the follower at VDD/2 with 3 pF on OUT and prints OUT minus INP. The offset row runs it on 30 mismatch samples with fixed seeds at tt, and the sigma of those samples must be 3 mV or less. In the sign-off run of this page the 30 samples give 1.97 mV.
+
+`make mc500` runs the same bench on 500 samples of the extracted netlist at tt through `signoff sim`, and `clue mc-summary` prints their sigma, their mean, the sample farthest from zero and the share of samples within 3 mV. It also holds its sigma against the one that signoff printed for the same samples. The target takes about 5 minutes on 8 cores and is not part of `make test`. Run: `make mc500` on 2026-12-25.
+
+| Figure | 500 samples |
+|---|---|
+| sigma | 1.987 mV |
+| mean | -0.449 mV |
+| worst sample | -7.836 mV |
+| within 3 mV | 84.4 % |
+
+The 200 schematic samples of `clue check-offset` give 2.01 mV, within the spread of a sigma estimated from 200 or 500 samples (5 % and 3 %). The mean of -0.45 mV is the systematic offset of the follower, a little larger than the -0.33 mV of the schematic samples.
 
 ## Step response
 
@@ -101,16 +143,41 @@ The small-step figure lies 6 % to 9 % above the ac UGB at every corner, because 
 The sign-off also plants tests/faults/tail_halved.patch, which halves the width of M3 in its own table of design/ota.toml and leaves the reference unit of MB1 alone. In the same run both slew rows failed at every corner, slew_rise at 12.75 V/us to 13.87 V/us and slew_fall at 12.83 V/us to 13.74 V/us.
 
 
+## Rejection and noise
+
+benches/cmrr.sp and benches/psrr.sp close the follower at DC only, through a 1 GH inductor from OUT to INN and a 1 F capacitor from INN to a common-mode source. The two resonate at 5 uHz, so the operating point is that of the follower at VDD/2 while the loop is open at 100 Hz. A resistor in place of the inductor would carry the common-mode drive into OUT and hide part of the OTA's own common-mode gain. Each rejection is the differential gain at 100 Hz over the gain from the disturbance to OUT at 100 Hz. The VSS ripple drives the OTA's own VSS pin alone, and every other part of the bench stays on ground. tests/test_rejection.py runs both decks on a linear stand-in of known transconductances and holds the three figures to a hand calculation within 0.01 dB.
+
+benches/noise.sp runs ngspice's noise analysis on the follower and prints the input-referred density at 1 MHz. It runs without `.options klu`, because ngspice refuses a noise analysis under KLU. tests/test_noise.py compares the figure at tt on the schematic with the thermal noise of M1, M2, M4, M5, M10 and M11 referred to the input through their gm, taken from the schematic operating point: vn^2 = 2 x 4kT gamma / gm1 x (1 + gm4/gm1 + gm10/gm1). With gamma = 1 the hand figure is 12.63 nV/rtHz against 15.26 nV/rtHz simulated, a ratio of 1.21, and the test allows a factor of 1.5 either way, so a factor of 2 fails. The value of gamma was chosen after looking at the kit's thermal-noise model and the per-device noise of that same run, which gives an effective gamma of about 1.3 for M1 and M2 and about 0.6 for M4 and M5, so the comparison is not independent of the simulation in gamma. The hand figure leaves out flicker noise, which is about 31 % of the simulated noise power at 1 MHz. Run: `pytest tests/test_noise.py` on 2026-12-25.
+
+## Output swing
+
+benches/swing.sp is the inverting unity-gain stage of the specification, with 10 Mohm input and feedback resistors about VDD/2 and 3 pF on OUT. Its input ramps from 0 V to VDD in 4 ms, and ngspice resamples the result onto even steps of VIN (about 4 mV). benches/swing.py then finds the slope dOUT/dVIN at mid-supply and walks outward from it until the slope leaves a band of 1 %, and prints the lowest and highest output inside the band. A side on which the slope never leaves the band prints the end of the sweep, a bound that errs toward failing its row, and says so in a note. The ramp replaces a dc sweep, because a dc sweep of the extracted netlist under signoff's simulator settings fell back to gmin stepping at nearly every point and took 13 to 25 minutes a corner. On the schematic at tt the ramp and a dc sweep in 5 mV steps give limits within 2 mV of each other (0.365 V and 2.850 V against 0.367 V and 2.851 V), which tests/test_swing.py holds within 10 mV, and the same slope at mid-supply within 1e-4. A ramp of 1 ms put the upper limit 10 mV above the dc sweep's, because OUT lags as it leaves the rail at the start of the ramp.
+
+The dc sweep was also run once on the extracted netlist at every corner, with `signoff sim signoff/ota.toml swing --corner C` on 2026-12-25 and the deck of that time, and gave these limits:
+
+| Corner | vout_low_v, dc sweep | vout_high_v, dc sweep |
+|---|---|---|
+| tt_3v3_27c | 0.3667 | 2.8458 |
+| ss_3v0_125c | 0.4468 | 2.4601 |
+| ff_3v6_m40c | 0.3116 | 3.2061 |
+| ss_3v0_m40c | 0.3117 | 2.6064 |
+| ff_3v0_125c | 0.4417 | 2.4702 |
+
 ## Figure of merit
 
-Every sign-off run records the small-signal figure of merit fom_s = UGB x CL / supply current in report.json, with CL = 3 pF, the load of the benches. signoff takes the UGB and the supply current each at its own worst corner, so fom_s is the figure that the block guarantees, not one that any single corner reaches. The figure gates nothing. Run: `signoff run signoff/ota.toml`, signoff 1.6c, on 2026-12-25, with the sizes and layout of this page.
+Every sign-off run records the small-signal figure of merit fom_s = UGB x CL / supply current and the large-signal figure of merit fom_l = SR x CL / supply current in report.json, with CL = 3 pF, the load of the benches, and SR the slower of the two slew edges. signoff takes each figure at its own worst corner, so fom_s and fom_l are the figures that the block guarantees, not ones that any single corner reaches. The figure gates nothing. Run: `signoff run signoff/ota.toml`, signoff 1.6c, on 2026-12-25, with the sizes and layout of this page.
 
 | Figure | UGB | Supply current | Value |
 |---|---|---|---|
 | fom_s, worst corners | 24.93 MHz (ss_3v0_125c) | 281.6 uA (ff_3v6_m40c) | 265.7 MHz pF/mA |
 | FoM_S at tt_3v3_27c alone | 32.81 MHz | 281.0 uA | 350.3 MHz pF/mA |
 
-The tt figure is worked out by hand from that corner's two figures in the same run's spec/values.csv, and is not recorded by signoff.
+| Figure | Slower slew edge | Supply current | Value |
+|---|---|---|---|
+| fom_l, worst corners | 25.42 V/us (slew_fall, ss_3v0_125c) | 281.6 uA (ff_3v6_m40c) | 270.9 V/us pF/mA |
+| FoM_L at tt_3v3_27c alone | 25.68 V/us (slew_fall) | 281.0 uA | 274.1 V/us pF/mA |
+
+The tt figures are worked out by hand from that corner's figures in the same run's spec/values.csv, and are not recorded by signoff.
 
 ## Light loads
 
