@@ -140,7 +140,7 @@ def main(argv=None):
 
     command = commands.add_parser("sweep", help="sweep both 5 V devices over process and temperature")
     command.add_argument("--out", default="build/tables")
-    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core)")
+    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core that this process may run on)")
     command.add_argument("--corner", nargs="+", help="only these runs, such as nfet_tt_27c")
     command.set_defaults(run=sweep)
 

@@ -144,10 +144,10 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
        capacitance and no dynamic row.
      - medium
      - The transistor crossings ss at -40 C and 3.0 V and ff at 125 C and
-       3.0 V are corners of signoff/ota.toml, so every bench and row runs
-       there in each sign-off, the step bench included. The MIM crossings
+       3.0 V are corners of signoff/ota.toml, so every row but the offset,
+       which is taken at tt, runs there in each sign-off. The MIM crossings
        belong to the neuron, which is not built.
-     - the ac, op and step rows at ss_3v0_m40c and ff_3v0_125c; open for
+     - every row but the offset at ss_3v0_m40c and ff_3v0_125c; open for
        the neuron (clue:crossings).
    * - S3
      - A Verilog-A view with a fixed pole and a fixed slew rate agrees with

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from clue.devices.sweep import DEVICES, PROCESSES, TEMPERATURES, LENGTHS
+from clue.devices.sweep import BODY, DEVICES, PROCESSES, TEMPERATURES, LENGTHS
 from clue.devices.tables import Tables, extreme
 
 FIT_LENGTHS = (1.0, 2.0)
@@ -78,7 +78,8 @@ def markdown(found, plots):
         "",
         "Each sweep holds one 5 V device of the kit at W = 10 um, for L of "
         + ", ".join(f"{value:g}" for value in LENGTHS)
-        + " um, VGS from 0 V to 3.3 V in 10 mV steps, VDS from 0.1 V to 3.3 V and VSB of 0 V to 0.6 V. "
+        + " um, VGS from 0 V to 3.3 V in 10 mV steps, VDS from 0.1 V to 3.3 V and VSB of "
+        + ", ".join(f"{value:g}" for value in BODY) + " V. "
         "K is fitted to the square law ID = K/2 (W/L) (VGS - VTH)^2 over an overdrive of 0.15 V to 0.35 V, "
         f"at VDS = {FIT_DRAIN:g} V and VSB = 0, with W and L as drawn and VTH as ngspice reports it at the same bias. "
         "Magnitudes are given for the pfet, whose VTH is negative. "

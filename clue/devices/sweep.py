@@ -202,7 +202,7 @@ def run(out, jobs=None, corners=None, pdk_root=None, report=say):
     out.mkdir(parents=True, exist_ok=True)
     library = kit_library(pdk_root)
     corners = corners or all_corners()
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(corners)))
+    jobs = max(1, min(jobs or len(os.sched_getaffinity(0)), len(corners)))
     report(f"clue sweep: {len(corners)} runs on {jobs} workers into {out}")
 
     start = time.monotonic()

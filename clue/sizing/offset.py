@@ -189,7 +189,7 @@ def check(design_path, tables_folder, targets_path, out, samples=SAMPLES, pdk_ro
     out = Path(out)
     netlist = jinja_ota.write(design_path, out / "ota.spice")
     # Samples run in blocks, one ngspice run per core; each sample keeps its own seed
-    jobs = max(1, min(os.cpu_count() or 1, samples))
+    jobs = max(1, min(len(os.sched_getaffinity(0)), samples))
     blocks = [(1 + samples * index // jobs, samples * (index + 1) // jobs) for index in range(jobs)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         runs = [pool.submit(spice.run, mc_deck(netlist, first, last, pdk_root), out / f"block_{first}", "offset")

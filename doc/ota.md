@@ -79,7 +79,7 @@ Two faults of the sign-off are planted in the generator for this check. tests/fa
 
 ## Signed-off figures
 
-Every figure below is on the netlist that `signoff` extracts from the layout with resistance and capacitance. Run: `signoff run signoff/ota.toml`, signoff 1.6c, on 2026-12-25, with the sizes and layout of this page. The last two corners are the crossings of the ranges that the specification's three corners leave out.
+Every figure below is on the netlist that `signoff` extracts from the layout with resistance and capacitance. Run: `signoff run signoff/ota.toml`, signoff 1.6c, within `.ci/run` on a clean clone of commit d966da2 on 2026-12-25, with the sizes and layout of this page. Its last line was `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals`. The last two corners are the crossings of the ranges that the specification's three corners leave out.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_125c | ff_3v6_m40c | ss_3v0_m40c | ff_3v0_125c |
 |---|---|---|---|---|---|---|
@@ -95,13 +95,13 @@ Every figure below is on the netlist that `signoff` extracts from the layout wit
 | cmrr.cmrr_db (stretch) | >= 70 dB | 93.0 | 92.1 | 92.6 | 77.2 | 102.1 |
 | psrr.psrr_vdd_db (stretch) | >= 60 dB | 77.0 | 71.9 | 80.2 | 78.6 | 72.5 |
 | psrr.psrr_vss_db (stretch) | >= 60 dB | 66.1 | 62.9 | 68.2 | 63.5 | 62.9 |
-| swing.vout_low_v (stretch) | <= 0.5 V | 0.367 | 0.446 | 0.313 | 0.315 | 0.446 |
-| swing.vout_high_v (stretch) | >= 2.8 V | 2.860 | **2.469** | 3.224 | **2.618** | **2.482** |
+| swing.vout_low_v (stretch) | <= 0.5 V | 0.365 | 0.444 | 0.312 | 0.313 | 0.444 |
+| swing.vout_high_v (stretch) | >= 2.8 V | 2.850 | **2.463** | 3.214 | **2.606** | **2.470** |
 | noise.vn_1mhz_nv (stretch) | <= 30 nV/rtHz | 15.2 | 19.8 | 12.3 | 12.5 | 19.6 |
 
 The least saturation margin falls on one unit of M5 at four corners and on one unit of M7 at ff and 125 C, each with the input at its highest. The schematic of the same sizes keeps 72 mV on M5 at ss and -40 C and 82 mV on M7 at ff and 125 C, so extraction costs 3 mV to 5 mV there. The offset row is taken at tt alone, on 30 mismatch samples, as the specification asks.
 
-The stretch row swing_high misses at the three corners of 3.0 V, where the highest output within the 1 % band is 2.47 V to 2.62 V against the row's 2.8 V. The output can rise only to VDD less the saturation voltages of M5 and M7 and their margins, and the eight steps sized that stack for an output of 2.4 V at 3.0 V, the extreme that the procedure takes from the saturation row, so the row cannot be met at 3.0 V without a different output stage. The row is a stretch row and gates nothing. The CMRR at ss and -40 C is 15 dB lower than at the other corners. A schematic operating point there puts M3 at a VDS of 0.39 V against 0.58 V at tt, with 2.6 times the output conductance per unit, which raises the common-mode gain, and the rest of that drop has not been traced.
+The stretch row swing_high misses at the three corners of 3.0 V, where the highest output within the 1 % band is 2.46 V to 2.61 V against the row's 2.8 V. The output can rise only to VDD less the saturation voltages of M5 and M7 and their margins, and the eight steps sized that stack for an output of 2.4 V at 3.0 V, the extreme that the procedure takes from the saturation row, so the row cannot be met at 3.0 V without a different output stage. The row is a stretch row and gates nothing. The CMRR at ss and -40 C is 15 dB lower than at the other corners. A schematic operating point there puts M3 at a VDS of 0.39 V against 0.58 V at tt, with 2.6 times the output conductance per unit, which raises the common-mode gain, and the rest of that drop has not been traced.
 
 ## Offset
 
@@ -153,7 +153,7 @@ benches/noise.sp runs ngspice's noise analysis on the follower and prints the in
 
 benches/swing.sp is the inverting unity-gain stage of the specification, with 10 Mohm input and feedback resistors about VDD/2 and 3 pF on OUT. Its input ramps from 0 V to VDD in 4 ms, and ngspice resamples the result onto even steps of VIN (about 4 mV). benches/swing.py then finds the slope dOUT/dVIN at mid-supply and walks outward from it until the slope leaves a band of 1 %, and prints the lowest and highest output inside the band. A side on which the slope never leaves the band prints the end of the sweep, a bound that errs toward failing its row, and says so in a note. The ramp replaces a dc sweep, because a dc sweep of the extracted netlist under signoff's simulator settings fell back to gmin stepping at nearly every point and took 13 to 25 minutes a corner. On the schematic at tt the ramp and a dc sweep in 5 mV steps give limits within 2 mV of each other (0.365 V and 2.850 V against 0.367 V and 2.851 V), which tests/test_swing.py holds within 10 mV, and the same slope at mid-supply within 1e-4. A ramp of 1 ms put the upper limit 10 mV above the dc sweep's, because OUT lags as it leaves the rail at the start of the ramp.
 
-The dc sweep was also run once on the extracted netlist at every corner, with `signoff sim signoff/ota.toml swing --corner C` on 2026-12-25 and the deck of that time, and gave these limits:
+The dc sweep was also run once on the extracted netlist at every corner, with `signoff sim signoff/ota.toml swing --corner C` on 2026-12-25 and the deck of that time, and gave the limits below. The ramp of the sign-off run lies within 8 mV of them at every corner.
 
 | Corner | vout_low_v, dc sweep | vout_high_v, dc sweep |
 |---|---|---|
