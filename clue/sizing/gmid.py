@@ -165,39 +165,34 @@ class Correction:
 
     # Cascode diodes
 
+    def stack_margins(self, device_type, corner, room, diode, diode_width, lower_device, current, cascode, start,
+                      name):
+        """Margins of the lower device and the cascode of a stack whose cascode gate sits on a diode.
+
+        room is the voltage across the stack, diode the length of the diode that biases the
+        cascode, and start the least voltage across the lower device at which the search begins.
+        """
+        table = self.table(device_type, corner)
+        gate = table.diode(self.targets.length(diode), self.targets.ibias / diode_width).vgs
+
+        def cascode_at(lower):
+            return table.at_current(cascode.l, self.quiescent / cascode.total_width, room - lower, lower)
+
+        lower = inside(lambda lower: gate - cascode_at(lower).vgs, start, room, f"{name} at {corner_name(corner)}")
+        if lower is None:
+            return -1.0, -1.0
+        point = table.at_current(lower_device.l, current / lower_device.total_width, lower, 0.0)
+        return lower - point["vdsat"], room - lower - cascode_at(lower)["vdsat"]
+
     def top_margins(self, corner, devices, diode_width):
         """Margins of M5 and M7 with VPB2 from MB5, M7's output at VDD - (VDD - vout_max)."""
-        pfet = self.table("pfet", corner)
-        room = self.targets.vdd - self.targets.vout_max
-        vsg = pfet.diode(self.targets.length("MB5"), self.targets.ibias / diode_width).vgs
-        cascode = devices["M7"]
-        source = devices["M5"]
-
-        def cascode_at(vsd5):
-            return pfet.at_current(cascode.l, self.quiescent / cascode.total_width, room - vsd5, vsd5)
-
-        vsd5 = inside(lambda vsd5: vsg - cascode_at(vsd5).vgs, 0.3, room, f"VSD5 at {corner_name(corner)}")
-        if vsd5 is None:
-            return -1.0, -1.0
-        fold = pfet.at_current(source.l, self.i4 / source.total_width, vsd5, 0.0)
-        return vsd5 - fold["vdsat"], room - vsd5 - cascode_at(vsd5)["vdsat"]
+        return self.stack_margins("pfet", corner, self.targets.vdd - self.targets.vout_max, "MB5", diode_width,
+                                  devices["M5"], self.i4, devices["M7"], 0.3, "VSD5")
 
     def bottom_margins(self, corner, devices, diode_width):
         """Margins of M11 and M9 with VNB2 from MB7, M9's output at vout_min."""
-        nfet = self.table("nfet", corner)
-        room = self.targets.vout_min - self.targets.vss
-        vgs = nfet.diode(self.targets.length("MB7"), self.targets.ibias / diode_width).vgs
-        cascode = devices["M9"]
-        mirror = devices["M11"]
-
-        def cascode_at(vds11):
-            return nfet.at_current(cascode.l, self.quiescent / cascode.total_width, room - vds11, vds11)
-
-        vds11 = inside(lambda vds11: vgs - cascode_at(vds11).vgs, 0.25, room, f"VDS11 at {corner_name(corner)}")
-        if vds11 is None:
-            return -1.0, -1.0
-        mirror_point = nfet.at_current(mirror.l, self.quiescent / mirror.total_width, vds11, 0.0)
-        return vds11 - mirror_point["vdsat"], room - vds11 - cascode_at(vds11)["vdsat"]
+        return self.stack_margins("nfet", corner, self.targets.vout_min - self.targets.vss, "MB7", diode_width,
+                                  devices["M11"], self.quiescent, devices["M9"], 0.25, "VDS11")
 
     def diode_width(self, margins, what):
         """The width whose least margin over the corners is greatest."""
