@@ -1,10 +1,9 @@
 """`clue crosscheck`: the extracted step figures against I3/CL and the ac UGB."""
 
-import csv
 import json
 from pathlib import Path
 
-from clue import spice
+from clue import runs, spice
 from clue.sizing import predict
 from clue.sizing.targets import load as load_targets
 
@@ -35,15 +34,11 @@ def read_report(folder):
     if not corners or not corners[0]:
         raise CrosscheckError(f"{path}: the spec section names no corners")
 
-    values = {}
     table = folder / "spec" / "values.csv"
-    if not table.is_file():
-        raise CrosscheckError(f"{table}: no per-corner values")
-    for number, row in enumerate(csv.DictReader(table.read_text().splitlines()), 2):
-        try:
-            values[row["row"], row["where"]] = float(row["value"])
-        except (KeyError, TypeError, ValueError) as error:
-            raise CrosscheckError(f"{table}:{number}: cannot read the row") from error
+    try:
+        values = runs.values(table)
+    except runs.RunError as error:
+        raise CrosscheckError(str(error)) from error
 
     figures = {}
     for corner in corners:

@@ -1,11 +1,12 @@
 """`clue mc-summary`: the offset samples of a `signoff sim` run."""
 
-import csv
 import math
 import re
 from pathlib import Path
 
-from clue import spice
+from clue import runs, spice
+from clue.sizing.offset import sample_sigma
+from clue.sizing.targets import SizingError
 
 WINDOW_MV = 3.0
 FIGURE = "vos_mv"
@@ -51,27 +52,27 @@ def read_samples(folder, corner, count):
 
 def summary(values, window=WINDOW_MV):
     """Sigma, mean, the sample farthest from zero and the share within the window."""
-    if len(values) < 2:
-        raise MonteCarloError("fewer than two samples")
-    mean = sum(values) / len(values)
-    sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / (len(values) - 1))
+    try:
+        sigma = sample_sigma(values)
+    except SizingError as error:
+        raise MonteCarloError(str(error)) from error
     worst = max(values, key=abs)
     within = sum(1 for value in values if abs(value) <= window)
-    return {"sigma": sigma, "mean": mean, "worst": worst, "within": within / len(values)}
+    return {"sigma": sigma, "mean": sum(values) / len(values), "worst": worst, "within": within / len(values)}
 
 
-def signoff_sigma(values_csv):
+def signoff_sigma(table):
     """The sigma that signoff itself printed for the offset row."""
-    path = Path(values_csv)
-    if not path.is_file():
-        raise MonteCarloError(f"{path}: missing")
-    for number, row in enumerate(csv.DictReader(path.read_text().splitlines()), 2):
-        if row.get("row") == "offset_sigma":
-            try:
-                return float(row["value"])
-            except (TypeError, ValueError) as error:
-                raise MonteCarloError(f"{path}:{number}: cannot read the offset sigma") from error
-    raise MonteCarloError(f"{path}: no offset_sigma row")
+    try:
+        found = runs.values(table)
+    except runs.RunError as error:
+        raise MonteCarloError(str(error)) from error
+    sigma = [value for (row, _), value in found.items() if row == "offset_sigma"]
+    if not sigma:
+        raise MonteCarloError(f"{table}: no offset_sigma row")
+    if len(sigma) > 1:
+        raise MonteCarloError(f"{table}: {len(sigma)} offset_sigma rows, not one")
+    return sigma[0]
 
 
 def run(folder, corner, count, report=print):

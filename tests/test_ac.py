@@ -2,29 +2,18 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "ac.sp"
+import decks
+
 STANDIN = Path(__file__).parent / "cases" / "ac" / "two_pole_ota.sp"
 
 
 def run_bench(tmp_path, standin=STANDIN):
-    """Run benches/ac.sp on a stand-in OTA and return ngspice's exit status and output."""
-    deck = BENCH.read_text().splitlines()
-    deck.insert(1, f'.include "{standin}"')
-    (tmp_path / "ac.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "ac.sp"], cwd=tmp_path, capture_output=True, text=True)
-    return result.returncode, result.stdout + result.stderr
-
-
-def figures_of(output):
-    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)", output, re.M))
-    print("ac bench on the stand-in:", found)
-    return {name: float(value) for name, value in found.items()}
+    """Run benches/ac.sp on a stand-in OTA."""
+    return decks.run(tmp_path, "ac.sp", decks.deck("ac.sp", decks.standin(standin)))
 
 
 def hand_calculation():
@@ -46,9 +35,8 @@ def hand_calculation():
 
 
 def test_loop_gain_matches_the_hand_calculation(tmp_path):
-    status, output = run_bench(tmp_path)
+    status, output, figures = run_bench(tmp_path)
     assert status == 0, output
-    figures = figures_of(output)
     gain_db, ugb_mhz, pm_deg = hand_calculation()
     print(f"hand calculation: {gain_db:.3f} dB, {ugb_mhz:.3f} MHz, {pm_deg:.2f} deg")
     assert figures["dc_gain_db"] == pytest.approx(gain_db, abs=0.05)
@@ -59,7 +47,7 @@ def test_loop_gain_matches_the_hand_calculation(tmp_path):
 def test_loop_that_never_crosses_unity_gives_no_figure(tmp_path):
     weak = tmp_path / "weak_ota.sp"
     weak.write_text(STANDIN.read_text().replace("gsecond VSS OUT mid VSS 1m", "gsecond VSS OUT mid VSS 1n"))
-    _, output = run_bench(tmp_path, weak)
+    _, output, _ = run_bench(tmp_path, weak)
     print(output[-400:])
     assert not re.search(r"^ugb_mhz\s*=\s*[-+0-9.]", output, re.M)
     assert not re.search(r"^pm_deg\s*=\s*[-+0-9.]", output, re.M)

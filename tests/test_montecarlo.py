@@ -85,3 +85,15 @@ def test_no_sigma_from_signoff_fails(tmp_path):
     (tmp_path / "values.csv").write_text("row,where,value,unit,netlist\n")
     with pytest.raises(MonteCarloError, match="no offset_sigma row"):
         montecarlo.run(tmp_path, CORNER, 3)
+
+
+def test_a_garbled_sigma_from_signoff_fails(tmp_path):
+    fake_run(tmp_path, [0.1, 0.2, 0.3])
+    (tmp_path / "values.csv").write_text('row,where,value,unit,netlist\noffset_sigma,"tt, sigma",1.2.3,mV,layout\n')
+    with pytest.raises(MonteCarloError, match="values.csv:2: cannot read the row"):
+        montecarlo.run(tmp_path, CORNER, 3)
+
+
+def test_one_sample_is_too_few():
+    with pytest.raises(MonteCarloError, match="fewer than two"):
+        montecarlo.summary([1.0])

@@ -6,13 +6,11 @@ from pathlib import Path
 
 import pytest
 
+import decks
 from clue import noise, spice
 from clue.sizing import predict
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "noise.sp"
-NETLIST = ROOT / "build" / "ota" / "ota.spice"
-DESIGN = ROOT / "design" / "ota.toml"
+DESIGN = Path(__file__).resolve().parents[1] / "design" / "ota.toml"
 CELSIUS_AT_300K = 300 - 273.15
 
 
@@ -21,14 +19,8 @@ def operating_point(gm=1e-3):
 
 
 def bench_deck(changes=()):
-    """benches/noise.sp on the schematic netlist at tt, 27 C, with the kit library in front."""
-    text = BENCH.read_text()
-    for old, new in changes:
-        assert old in text, old
-        text = text.replace(old, new)
-    title, body = text.split("\n", 1)
-    head = [title, spice.library("tt"), f".temp {predict.TEMP}", f'.include "{NETLIST}"']
-    return "\n".join(head) + "\n" + body
+    """benches/noise.sp on the schematic netlist at tt, 27 C."""
+    return decks.deck("noise.sp", [*decks.schematic(), f".temp {predict.TEMP}"], changes)
 
 
 # Hand calculation
@@ -87,7 +79,6 @@ def test_a_density_that_is_not_a_positive_number_is_refused(simulated, hand):
 # Bench
 
 def test_simulated_noise_matches_the_hand_calculation(tmp_path):
-    assert NETLIST.is_file(), f"{NETLIST}: no schematic netlist, run make netlist"
     print("running benches/noise.sp on the schematic netlist at tt")
     figures = spice.run(bench_deck(), tmp_path / "noise", "noise")
     simulated = figures["vn_1mhz_nv"] * 1e-9

@@ -2,12 +2,12 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
+import decks
+
 STANDIN = Path(__file__).parent / "cases" / "rejection" / "linear_ota.sp"
 
 # Stand-in values, S
@@ -19,19 +19,7 @@ OUTPUT = 1 / 2e6
 
 def run_bench(tmp_path, bench, changes=()):
     """Run a bench on the stand-in, with text of the deck replaced where asked."""
-    text = (ROOT / "benches" / f"{bench}.sp").read_text()
-    for old, new in changes:
-        assert old in text, old
-        text = text.replace(old, new)
-    deck = text.splitlines()
-    deck.insert(1, f'.include "{STANDIN}"')
-    (tmp_path / f"{bench}.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", f"{bench}.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
-    output = result.stdout + result.stderr
-    found = {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)}
-    print(f"{bench} bench on the stand-in:", found)
-    return result.returncode, output, found
+    return decks.run(tmp_path, f"{bench}.sp", decks.deck(f"{bench}.sp", decks.standin(STANDIN), changes))
 
 
 def hand_calculation():

@@ -2,33 +2,18 @@
 
 import math
 import re
-import subprocess
 from pathlib import Path
 
 import pytest
 
-ROOT = Path(__file__).resolve().parents[1]
-BENCH = ROOT / "benches" / "step.sp"
+import decks
+
 STANDIN = Path(__file__).parent / "cases" / "step" / "limited_ota.sp"
 
 
-def run_bench(tmp_path, changes=()):
-    """Run benches/step.sp on the stand-in, with text of the deck replaced where asked."""
-    text = BENCH.read_text()
-    for old, new in changes:
-        assert old in text, old
-        text = text.replace(old, new)
-    deck = text.splitlines()
-    deck.insert(1, f'.include "{STANDIN}"')
-    (tmp_path / "step.sp").write_text("\n".join(deck) + "\n")
-    result = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    return result.returncode, result.stdout + result.stderr
-
-
-def figures_of(output):
-    found = dict(re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M))
-    print("step bench on the stand-in:", found)
-    return {name: float(value) for name, value in found.items()}
+def run_bench(tmp_path, changes=(), standin=STANDIN):
+    """Run benches/step.sp on a stand-in, with text of the deck replaced where asked."""
+    return decks.run(tmp_path, "step.sp", decks.deck("step.sp", decks.standin(standin), changes))
 
 
 def hand_calculation():
@@ -43,9 +28,8 @@ def hand_calculation():
 
 
 def test_step_figures_match_the_hand_calculation(tmp_path):
-    status, output = run_bench(tmp_path)
+    status, output, figures = run_bench(tmp_path)
     assert status == 0, output[-2000:]
-    figures = figures_of(output)
     slew, settle_ns, ugb_mhz = hand_calculation()
     print(f"hand calculation: {slew:.2f} V/us, {settle_ns:.1f} ns, {ugb_mhz:.2f} MHz")
     assert figures["slew_rise_v_us"] == pytest.approx(slew, rel=0.02)
@@ -58,18 +42,14 @@ def test_the_rising_and_falling_edges_are_told_apart(tmp_path):
     # A stand-in that sources 90 uA and sinks 45 uA: the falling edge is the slower one
     slow_fall = tmp_path / "slow_fall.sp"
     slow_fall.write_text(STANDIN.read_text().replace("-90u", "-45u"))
-    text = BENCH.read_text().splitlines()
-    text.insert(1, f'.include "{slow_fall}"')
-    (tmp_path / "step.sp").write_text("\n".join(text) + "\n")
-    result = subprocess.run(["ngspice", "-b", "step.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    figures = figures_of(result.stdout)
+    _, _, figures = run_bench(tmp_path, standin=slow_fall)
     assert figures["slew_rise_v_us"] == pytest.approx(30.0, rel=0.02)
     assert figures["slew_fall_v_us"] == pytest.approx(15.0, rel=0.02)
 
 
 def test_an_output_still_moving_at_the_end_of_a_level_voids_the_run(tmp_path):
     # Judge the level's end 20 ns after the edge, while the output still slews
-    status, output = run_bench(tmp_path, [("at=1.99u", "at=1.03u"), ("at=1.89u", "at=1.02u")])
+    _, output, _ = run_bench(tmp_path, [("at=1.99u", "at=1.03u"), ("at=1.89u", "at=1.02u")])
     print(output[-600:])
     assert not re.search(r"^settle_ns\s*=\s*[-+0-9.]", output, re.M)
     assert re.search(r"error|failed", output, re.I)

@@ -3,21 +3,17 @@
 import importlib.util
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
 
 import pytest
 
-from clue import spice
+import decks
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "swing"
 SCRIPT = ROOT / "benches" / "swing.py"
-BENCH = ROOT / "benches" / "swing.sp"
-AC_BENCH = ROOT / "benches" / "ac.sp"
-NETLIST = ROOT / "build" / "ota" / "ota.spice"
 FEEDBACK = 10e6
 LOAD = 3e-12
 
@@ -42,7 +38,7 @@ def run_script(directory):
 
 
 def figures_of(output):
-    return {name: float(value) for name, value in re.findall(r"^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", output, re.M)}
+    return {name: float(value) for name, value in decks.FIGURE.findall(output)}
 
 
 # Cases
@@ -130,39 +126,31 @@ def test_script_exits_non_zero_on_a_missing_sweep(tmp_path):
 
 # Schematic at tt
 
-def deck_on_schematic(bench, changes=()):
-    text = bench.read_text()
-    for old, new in changes:
-        assert old in text, old
-        text = text.replace(old, new)
-    lines = text.splitlines()
-    lines[1:1] = [spice.library("tt"), f'.include "{NETLIST}"']
-    return "\n".join(lines) + "\n"
+def run_on_schematic(folder, bench, changes=()):
+    status, output, found = decks.run(folder, bench, decks.deck(bench, decks.schematic(), changes))
+    assert status == 0, output[-2000:]
+    return found
 
 
-def run_ngspice(folder, name, deck):
-    (folder / name).write_text(deck)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
-    assert result.returncode == 0, output[-2000:]
-    return output
-
-
-def test_bench_on_the_schematic_matches_the_loop_gain(tmp_path):
-    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlist"
-
-    # Run the swing bench and its script
+@pytest.fixture(scope="module")
+def ramp(tmp_path_factory):
+    """The bench's slow ramp on the schematic at tt, run once, with what its script printed."""
+    folder = tmp_path_factory.mktemp("ramp")
     print("running benches/swing.sp on the schematic at tt")
-    run_ngspice(tmp_path, "swing.sp", deck_on_schematic(BENCH))
-    printed = run_script(tmp_path)
+    run_on_schematic(folder, "swing.sp")
+    printed = run_script(folder)
     assert printed.returncode == 0
-    figures = figures_of(printed.stdout)
+    return folder, figures_of(printed.stdout)
+
+
+def test_bench_on_the_schematic_matches_the_loop_gain(tmp_path, ramp):
+    folder, figures = ramp
     low, high, slope = figures["vout_low_v"], figures["vout_high_v"], figures["slope_mid"]
     assert 0.0 < low < 0.8
     assert 2.4 < high < 3.3
 
     # Slope from the two rows around VDD/2, read without the script
-    rows = [[float(field) for field in line.split()] for line in (tmp_path / swing.SWEEP_NAME).read_text().splitlines()[1:]]
+    rows = [[float(field) for field in line.split()] for line in (folder / swing.SWEEP_NAME).read_text().splitlines()[1:]]
     for (vin, out, vdd), (next_vin, next_out, _) in zip(rows, rows[1:]):
         if out >= vdd / 2 > next_out:
             assert slope == pytest.approx((next_out - out) / (next_vin - vin), abs=2e-6)
@@ -172,9 +160,7 @@ def test_bench_on_the_schematic_matches_the_loop_gain(tmp_path):
 
     # Open-loop gain with the bench's 20 Mohm load from the ac bench, in its follower loop
     print("running benches/ac.sp on the schematic at tt, loaded by 20 Mohm")
-    output = run_ngspice(tmp_path, "ac_loaded.sp",
-                         deck_on_schematic(AC_BENCH, [("cload OUT 0 {cload}", "cload OUT 0 {cload}\nrload OUT INP 20meg")]))
-    loop = figures_of(output)
+    loop = run_on_schematic(tmp_path, "ac.sp", [("cload OUT 0 {cload}", "cload OUT 0 {cload}\nrload OUT INP 20meg")])
     gain = 10 ** (loop["dc_gain_db"] / 20)
     gm = 2 * math.pi * loop["ugb_mhz"] * 1e6 * LOAD
 
@@ -184,26 +170,17 @@ def test_bench_on_the_schematic_matches_the_loop_gain(tmp_path):
     assert 1 + slope == pytest.approx(1 - hand, rel=0.05)
 
 
-def test_ramp_matches_a_dc_sweep_on_the_schematic(tmp_path):
-    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlist"
-
-    # The bench's slow ramp
-    ramp = tmp_path / "ramp"
-    ramp.mkdir()
-    print("running benches/swing.sp on the schematic at tt")
-    run_ngspice(ramp, "swing.sp", deck_on_schematic(BENCH))
-    ramped = figures_of(run_script(ramp).stdout)
+def test_ramp_matches_a_dc_sweep_on_the_schematic(tmp_path, ramp):
+    _, ramped = ramp
 
     # The same stage swept by a dc analysis in 5 mV steps, which converges on the schematic
-    swept = tmp_path / "dc"
-    swept.mkdir()
     changes = [("vin VIN 0 pwl(0 0 10u 0 4.01m {vdd})", "vin VIN 0 0"),
                ("tran 5u 4.01m 10u 2u", "dc vin 0 $&supply 5m"),
                ("set num_threads=1", "set num_threads=1\nlet supply = @vdd[dc]"),
                ("linearize v(vin) v(out) v(vdd)", "")]
     print("running the same stage as a dc sweep")
-    run_ngspice(swept, "swing.sp", deck_on_schematic(BENCH, changes))
-    direct = figures_of(run_script(swept).stdout)
+    run_on_schematic(tmp_path, "swing.sp", changes)
+    direct = figures_of(run_script(tmp_path).stdout)
 
     print(f"ramp: {ramped}\ndc sweep: {direct}")
     assert ramped["slope_mid"] == pytest.approx(direct["slope_mid"], abs=1e-4)

@@ -64,6 +64,15 @@ def _names(path, where, value):
     return tuple(value)
 
 
+def _entry(path, where, table, keys):
+    if not isinstance(table, dict):
+        raise PlanError(f"{path}: {where} is not a table")
+    extra = sorted(set(table) - set(keys))
+    if extra:
+        raise PlanError(f"{path}: {where} has an unknown key '{extra[0]}'")
+    return table
+
+
 def parse(data, path):
     layout = data.get("layout")
     if not isinstance(layout, dict):
@@ -78,11 +87,7 @@ def parse(data, path):
     rows = []
     for index, table in enumerate(rows_table, 1):
         where = f"layout.row {index}"
-        if not isinstance(table, dict):
-            raise PlanError(f"{path}: {where} is not a table")
-        extra = sorted(set(table) - {"number", "ring", "lines"})
-        if extra:
-            raise PlanError(f"{path}: {where} has an unknown key '{extra[0]}'")
+        _entry(path, where, table, ("number", "ring", "lines"))
         number = _whole(path, f"{where}.number", table.get("number"), 1)
         if number != index:
             raise PlanError(f"{path}: {where} is numbered {number}; rows run from 1 at the top down")
@@ -97,11 +102,7 @@ def parse(data, path):
     lines = {}
     for index, table in enumerate(layout.get("line", []), 1):
         where = f"layout.line {index}"
-        if not isinstance(table, dict):
-            raise PlanError(f"{path}: {where} is not a table")
-        extra = sorted(set(table) - {"name", "devices", "dummies"})
-        if extra:
-            raise PlanError(f"{path}: {where} has an unknown key '{extra[0]}'")
+        _entry(path, where, table, ("name", "devices", "dummies"))
         name = table.get("name")
         if name not in all_lines:
             raise PlanError(f"{path}: {where} names line {name!r}, which no row holds")
@@ -126,15 +127,14 @@ def load(path):
     return parse(data, path)
 
 
-def text(plan_data):
+def text(plan):
     """The [layout] table as TOML, for `clue size` to carry into the design file."""
     lines = []
-    for row in plan_data["row"]:
-        names = ", ".join(f'"{name}"' for name in row["lines"])
-        lines += ["[[layout.row]]", f"number = {row['number']}", f'ring = "{row["ring"]}"', f"lines = [{names}]", ""]
-    for line in plan_data.get("line", []):
-        devices = ", ".join(f'"{name}"' for name in line["devices"])
-        left, right = line["dummies"]
-        lines += ["[[layout.line]]", f'name = "{line["name"]}"', f"devices = [{devices}]",
-                  f"dummies = [{left}, {right}]", ""]
+    for row in plan.rows:
+        names = ", ".join(f'"{name}"' for name in row.lines)
+        lines += ["[[layout.row]]", f"number = {row.number}", f'ring = "{row.ring}"', f"lines = [{names}]", ""]
+    for line in plan.lines.values():
+        devices = ", ".join(f'"{name}"' for name in line.devices)
+        lines += ["[[layout.line]]", f'name = "{line.name}"', f"devices = [{devices}]",
+                  f"dummies = [{line.left}, {line.right}]", ""]
     return "\n".join(lines).rstrip() + "\n"

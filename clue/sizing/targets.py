@@ -39,7 +39,7 @@ class Targets:
     offset: float        # V
     lengths: dict        # um
     units: dict
-    layout: dict         # the [layout] table, carried into the design file
+    layout: plan.Plan    # the floorplan, carried into the design file
 
     def length(self, name):
         """The channel length of a device, from the device that sets it for its group."""
@@ -89,7 +89,7 @@ def load(path):
     if units["M1"] % 4:
         raise SizingError(f"{path}: units.M1 must be a multiple of four for the common-centroid quad")
     try:
-        plan.parse(data, path)
+        layout = plan.parse(data, path)
     except plan.PlanError as error:
         raise SizingError(str(error)) from error
 
@@ -120,5 +120,5 @@ def load(path):
         offset=numbers["offset_mv"] * 1e-3,
         lengths=lengths,
         units=units,
-        layout=data["layout"],
+        layout=layout,
     )
