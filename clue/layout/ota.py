@@ -119,12 +119,12 @@ def grouped(slots, name):
 def ends(plan, line, left_device, right_device, core):
     """The dummies that the plan asks for at each end of a matched line, around its core."""
     left, right = plan.dummies(line)
-    tag = line.upper()
-    names = [f"DUMMY_{tag}L" if left == 1 else f"DUMMY_{tag}L{k + 1}" for k in range(left)]
-    left_dummies = [dummy(left_device, name) for name in names]
-    names = [f"DUMMY_{tag}R" if right == 1 else f"DUMMY_{tag}R{k + 1}" for k in range(right)]
-    right_dummies = [dummy(right_device, name) for name in names]
-    return left_dummies + core + right_dummies
+
+    def named(side, count, device):
+        stem = f"DUMMY_{line.upper()}{side}"
+        return [dummy(device, stem if count == 1 else f"{stem}{k + 1}") for k in range(count)]
+
+    return named("L", left, left_device) + core + named("R", right, right_device)
 
 
 def floorplan(design):
