@@ -7,28 +7,27 @@ ibias VDD IBIAS 10u
 vinp INP 0 {vdd/2}
 cload OUT 0 {cload}
 
-* Probe: a series voltage source and a shunt current source at INN
+* Probe INN with a series voltage source and a shunt current source
 vprobe INN OUT dc 0 ac 1
 iprobe 0 INN dc 0 ac 0
 
-* KLU solves the extracted resistor network faster than the default solver
 .options klu
 
 .control
 set num_threads=1
 
-* Voltage injection
+* Inject a voltage
 ac dec 50 10 10g
 let voltage_ratio = -v(out)/v(inn)
 
-* Current injection: the probe's share returns through the loop, the rest enters INN
+* Inject a current. The probe's share returns through the loop, and the rest enters INN.
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 50 10 10g
 let returned = i(vprobe)
 let entering = 1 - i(vprobe)
 
-* Loop gain, after Tian: T = (Tv Ti - 1)/(Tv + Ti + 2) with Ti = returned/entering,
+* Combine both into the loop gain, after Tian: T = (Tv Ti - 1)/(Tv + Ti + 2) with Ti = returned/entering,
 * multiplied through by entering, which is zero for an input with no load
 let tv = ac1.voltage_ratio
 let loop = (tv*returned - entering)/(tv*entering + returned + 2*entering)

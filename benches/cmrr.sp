@@ -14,19 +14,18 @@ lfeedback OUT INN 1g
 cfeedback INN CM 1
 vcm CM 0 dc 0 ac 0
 
-* KLU solves the extracted resistor network faster than the default solver
 .options klu
 
 .control
 set num_threads=1
 
-* Differential gain, INN held by the capacitor
+* Measure the differential gain, INN held by the capacitor
 alter vinp acmag = 1
 ac dec 10 10 1k
 let differential = db(v(out)/(v(inp) - v(inn)))
 meas ac differential_db find differential at=100
 
-* Common-mode gain, both inputs driven
+* Measure the common-mode gain, both inputs driven
 alter vcm acmag = 1
 ac dec 10 10 1k
 let common = db(v(out)/(0.5*(v(inp) + v(inn))))

@@ -7,14 +7,13 @@ ibias VDD IBIAS 10u
 vinp INP 0 {vdd/2}
 cload OUT 0 {cload}
 
-* KLU solves the extracted resistor network faster than the default solver
 .options klu
 
 .control
 set num_threads=1
 op
 
-* Offset as OUT minus INP; a failed op leaves no v(out), and the error voids the sample
+* Take the offset as OUT minus INP. A failed op leaves no v(out), and the error voids the sample.
 let vos_mv = 1000*(v(out) - v(inp))
 echo "vos_mv = $&vos_mv"
 .endc

@@ -7,17 +7,18 @@ import json
 import math
 import os
 import re
-import shutil
-import subprocess
 import sys
 from pathlib import Path
 
-PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
+# Take the project's ngspice runner and netlist reader, since signoff runs this script by path
+sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
+from clue import spice  # noqa: E402
+from clue.design import CELL, PORTS  # noqa: E402
+from clue.netlist import reader  # noqa: E402
+
 BENCH_NETS = {"VDD": "vdd", "VSS": "0", "INP": "inp", "INN": "out", "OUT": "out", "IBIAS": "ibias"}
 MOS_MODEL = re.compile(r"sky130_fd_pr__[np]fet_\w+", re.IGNORECASE)
 ADDRESSABLE = re.compile(r"[a-z][a-z0-9_]*")
-# ngspice can run an error message onto the end of a number, so no word boundary leads "error"
-ERROR_LINE = re.compile(r"error\b|\baborted\b", re.IGNORECASE)
 
 SWEEP_START = 1.4
 SWEEP_STEP = 0.05
@@ -26,8 +27,8 @@ BIAS_CURRENT = "10u"
 LOAD_CAP = "3p"
 
 DECLARED_DEFAULT = "build/ota/ota.layout.json"
-DECK_NAME = "op.sp"
-LOG_NAME = "op.log"
+SCHEMATIC_DEFAULT = "build/ota/ota.spice"
+DECK_NAME = "op"
 POINT_NAME = "op_point.txt"
 SWEEP_NAME = "op_sweep.txt"
 
@@ -55,73 +56,31 @@ class Margin:
 
 # Netlist
 
-def logical_lines(text):
-    lines = []
-    for raw in text.splitlines():
-        line = re.sub(r"\s\$.*$|;.*$", "", raw).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise BenchError(f"continuation line with nothing to continue: {raw.strip()}")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def parse_device(line):
-    # Join "name = value" so that every parameter is one token
-    tokens = re.sub(r"\s*=\s*", "=", line).split()
-    plain = [token for token in tokens[1:] if "=" not in token]
-    name = tokens[0]
-    if not plain:
+def parse_device(item):
+    """A kit MOS device from an instance, None for other elements."""
+    name = item.name
+    if name[0] not in "xXmM" or not item.model:
         return None
-    model = plain[-1]
-    nodes = plain[:-1]
-    if not MOS_MODEL.fullmatch(model):
+    if not MOS_MODEL.fullmatch(item.model):
         if name[0] in "mM":
-            raise BenchError(f"MOS device {name} uses model {model}, which is not a kit MOS model")
+            raise BenchError(f"MOS device {name} uses model {item.model}, which is not a kit MOS model")
         return None
-    if len(nodes) != 4:
-        raise BenchError(f"cannot parse MOS device {name}: {len(nodes)} nodes where drain, gate, source "
-                         f"and bulk are expected: {line}")
-    drain, gate, source, bulk = nodes
-    return Device(name.lower(), model.lower(), drain, gate, source, bulk)
+    if len(item.nodes) != 4:
+        raise BenchError(f"cannot parse MOS device {name}: {len(item.nodes)} nodes where drain, gate, source "
+                         f"and bulk are expected")
+    drain, gate, source, bulk = item.nodes
+    return Device(name.lower(), item.model.lower(), drain, gate, source, bulk)
 
 
-def parse_netlist(text, cell="ota"):
+def parse_netlist(text, cell=CELL):
     """Return the ports of the cell and its MOS devices in netlist order."""
-    stack = []
-    ports = None
-    devices = []
-    for line in logical_lines(text):
-        keyword = line.split()[0].lower()
-        if keyword == ".subckt":
-            fields = line.split()
-            if len(fields) < 2:
-                raise BenchError(f"cannot parse subcircuit line: {line}")
-            stack.append(fields[1].lower())
-            if stack == [cell]:
-                if ports is not None:
-                    raise BenchError(f"netlist defines .subckt {cell} twice")
-                ports = [field for field in fields[2:] if "=" not in field]
-            continue
-        if keyword == ".ends":
-            if not stack:
-                raise BenchError(".ends without .subckt in netlist")
-            stack.pop()
-            continue
-        if stack != [cell] or keyword[0] not in "xm":
-            continue
-        device = parse_device(line)
-        if device is not None:
-            devices.append(device)
-
-    if stack:
-        raise BenchError(f"netlist ends inside .subckt {stack[-1]}")
-    if ports is None:
+    try:
+        subcircuits = reader.read(text)
+    except reader.NetlistError as error:
+        raise BenchError(str(error)) from None
+    if cell not in subcircuits:
         raise BenchError(f"netlist holds no .subckt {cell}")
+    devices = [device for device in map(parse_device, subcircuits[cell].instances) if device is not None]
     if not devices:
         raise BenchError(f"no MOS devices found in .subckt {cell}")
 
@@ -131,7 +90,7 @@ def parse_netlist(text, cell="ota"):
             raise BenchError(f"device name {device.name} cannot be addressed in ngspice")
         if names.count(device.name) > 1:
             raise BenchError(f"device name {device.name} appears more than once")
-    return ports, devices
+    return subcircuits[cell].ports, devices
 
 
 def base_net(net):
@@ -218,7 +177,6 @@ def build_deck(header, netlist, ports, devices, vdd):
         dut_line(ports),
         f"cload out 0 {LOAD_CAP}",
         "",
-        "* KLU solves the extracted resistor network about three times faster than the default solver",
         ".options klu",
         ".save v(inp) i(vdd)",
     ]
@@ -242,7 +200,7 @@ def build_deck(header, netlist, ports, devices, vdd):
 # Results
 
 def check_log(text):
-    errors = [line.strip() for line in text.splitlines() if ERROR_LINE.search(line)]
+    errors = spice.errors(text)
     if errors:
         raise BenchError("ngspice reported an error: " + " | ".join(errors[:5]))
 
@@ -317,27 +275,13 @@ def existing_file(name):
 
 
 def run_ngspice(directory, deck):
-    if shutil.which("ngspice") is None:
-        raise BenchError("ngspice is not on PATH")
-    (directory / DECK_NAME).write_text(deck)
-
     # Remove results of an earlier run so that none is read by mistake
     for name in (POINT_NAME, SWEEP_NAME):
         (directory / name).unlink(missing_ok=True)
-
-    result = subprocess.run(
-        ["ngspice", "-b", DECK_NAME],
-        cwd=directory,
-        env=dict(os.environ, OMP_NUM_THREADS="1"),
-        stdout=subprocess.PIPE,
-        stderr=subprocess.STDOUT,
-        text=True,
-        errors="replace",
-    )
-    (directory / LOG_NAME).write_text(result.stdout)
-    if result.returncode != 0:
-        raise BenchError(f"ngspice exited with status {result.returncode}, see {directory / LOG_NAME}")
-    check_log(result.stdout)
+    try:
+        spice.batch(deck, directory, DECK_NAME)
+    except spice.SpiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def read_result(directory, name):
@@ -354,7 +298,18 @@ def arguments(argv):
                        help="layout declaration with the list of dummies")
     group.add_argument("--declared-count", type=int, metavar="N",
                        help="number of dummies, for a netlist without a layout")
+    parser.add_argument("--schematic", default=SCHEMATIC_DEFAULT, metavar="PATH",
+                        help="the cell's schematic netlist, which holds no dummies")
     return parser.parse_args(argv)
+
+
+def is_schematic(devices, path):
+    """Whether the devices are those of the schematic netlist, name for name and net for net."""
+    path = Path(path)
+    if not path.is_file():
+        return False
+    _, drawn = parse_netlist(path.read_text(errors="replace"))
+    return [dataclasses.astuple(device) for device in devices] == [dataclasses.astuple(device) for device in drawn]
 
 
 def bench(options):
@@ -375,6 +330,10 @@ def bench(options):
     active, dummies = split_dummies(devices)
     if options.declared_count is not None:
         declared = options.declared_count
+    elif is_schematic(devices, options.schematic):
+        # The dummies are drawn in the layout alone
+        print(f"op: the netlist is the schematic {options.schematic}, so no dummies are expected", file=sys.stderr)
+        declared = 0
     else:
         declared = declared_dummies(options.declared)
     check_dummies(len(dummies), declared)
@@ -383,7 +342,7 @@ def bench(options):
     print(f"op: {len(active)} active devices and {len(dummies)} dummies at corner "
           f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')}", file=sys.stderr)
 
-    # Simulate
+    # Simulate the sweep
     deck = build_deck(header, netlist, ports, active, vdd)
     run_ngspice(directory, deck)
 

@@ -13,26 +13,25 @@ cload OUT 0 {cload}
 lfeedback OUT INN 1g
 cfeedback INN 0 1
 
-* KLU solves the extracted resistor network faster than the default solver
 .options klu
 
 .control
 set num_threads=1
 
-* Differential gain
+* Measure the differential gain
 alter vinp acmag = 1
 ac dec 10 10 1k
 let differential = db(v(out)/(v(inp) - v(inn)))
 meas ac differential_db find differential at=100
 
-* VDD ripple
+* Drive a ripple on VDD
 alter vinp acmag = 0
 alter vdd acmag = 1
 ac dec 10 10 1k
 let from_vdd = db(v(out)/v(vdd))
 meas ac vdd_db find from_vdd at=100
 
-* VSS ripple
+* Drive a ripple on VSS
 alter vdd acmag = 0
 alter vss acmag = 1
 ac dec 10 10 1k

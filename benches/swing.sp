@@ -13,7 +13,6 @@ cload OUT 0 {cload}
 * as OUT leaves the rail
 vin VIN 0 pwl(0 0 10u 0 4.01m {vdd})
 
-* KLU solves the extracted resistor network faster than the default solver
 .options klu
 
 .control

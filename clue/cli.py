@@ -11,6 +11,7 @@ from clue.design import DesignError
 from clue.devices.sweep import SweepError
 from clue.devices.tables import TableError
 from clue.layout.check import LayoutCheckError
+from clue.layout.geometry import LayoutError
 from clue.layout.plan import PlanError
 from clue.montecarlo import MonteCarloError
 from clue.sizing.targets import SizingError
@@ -121,97 +122,108 @@ def mc_summary(args):
     return montecarlo.run(args.folder, args.corner, args.samples)
 
 
-def main(argv=None):
+def build_parser():
     parser = argparse.ArgumentParser(prog="clue", description="Size, netlist and lay out analog cells on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
 
     command = commands.add_parser("netlist", help="write the OTA netlist from its design file")
-    command.add_argument("--design", default="design/ota.toml")
-    command.add_argument("--out", default="build/ota/ota.spice")
+    command.add_argument("--design", default="design/ota.toml", help="design file to read")
+    command.add_argument("--out", default="build/ota/ota.spice", help="netlist to write")
     command.add_argument("--writer", choices=("auto", "hdl21", "jinja"), default="auto",
                          help="Hdl21 when .venv-hdl21 is there, else the Jinja2 template (auto)")
     command.set_defaults(run=netlist)
 
     command = commands.add_parser("layout", help="write the OTA layout script for batch Magic")
-    command.add_argument("--design", default="design/ota.toml")
-    command.add_argument("--out", default="build/ota/ota.tcl")
-    command.add_argument("--declared", default="build/ota/ota.layout.json")
+    command.add_argument("--design", default="design/ota.toml",
+                         help="design file with the sizes and the [layout] table")
+    command.add_argument("--out", default="build/ota/ota.tcl", help="batch Magic script to write")
+    command.add_argument("--declared", default="build/ota/ota.layout.json",
+                         help="JSON declaration of the rings and dummies drawn")
     command.set_defaults(run=layout)
 
     command = commands.add_parser("sweep", help="sweep both 5 V devices over process and temperature")
-    command.add_argument("--out", default="build/tables")
-    command.add_argument("--jobs", type=int, help="ngspice runs at once (default: one per core that this process may run on)")
+    command.add_argument("--out", default="build/tables", help="folder for the tables")
+    command.add_argument("--jobs", type=int,
+                         help="ngspice runs at once (default: one per core that this process may run on)")
     command.add_argument("--corner", nargs="+", help="only these runs, such as nfet_tt_27c")
     command.set_defaults(run=sweep)
 
     command = commands.add_parser("slice", help="write part of a sweep table for the unit tests")
-    command.add_argument("--table", required=True)
-    command.add_argument("--l", type=float, required=True)
-    command.add_argument("--vsb", type=float, nargs="+", required=True)
-    command.add_argument("--vds", type=float, nargs="+", required=True)
-    command.add_argument("--vgs", type=float, nargs=2, required=True, metavar=("FROM", "TO"))
-    command.add_argument("--out", required=True)
+    command.add_argument("--table", required=True, help="sweep table to cut from")
+    command.add_argument("--l", type=float, required=True, help="channel length, um")
+    command.add_argument("--vsb", type=float, nargs="+", required=True, help="source-bulk voltages to keep, V")
+    command.add_argument("--vds", type=float, nargs="+", required=True, help="drain-source voltages to keep, V")
+    command.add_argument("--vgs", type=float, nargs=2, required=True, metavar=("FROM", "TO"),
+                         help="range of gate-source voltage to keep, V")
+    command.add_argument("--out", required=True, help="CSV file to write")
     command.set_defaults(run=table_slice)
 
     command = commands.add_parser("devices-doc", help="write doc/devices.md and its plots from the sweep tables")
-    command.add_argument("--tables", default="build/tables")
-    command.add_argument("--out", default="doc/devices.md")
-    command.add_argument("--plots", default="doc/devices")
+    command.add_argument("--tables", default="build/tables", help="folder of the sweep tables")
+    command.add_argument("--out", default="doc/devices.md", help="Markdown page to write")
+    command.add_argument("--plots", default="doc/devices", help="folder for the gm/ID plots")
     command.set_defaults(run=devices_doc)
 
     command = commands.add_parser("size", help="size the OTA by the eight steps and the gm/ID correction")
-    command.add_argument("--targets", default="design/ota_targets.toml")
-    command.add_argument("--tables", default="build/tables")
-    command.add_argument("--out", default="design/ota.toml")
-    command.add_argument("--square-law", default="build/sizing/square_law.toml")
+    command.add_argument("--targets", default="design/ota_targets.toml",
+                         help="sizing targets: slew, load, bandwidth, ranges and the floorplan")
+    command.add_argument("--tables", default="build/tables", help="folder of the sweep tables")
+    command.add_argument("--out", default="design/ota.toml", help="design file to write")
+    command.add_argument("--square-law", default="build/sizing/square_law.toml",
+                         help="where to write the square-law sizes, before the gm/ID correction")
     command.set_defaults(run=size)
 
     command = commands.add_parser("check-prediction", help="both sizings against the ngspice operating point at tt")
-    command.add_argument("--targets", default="design/ota_targets.toml")
-    command.add_argument("--tables", default="build/tables")
-    command.add_argument("--out", default="build/prediction")
-    command.add_argument("--misses", default="tests/cases/prediction_misses.txt")
-    command.add_argument("--doc", default="build/prediction/prediction.md")
+    command.add_argument("--targets", default="design/ota_targets.toml", help="sizing targets")
+    command.add_argument("--tables", default="build/tables", help="folder of the sweep tables")
+    command.add_argument("--out", default="build/prediction", help="folder for the runs")
+    command.add_argument("--misses", default="tests/cases/prediction_misses.txt",
+                         help="list of known misses, each with its reason")
+    command.add_argument("--doc", default="build/prediction/prediction.md", help="Markdown study to write")
     command.set_defaults(run=check_prediction)
 
     command = commands.add_parser("check-slewing", help="I6 and I7 while the follower slews, at three corners")
-    command.add_argument("--design", default="design/ota.toml")
-    command.add_argument("--out", default="build/slewing")
+    command.add_argument("--design", default="design/ota.toml", help="design file to check")
+    command.add_argument("--out", default="build/slewing", help="folder for the runs")
     command.set_defaults(run=check_slewing)
 
     command = commands.add_parser("check-offset", help="the offset budget against a Monte Carlo run of the schematic")
-    command.add_argument("--design", default="design/ota.toml")
-    command.add_argument("--targets", default="design/ota_targets.toml")
-    command.add_argument("--tables", default="build/tables")
-    command.add_argument("--out", default="build/offset")
-    command.add_argument("--samples", type=int, default=200)
+    command.add_argument("--design", default="design/ota.toml", help="design file to check")
+    command.add_argument("--targets", default="design/ota_targets.toml", help="sizing targets")
+    command.add_argument("--tables", default="build/tables", help="folder of the sweep tables")
+    command.add_argument("--out", default="build/offset", help="folder for the runs")
+    command.add_argument("--samples", type=int, default=200, help="mismatch samples to run")
     command.set_defaults(run=check_offset)
 
     command = commands.add_parser("crosscheck", help="the extracted slew and UGB against I3/CL and a small step")
     command.add_argument("--folder", default="build/signoff/ota", help="the sign-off run to read")
-    command.add_argument("--design", default="design/ota.toml")
-    command.add_argument("--targets", default="design/ota_targets.toml")
-    command.add_argument("--out", default="build/crosscheck")
+    command.add_argument("--design", default="design/ota.toml", help="design file of the OTA")
+    command.add_argument("--targets", default="design/ota_targets.toml", help="sizing targets, for the load")
+    command.add_argument("--out", default="build/crosscheck", help="folder for the operating point")
     command.set_defaults(run=crosscheck)
 
     command = commands.add_parser("check-layout", help="every guard ring and dummy of the GDS against the floorplan")
-    command.add_argument("--gds", default="build/ota/ota.gds")
+    command.add_argument("--gds", default="build/ota/ota.gds", help="GDS file to check")
     command.add_argument("--design", default="design/ota.toml", help="the design file with the [layout] table")
     command.add_argument("--cell", default="ota", help="the top cell")
     command.set_defaults(run=check_layout)
 
     command = commands.add_parser("mc-summary", help="sigma, worst sample and share within 3 mV of an offset run")
     command.add_argument("--folder", default="build/signoff/ota.sim.offset/spec", help="the spec folder of the run")
-    command.add_argument("--corner", default="tt_3v3_27c")
-    command.add_argument("--samples", type=int, default=500)
+    command.add_argument("--corner", default="tt_3v3_27c", help="corner of the run")
+    command.add_argument("--samples", type=int, default=500, help="samples that the run must hold")
     command.set_defaults(run=mc_summary)
 
-    args = parser.parse_args(argv)
+    return parser
+
+
+def main(argv=None):
+    args = build_parser().parse_args(argv)
     args.words = list(argv if argv is not None else sys.argv[1:])[1:]
     try:
         status = args.run(args)
     except (DesignError, SweepError, TableError, SizingError, SpiceError, CrosscheckError,
-            MonteCarloError, PlanError, LayoutCheckError) as error:
+            MonteCarloError, PlanError, LayoutCheckError, LayoutError) as error:
         print(f"clue {args.command}: {error}", file=sys.stderr)
         return 2
     return status or 0

@@ -1,4 +1,4 @@
-"""`clue crosscheck`: the extracted step figures against I3/CL and the ac UGB."""
+"""Cross-checks of slew and UGB."""
 
 import json
 from pathlib import Path

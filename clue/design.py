@@ -5,12 +5,14 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-from clue.layout import plan as layout_plan
-
+CELL = "ota"
+PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
 }
+# The rail that each device type's body, dummies and guard ring sit on
+RAILS = {"pfet": "VDD", "nfet": "VSS"}
 
 # Drawn limits of both 5 V devices in the kit
 MIN_W = 0.42
@@ -114,6 +116,9 @@ def load(path, names=OTA_DEVICES):
         )
     plan = None
     if "layout" in data:
+        # Import here, because the plan takes its rails from this module
+        from clue.layout import plan as layout_plan
+
         try:
             plan = layout_plan.parse(data, path)
         except layout_plan.PlanError as error:

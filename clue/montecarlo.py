@@ -1,4 +1,4 @@
-"""`clue mc-summary`: the offset samples of a `signoff sim` run."""
+"""Monte Carlo offset summary."""
 
 import math
 import re

@@ -1,12 +1,12 @@
-"""ngspice in batch mode, for the project's own checks."""
+"""ngspice in batch mode."""
 
 import math
 import os
 import re
+import shutil
 import subprocess
 from pathlib import Path
 
-TIME_LIMIT = 600
 FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # ngspice can run an error message onto the end of a number, so no word boundary leads "error"
 ERROR_LINE = re.compile(r"error\b|\baborted\b|singular matrix|timestep too small", re.IGNORECASE)
@@ -24,24 +24,42 @@ def library(process, pdk_root=None):
     return f'.lib "{path}" {process}'
 
 
-def run(deck, folder, name="run"):
-    """Run a deck in its own folder and return what it printed as name = value figures."""
+def execute(deck, folder, name="run"):
+    """Run a deck with one thread in its own folder; return ngspice's exit status and output.
+
+    A run is bounded by its own points and ngspice's iteration limits, never by the clock.
+    """
+    if shutil.which("ngspice") is None:
+        raise SpiceError("ngspice is not on PATH")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     (folder / f"{name}.sp").write_text(deck)
-    try:
-        result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
-                                timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired as error:
-        raise SpiceError(f"{folder / name}.sp: ngspice ran past {TIME_LIMIT} s") from error
+    result = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
+                            capture_output=True, text=True, errors="replace")
     output = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(output)
-    if result.returncode != 0:
-        raise SpiceError(f"{folder / name}.sp: ngspice exited with {result.returncode}, see {name}.log")
-    for line in output.splitlines():
-        if ERROR_LINE.search(line):
-            raise SpiceError(f"{folder / name}.sp: ngspice said '{line.strip()}'")
-    return figures(output, f"{folder / name}.log")
+    return result.returncode, output
+
+
+def errors(output):
+    return [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+
+
+def batch(deck, folder, name="run"):
+    """Run a deck and return its output; a non-zero exit or an error line fails."""
+    status, output = execute(deck, folder, name)
+    where = Path(folder) / f"{name}.sp"
+    if status != 0:
+        raise SpiceError(f"{where}: ngspice exited with status {status}, see {name}.log")
+    found = errors(output)
+    if found:
+        raise SpiceError(f"{where}: ngspice said '{found[0]}'")
+    return output
+
+
+def run(deck, folder, name="run"):
+    """Run a deck and return what it printed as name = value figures."""
+    return figures(batch(deck, folder, name), f"{Path(folder) / name}.log")
 
 
 def figures(output, where):

@@ -6,11 +6,13 @@ first layout. Findings R1 to R10 came from cases worked on a schematic of the
 plan's square-law sizes. Cases S1 to S3 came from a reading of the plan and
 the specification, without simulation; the table says which of them was run
 here and what it showed. This table keeps each finding,
-what was done about it, and the test or sign-off run that covers it. A finding
-whose part is not built yet says so and stays in signoff/pending.
+what was done about it, and the test or sign-off run that covers it. When a
+finding's part is not built yet, its row says so, and you will find it in
+signoff/pending until it is.
 
 The sign-off figures named below come from ``signoff run signoff/ota.toml``
-(signoff 1.6c) on the extracted netlist, as recorded in doc/ota.md.
+(signoff 1.6c) on the extracted netlist, as recorded in Folded-cascode OTA
+(Signed-off figures), and you can repeat them with the same command.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +114,7 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - The CI budget does not close on 2 cores on paper.
      - medium
      - CI is timed on 8 cores and on 2 cores at this landing.
-     - doc/ci.md
+     - CI time
    * - R9
      - The UGB at the slow corner was sized for 3 pF while the output node
        carries about 3.4 pF.
@@ -133,7 +135,7 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
        and ring after each reset.
      - high
      - The case holds: the ac bench at 0.65 pF on the extracted netlist gives
-       less phase margin than the 60 deg row (doc/ota.md, Light loads). The
+       less phase margin than the 60 deg row (Folded-cascode OTA, Light loads). The
        port table now states 3 pF as the least load. The neuron is not built
        yet; its rows carry the rule that a grounded MIM capacitor at OUT
        brings the load to 3 pF or more and that its loop gain is run while

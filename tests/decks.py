@@ -1,7 +1,6 @@
 """Bench decks run by the tests, on a stand-in or on the schematic netlist."""
 
 import re
-import subprocess
 from pathlib import Path
 
 from clue import spice
@@ -33,9 +32,7 @@ def schematic():
 
 def run(folder, name, text):
     """Run a deck with ngspice in folder and return its exit status, its output and the figures it printed."""
-    (folder / name).write_text(text)
-    result = subprocess.run(["ngspice", "-b", name], cwd=folder, capture_output=True, text=True, timeout=600)
-    output = result.stdout + result.stderr
+    status, output = spice.execute(text, folder, Path(name).stem)
     found = {name: float(value) for name, value in FIGURE.findall(output)}
     print(f"{name}: {found}")
-    return result.returncode, output, found
+    return status, output, found

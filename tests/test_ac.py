@@ -1,4 +1,4 @@
-"""The ac bench's loop-gain probe against a hand calculation."""
+"""Tests of the ac bench."""
 
 import math
 import re

@@ -1,4 +1,4 @@
-"""The cross-checks of slew and UGB on a made-up sign-off run."""
+"""Tests of the slew and UGB cross-checks."""
 
 import json
 

@@ -1,4 +1,4 @@
-"""Reading design/ota.toml."""
+"""Tests of the design file."""
 
 import tomllib
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""The Hdl21 netlist against the Jinja2 one, and the device-by-device comparison."""
+"""Tests of the Hdl21 netlist."""
 
 import re
 from pathlib import Path

@@ -8,8 +8,8 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from clue import cli
-from clue.layout import check
+from clue import cli, design
+from clue.layout import check, ota
 from clue.layout.check import LayoutCheckError
 from clue.layout.plan import PlanError
 
@@ -44,7 +44,7 @@ def ends(result):
 
 # Clean cases
 
-@pytest.mark.parametrize("name", ["clean", "clean_reversed"])
+@pytest.mark.parametrize("name", ["clean", "clean_reversed", "unit_moved_under_grid"])
 def test_clean_case_passes(cases, name):
     result, lines = run(cases / f"{name}.gds")
     assert result.passed, result.problems
@@ -69,6 +69,11 @@ FAULTS = {
     "dummy_missing": (r"^row 2 line 2a: 0 dummies at the right end, plan has 1 \(1 missing\)$", 1),
     "dummy_extra": (r"^row 2 line 2a: 2 dummies at the left end, plan has 1 \(1 extra\)$", 1),
     "dummy_in_unlisted_line": (r"^row 1 line 1b: 1 dummy at the right end, plan has 0 \(1 extra\)$", 1),
+    "unit_moved": (r"^row 2 line 2a: unit off the array's pitch, gap of 1\.200 um between \(-1\.300, -24\.000\) "
+                   r"and \(1\.500, -24\.000\), where the others are 1\.000 um$", 2),
+    "unit_moved_one_grid": (r"^row 2 line 2a: unit off the array's pitch, gap of 0\.995 um ", 2),
+    "gate_shorted_to_rail": (r"^row 2 line 2a: 2 devices from \(-1\.300, -23\.200\) to \(1\.300, -23\.200\) have "
+                             r"their gates on VSS and S/D on \$\d+, so their gate net is shorted to VSS$", 1),
 }
 
 
@@ -250,6 +255,91 @@ def test_islands_are_classified_by_their_nets(kind, gates, diffusions, expected)
     assert check.classify(item) == expected
 
 
+# Matched arrays
+
+def unit(x, device="A", kind="active", width=2.0, fingers=1, y=0.0):
+    """An island of one unit; the device letter picks its drain net."""
+    nets = frozenset({"VSS"}) if kind == "dummy" else frozenset({"VSS", f"DRAIN_{device}"})
+    gates = frozenset({"VSS"}) if kind == "dummy" else frozenset({"G"})
+    item = check.Island("nfet", db.DBox(x - width / 2, y - 1, x + width / 2, y + 1), fingers, gates, nets)
+    item.kind = kind
+    return item
+
+
+def line_of(pattern, pitch=3.0, shift=None):
+    """Units in a row at one pitch, centred on x = 0, with a dummy at each end; shift moves one unit."""
+    letters = ["D", *pattern, "D"]
+    start = -(len(letters) - 1) * pitch / 2
+    items = []
+    for index, letter in enumerate(letters):
+        x = start + index * pitch + (shift[1] if shift and shift[0] == index else 0.0)
+        items.append(unit(x, kind="dummy") if letter == "D" else unit(x, letter))
+    return items
+
+
+def quiet(text):
+    pass
+
+
+@pytest.mark.parametrize("pattern, arrangement", [
+    ("ABBA", "interleaved"), ("BAAB", "interleaved"), ("ABBAABBA", "interleaved"),
+    ("AABB", "mirrored"), ("BBAA", "mirrored"), ("AAABBB", "mirrored"),
+])
+def test_a_symmetric_array_passes(pattern, arrangement):
+    assert check.symmetry(line_of(pattern), arrangement, quiet) == []
+
+
+@pytest.mark.parametrize("pattern, arrangement, words", [
+    ("AABB", "interleaved", "not interleaved"), ("BBAA", "interleaved", "not interleaved"),
+    ("ABBA", "mirrored", "not mirrored"), ("BAAB", "mirrored", "not mirrored"),
+    ("ABAB", "interleaved", "not interleaved"), ("BABA", "interleaved", "not interleaved"),
+])
+def test_the_wrong_arrangement_fails_in_either_order(pattern, arrangement, words):
+    problems = check.symmetry(line_of(pattern), arrangement, quiet)
+    print(problems)
+    assert problems and all(words in problem for problem in problems)
+
+
+@pytest.mark.parametrize("shift, fails", [(0.0, False), (0.004, False), (0.005, True), (-0.005, True),
+                                          (0.2, True), (-0.2, True)])
+def test_an_inner_unit_moved_fails_from_one_grid_step(shift, fails):
+    problems = check.symmetry(line_of("ABBAABBA", shift=(3, shift)), "interleaved", quiet)
+    print(problems)
+    assert bool(problems) is fails
+    if fails:
+        assert any("unit off its mirror image" in problem for problem in problems)
+        assert sum("unit off the array's pitch" in problem for problem in problems) == 2
+
+
+def test_a_unit_unlike_its_mirror_image_fails():
+    items = line_of("ABBAABBA")
+    items[3] = unit(items[3].x, "B", width=2.5)
+    problems = check.symmetry(items, "interleaved", quiet)
+    assert any("unit unlike its mirror image" in problem for problem in problems), problems
+
+
+def test_an_array_without_units_fails():
+    assert check.symmetry([unit(-3, kind="dummy"), unit(3, kind="dummy")], "interleaved", quiet) == [
+        "no units of the matched pair between its dummies"]
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_the_array_lies_between_the_outer_dummies(reverse):
+    # Tail units flank the quad outside its dummies, as in lines 4a and 4b
+    items = [unit(-12, "T"), *line_of("ABBA"), unit(12, "T")]
+    ordered = sorted(items[::-1] if reverse else items, key=lambda item: item.x)
+    assert [item.x for item in check.array(ordered, 1, 1)] == [-7.5, -4.5, -1.5, 1.5, 4.5, 7.5]
+    assert len(check.array(ordered, 0, 0)) == len(items)
+
+
+def test_a_gate_on_the_rail_is_a_short_when_its_drain_is_shared():
+    first, second = unit(-1, "A"), unit(1, "A")
+    for item in (first, second):
+        item.gates = frozenset({"VSS"})
+    assert check.classify(first, [first, second]) == "shorted"
+    assert check.classify(first, [first]) == "untied"
+
+
 # The OTA block
 
 def test_block_passes_with_its_planned_rings_and_dummies():
@@ -295,3 +385,43 @@ def test_block_with_a_gap_in_a_ring_fails_at_the_gap(tmp_path):
     result, _ = run(block_with_tap_removed(tmp_path, (30, -120, 31, -119)), DESIGN)
     assert result.problems == ["row 5: the p-tap ring is broken, gap at (30.500, -119.295) "
                                "(x 30.000 to 31.000, y -119.545 to -119.045)"]
+
+
+def test_block_with_an_m11_unit_moved_fails_on_its_mirror_image(tmp_path):
+    if not BLOCK.is_file():
+        pytest.fail(f"{BLOCK} is missing; `make layout` builds it")
+    drawing, _ = ota.build(design.load(DESIGN))
+    slot = next(slot for slot in drawing.devices if slot.name == "M11_3")
+    layout = db.Layout()
+    layout.read(str(BLOCK))
+    top = layout.cell("ota")
+    moved = [instance for instance in top.each_inst()
+             if abs(instance.dcplx_trans.disp.x - slot.x) < 1e-3 and abs(instance.dcplx_trans.disp.y - slot.y) < 1e-3]
+    assert len(moved) == 1
+    moved[0].transform(db.DTrans(0.2, 0))
+    path = tmp_path / "ota.gds"
+    layout.write(str(path))
+    result, _ = run(path, DESIGN)
+    assert len(result.problems) == 4, result.problems
+    assert sum("row 5 line 5a: unit off its mirror image" in problem for problem in result.problems) == 2
+    assert sum("row 5 line 5a: unit off the array's pitch" in problem for problem in result.problems) == 2
+
+
+def test_block_with_the_mirror_gate_on_vss_names_the_short(tmp_path):
+    # Run metal1 from the gate pad of one M10 unit up to the p-tap ring above it
+    if not BLOCK.is_file():
+        pytest.fail(f"{BLOCK} is missing; `make layout` builds it")
+    drawing, declaration = ota.build(design.load(DESIGN))
+    slot = next(slot for slot in drawing.devices if slot.name == "M10_1")
+    outline = slot.outline()
+    pad = slot.y + outline.shift + outline.gate_contact
+    ring_top = next(ring for ring in declaration["rings"] if ring["row"] == 5)["centre_line"][1]
+    layout = db.Layout()
+    layout.read(str(BLOCK))
+    layout.cell("ota").shapes(layout.layer(68, 20)).insert(db.DBox(slot.x - 0.2, pad, slot.x + 0.2, ring_top))
+    path = tmp_path / "ota.gds"
+    layout.write(str(path))
+    result, _ = run(path, DESIGN)
+    assert len(result.problems) == 1, result.problems
+    assert re.match(r"row 5 line 5a: 28 devices from .* have their gates on VSS and S/D on \$\d+,\$\d+, "
+                    r"so their gate net is shorted to VSS$", result.problems[0])

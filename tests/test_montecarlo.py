@@ -1,4 +1,4 @@
-"""The summary of a 500-sample offset run, on made-up sample folders."""
+"""Tests of the Monte Carlo summary."""
 
 import math
 

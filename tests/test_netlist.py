@@ -1,4 +1,4 @@
-"""The OTA netlist written from the Jinja2 template."""
+"""Tests of the Jinja2 netlist."""
 
 import re
 from pathlib import Path

@@ -1,4 +1,4 @@
-"""The noise bench on the schematic netlist against the hand calculation."""
+"""Tests of the noise bench."""
 
 import math
 import re

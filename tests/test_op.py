@@ -9,6 +9,7 @@ from pathlib import Path
 
 import pytest
 
+from clue import spice
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases" / "op"
 SCRIPT = ROOT / "benches" / "op.py"
@@ -250,6 +251,43 @@ def test_ngspice_error_in_log_fails():
     op.check_log("Note: Simulation executed from .control section\n")
 
 
+# Schematic or extracted netlist
+
+def without_dummy(text):
+    return "".join(line for line in text.splitlines(keepends=True) if not line.startswith(("X2 ", "R5 ", "R6 ")))
+
+
+def test_the_schematic_is_told_by_its_devices_and_nets(tmp_path):
+    schematic = tmp_path / "schematic.sp"
+    schematic.write_text(without_dummy((CASES / "standin_ota.sp").read_text()))
+    _, devices = op.parse_netlist(schematic.read_text())
+    assert op.is_schematic(devices, schematic)
+    _, extracted = op.parse_netlist((CASES / "standin_ota.sp").read_text())
+    assert not op.is_schematic(extracted, schematic)
+    moved = [op.Device(item.name, item.model, "OUT" if item.name == "x0" else item.drain, item.gate, item.source,
+                       item.bulk) for item in devices]
+    assert not op.is_schematic(moved, schematic)
+    assert not op.is_schematic(devices, tmp_path / "absent.sp")
+
+
+def test_the_schematic_runs_without_a_layout_declaration(bench_env, tmp_path, monkeypatch, capsys):
+    schematic = tmp_path / "schematic.sp"
+    schematic.write_text(without_dummy((CASES / "standin_ota.sp").read_text()))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(schematic))
+    assert op.main(["--schematic", str(schematic), "--declared", str(tmp_path / "absent.json")]) == 0
+    assert "is the schematic" in capsys.readouterr().err
+
+
+def test_an_extracted_netlist_that_lost_its_dummy_still_fails(bench_env, tmp_path, monkeypatch, capsys):
+    schematic = tmp_path / "schematic.sp"
+    schematic.write_text(without_dummy((CASES / "standin_ota.sp").read_text()).replace("X1 ", "X9 "))
+    extracted = tmp_path / "extracted.sp"
+    extracted.write_text(without_dummy((CASES / "standin_ota.sp").read_text()))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(extracted))
+    assert op.main(["--schematic", str(schematic), "--declared", str(CASES / "one_dummy.layout.json")]) == 1
+    assert "found 0 dummy devices in the netlist, the layout declares 1" in capsys.readouterr().err
+
+
 # Runs with level 1 stand-ins, fast
 
 def test_main_prints_figures_with_level1_models(bench_env, capsys):
@@ -327,7 +365,7 @@ def test_kit_margin_matches_direct_operating_point(kit_run):
     # Bias the input device alone, gate and drain on INP
     vds = f"@m.x0.m{NFET}[vds]"
     vdsat = f"@m.x0.m{NFET}[vdsat]"
-    deck = folder / "direct.sp"
+    deck = folder / "direct_deck.sp"
     deck.write_text("\n".join([
         "* direct operating point of the input device",
         f".lib {library} tt",
@@ -343,11 +381,8 @@ def test_kit_margin_matches_direct_operating_point(kit_run):
         ".end",
     ]) + "\n")
     print(f"kit: direct operating point at INP {inp} V")
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=dict(os.environ, OMP_NUM_THREADS="1"),
-                            capture_output=True, text=True)
-    assert result.returncode == 0, result.stdout + result.stderr
-    op.check_log(result.stdout + result.stderr)
-    values = dict(re.findall(r"^(@\S+) = (\S+)$", result.stdout, re.MULTILINE))
+    output = spice.batch(deck.read_text(), folder, "direct")
+    values = dict(re.findall(r"^(@\S+) = (\S+)$", output, re.MULTILINE))
     direct = (abs(float(values[vds])) - abs(float(values[vdsat]))) * 1e3
     print(f"kit: bench {margin} mV, direct {direct:.4f} mV")
     assert margin == pytest.approx(direct, abs=0.002)

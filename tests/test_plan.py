@@ -1,4 +1,4 @@
-"""The [layout] table of the design file, and the generator that draws from it."""
+"""Tests of the layout plan."""
 
 import re
 from pathlib import Path
@@ -31,9 +31,10 @@ def test_the_committed_plan():
     print(loaded.rows)
     assert [row.ring for row in loaded.rows] == ["n-tap", "n-tap", "p-tap", "p-tap", "p-tap"]
     assert [row.rail for row in loaded.rows] == ["VDD", "VDD", "VSS", "VSS", "VSS"]
-    assert {name: (line.left, line.right) for name, line in loaded.lines.items()} == {
-        "1a": (1, 1), "4a": (1, 1), "4b": (1, 1), "5a": (1, 1)}
-    assert loaded.dummies("2") == (0, 0)
+    assert {name: (line.left, line.right, line.arrangement) for name, line in loaded.lines.items()} == {
+        "1a": (1, 1, "interleaved"), "2": (0, 0, "mirrored"), "3": (0, 0, "mirrored"),
+        "4a": (1, 1, "interleaved"), "4b": (1, 1, "interleaved"), "5a": (1, 1, "interleaved")}
+    assert loaded.dummies("1b") == (0, 0)
     assert loaded.row_of("4b").number == 4
 
 
@@ -51,6 +52,9 @@ def test_the_design_file_carries_the_targets_plan():
     ('lines = ["2"]', 'lines = ["2", "3"]', "named in two rows"),
     ('name = "4b"', 'name = "4a"', "listed twice"),
     ("[[layout.row]]", "[[layout.rows]]", "unknown key layout.rows"),
+    ('arrangement = "mirrored"', 'arrangement = "common centroid"', "arrangement must be one of"),
+    ('arrangement = "mirrored"\n', "", "arrangement must be one of"),
+    ('devices = ["M6", "M7"]', 'devices = ["M6"]', "two devices of a matched pair"),
 ])
 def test_a_bad_plan_fails(tmp_path, old, new, words):
     with pytest.raises(plan.PlanError, match=words):
@@ -77,7 +81,7 @@ def test_a_missing_or_garbled_file_fails(tmp_path):
 
 
 def test_the_generator_draws_the_dummies_that_the_plan_asks_for(tmp_path):
-    # Two dummies at the left end of the mirror line and none at its right
+    # Ask for two dummies at the left end of the mirror line and none at its right
     text = DESIGN.read_text()
     start = text.index('name = "5a"')
     path = tmp_path / "ota.toml"
@@ -90,14 +94,43 @@ def test_the_generator_draws_the_dummies_that_the_plan_asks_for(tmp_path):
     assert mirror[0].dummy and mirror[1].dummy and not mirror[-1].dummy
 
 
-def test_a_line_dropped_from_the_plan_gets_no_dummies(tmp_path):
+def test_a_line_planned_without_dummies_gets_none(tmp_path):
+    text = DESIGN.read_text()
+    start = text.index('name = "1a"')
+    path = tmp_path / "ota.toml"
+    path.write_text(text[:start] + text[start:].replace("dummies = [1, 1]", "dummies = [0, 0]", 1))
+    drawing, _ = ota.build(design.load(path))
+    assert line_dummies(drawing, "1A") == []
+    assert len(line_dummies(drawing, "5A")) == 2
+
+
+def test_the_generator_draws_dummies_beside_the_cascodes_when_planned(tmp_path):
+    text = DESIGN.read_text()
+    start = text.index('name = "3"')
+    path = tmp_path / "ota.toml"
+    path.write_text(text[:start] + text[start:].replace("dummies = [0, 0]", "dummies = [1, 1]", 1))
+    drawing, _ = ota.build(design.load(path))
+    assert [slot.name for slot in line_dummies(drawing, "3")] == ["DUMMY_3L", "DUMMY_3R"]
+
+
+def test_a_matched_line_dropped_from_the_plan_is_refused(tmp_path):
     text = DESIGN.read_text()
     entry = re.search(r'\[\[layout\.line\]\]\nname = "1a"\n.*?\n\n', text, re.S)
     path = tmp_path / "ota.toml"
     path.write_text(text[:entry.start()] + text[entry.end():])
-    drawing, _ = ota.build(design.load(path))
-    assert line_dummies(drawing, "1A") == []
-    assert len(line_dummies(drawing, "5A")) == 2
+    with pytest.raises(LayoutError, match="line 1a holds a matched array, so the \\[layout\\] table must list it"):
+        ota.build(design.load(path))
+
+
+@pytest.mark.parametrize("line, old, new", [("2", "mirrored", "interleaved"), ("5a", "interleaved", "mirrored")])
+def test_the_generator_refuses_an_arrangement_that_it_does_not_draw(tmp_path, line, old, new):
+    text = DESIGN.read_text()
+    start = text.index(f'name = "{line}"')
+    path = tmp_path / "ota.toml"
+    path.write_text(text[:start] + text[start:].replace(f'arrangement = "{old}"', f'arrangement = "{new}"', 1))
+    with pytest.raises(LayoutError, match=f"line {line} is {new} in the \\[layout\\] table, but the floorplan "
+                                          f"draws it {old}"):
+        ota.build(design.load(path))
 
 
 def test_the_generator_refuses_a_plan_unlike_its_floorplan(tmp_path):
@@ -111,6 +144,6 @@ def test_the_generator_refuses_a_plan_unlike_its_floorplan(tmp_path):
 
 
 def test_dummies_on_a_line_without_a_matched_array_are_refused(tmp_path):
-    path = with_layout(tmp_path, 'name = "4b"', 'name = "2"')
-    with pytest.raises(LayoutError, match="line 2 has no matched array"):
+    path = with_layout(tmp_path, 'name = "4b"', 'name = "5b"')
+    with pytest.raises(LayoutError, match="line 5b has no matched array"):
         ota.build(design.load(path))

@@ -1,4 +1,4 @@
-"""The cmrr and psrr benches on a linear stand-in OTA against a hand calculation."""
+"""Tests of the cmrr and psrr benches."""
 
 import math
 import re

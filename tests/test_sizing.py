@@ -1,4 +1,4 @@
-"""The eight steps, rounding, corner choice, the offset budget and the checks' verdicts."""
+"""Tests of the sizing."""
 
 import math
 import os
@@ -344,7 +344,7 @@ def fake_ngspice(tmp_path, monkeypatch, body):
 
 
 @pytest.mark.parametrize("body, words", [
-    ("exit 1", "exited with 1"),
+    ("exit 1", "exited with status 1"),
     ("echo 'Error: unknown subckt'", "ngspice said 'Error: unknown subckt'"),
     ("echo 'doAnalyses: TRAN:  Timestep too small'", "Timestep too small"),
 ])

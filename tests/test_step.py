@@ -1,4 +1,4 @@
-"""The step bench on a stand-in OTA against a hand calculation."""
+"""Tests of the step bench."""
 
 import math
 import re
@@ -39,7 +39,7 @@ def test_step_figures_match_the_hand_calculation(tmp_path):
 
 
 def test_the_rising_and_falling_edges_are_told_apart(tmp_path):
-    # A stand-in that sources 90 uA and sinks 45 uA: the falling edge is the slower one
+    # Make the stand-in source 90 uA and sink 45 uA, so the falling edge is the slower one
     slow_fall = tmp_path / "slow_fall.sp"
     slow_fall.write_text(STANDIN.read_text().replace("-90u", "-45u"))
     _, _, figures = run_bench(tmp_path, standin=slow_fall)

@@ -2,12 +2,12 @@
 
 import os
 import stat
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from clue import spice
 from clue.devices import sweep
 from clue.devices.sweep import Corner, SweepError
 from clue.devices.tables import Table
@@ -87,7 +87,7 @@ def fake_ngspice(tmp_path, body):
 
 
 @pytest.mark.parametrize("body, words", [
-    ("exit 1", "ngspice exited with 1"),
+    ("exit 1", "ngspice exited with status 1"),
     ("exit 0", "ngspice wrote no"),
     ("echo 'Error: no such model'; exit 0", "ngspice said 'Error: no such model'"),
     ("echo '1 2 3' > sweep.txt; exit 0", "ngspice wrote (1, 3) values"),
@@ -136,9 +136,7 @@ wrdata pfet.txt @m.xp0.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xp1.msky130_fd_pr__p
 
 
 def test_drain_grid_interpolates_the_current_within_two_percent(tmp_path):
-    (tmp_path / "grid.sp").write_text(GRID_DECK.format(library=LIBRARY))
-    result = subprocess.run(["ngspice", "-b", "grid.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=600)
-    assert result.returncode == 0, result.stdout + result.stderr
+    spice.batch(GRID_DECK.format(library=LIBRARY), tmp_path, "grid")
 
     gates = np.round(0.6 + 0.3 * np.arange(10), 3)
     fine = np.round(0.1 + 0.005 * np.arange(641), 3)

@@ -53,10 +53,10 @@ def test_knees_on_both_sides_match_the_hand_values():
     result = measured("knee.txt")
     assert result.slope == pytest.approx(-1.0, abs=1e-6)
 
-    # Hard knee at OUT 0.4 V, on a sample
+    # Check the hard knee at OUT 0.4 V, on a sample
     assert result.low == pytest.approx(0.4, abs=1e-6)
 
-    # Soft knee: slope -exp(-(0.6 - VIN)) is 1 % low at VIN = 0.6 - ln(1/0.99), where OUT = 2.7 + 0.01
+    # Check the soft knee, where slope -exp(-(0.6 - VIN)) is 1 % low at VIN = 0.6 - ln(1/0.99) and OUT = 2.7 + 0.01
     assert result.high == pytest.approx(2.71, abs=0.005)
     assert result.notes == ()
 
@@ -87,7 +87,7 @@ def test_sweep_that_never_leaves_the_band_gives_its_ends_as_bounds(tmp_path):
     assert len(result.notes) == 2
     assert "upper bound" in result.notes[0] and "lower bound" in result.notes[1]
 
-    # The script prints the bounds with a note for each
+    # Check that the script prints the bounds with a note for each
     (tmp_path / swing.SWEEP_NAME).write_text((CASES / "never_leaves.txt").read_text())
     printed = run_script(tmp_path)
     assert printed.returncode == 0
@@ -149,7 +149,7 @@ def test_bench_on_the_schematic_matches_the_loop_gain(tmp_path, ramp):
     assert 0.0 < low < 0.8
     assert 2.4 < high < 3.3
 
-    # Slope from the two rows around VDD/2, read without the script
+    # Read the slope from the two rows around VDD/2 without the script
     rows = [[float(field) for field in line.split()] for line in (folder / swing.SWEEP_NAME).read_text().splitlines()[1:]]
     for (vin, out, vdd), (next_vin, next_out, _) in zip(rows, rows[1:]):
         if out >= vdd / 2 > next_out:
@@ -158,13 +158,13 @@ def test_bench_on_the_schematic_matches_the_loop_gain(tmp_path, ramp):
     else:
         pytest.fail("OUT never crosses VDD/2 in the sweep")
 
-    # Open-loop gain with the bench's 20 Mohm load from the ac bench, in its follower loop
+    # Take the open-loop gain with the bench's 20 Mohm load from the ac bench, in its follower loop
     print("running benches/ac.sp on the schematic at tt, loaded by 20 Mohm")
     loop = run_on_schematic(tmp_path, "ac.sp", [("cload OUT 0 {cload}", "cload OUT 0 {cload}\nrload OUT INP 20meg")])
     gain = 10 ** (loop["dc_gain_db"] / 20)
     gm = 2 * math.pi * loop["ugb_mhz"] * 1e6 * LOAD
 
-    # Inverting gain (1 - 1/(gm R))/(1 + 2/A): the second term is the current fed forward through R
+    # Work out the inverting gain (1 - 1/(gm R))/(1 + 2/A), whose second term is the current fed forward through R
     hand = (1 - 1 / (gm * FEEDBACK)) / (1 + 2 / gain)
     print(f"A = {gain:.0f}, gm = {gm * 1e6:.0f} uS, hand slope -{hand:.6f}, bench slope {slope:.6f}")
     assert 1 + slope == pytest.approx(1 - hand, rel=0.05)
@@ -173,7 +173,7 @@ def test_bench_on_the_schematic_matches_the_loop_gain(tmp_path, ramp):
 def test_ramp_matches_a_dc_sweep_on_the_schematic(tmp_path, ramp):
     _, ramped = ramp
 
-    # The same stage swept by a dc analysis in 5 mV steps, which converges on the schematic
+    # Sweep the same stage by a dc analysis in 5 mV steps, which converges on the schematic
     changes = [("vin VIN 0 pwl(0 0 10u 0 4.01m {vdd})", "vin VIN 0 0"),
                ("tran 5u 4.01m 10u 2u", "dc vin 0 $&supply 5m"),
                ("set num_threads=1", "set num_threads=1\nlet supply = @vdd[dc]"),

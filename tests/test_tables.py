@@ -1,15 +1,15 @@
-"""Sweep tables: parsing, lookups, the square-law fit and a second simulation."""
+"""Tests of the sweep tables."""
 
 import csv
 import math
 import statistics
 import os
-import subprocess
 from pathlib import Path
 
 import numpy as np
 import pytest
 
+from clue import spice
 from clue.devices import tables
 from clue.devices.sweep import BODY, COLUMNS, QUANTITIES
 from clue.devices.tables import Table, TableError, Tables, extreme
@@ -98,12 +98,9 @@ print @m.xp.msky130_fd_pr__pfet_g5v0d10v5[id] @m.xp.msky130_fd_pr__pfet_g5v0d10v
 
 def test_lookup_against_a_direct_operating_point(tmp_path):
     library = PDK_ROOT / "sky130A" / "libs.tech" / "combined" / "sky130.lib.spice"
-    (tmp_path / "direct.sp").write_text(DIRECT.format(library=library))
-    result = subprocess.run(["ngspice", "-b", "direct.sp"], cwd=tmp_path, capture_output=True, text=True,
-                            timeout=300)
-    assert result.returncode == 0, result.stdout + result.stderr
+    output = spice.batch(DIRECT.format(library=library), tmp_path, "direct")
     printed = {}
-    for line in result.stdout.splitlines():
+    for line in output.splitlines():
         if line.startswith("@m.") and "=" in line:
             name, value = line.split("=")
             printed[name.strip()] = abs(float(value))

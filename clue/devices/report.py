@@ -1,4 +1,4 @@
-"""doc/devices.md and its plots, from the sweep tables."""
+"""The device tables page and its plots."""
 
 import os
 from pathlib import Path
@@ -38,7 +38,7 @@ def plot(tables, device, path):
         for length in LENGTHS:
             curves = table.curves(length, PLOT_DRAIN, 0.0)
             current = curves["id"]
-            # Only the branch above the gm/ID peak, which the lookups use
+            # Keep only the branch above the gm/ID peak, which the lookups use
             with np.errstate(divide="ignore", invalid="ignore"):
                 ratio = np.where(current > 0, curves["gm"] / current, 0)
             keep = (np.arange(len(current)) >= np.argmax(ratio)) & (current > 1e-9)

@@ -2,7 +2,6 @@
 
 import os
 import shutil
-import subprocess
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -10,6 +9,7 @@ from pathlib import Path
 
 import numpy as np
 
+from clue import spice
 from clue.design import MODELS
 
 DEVICES = ("nfet", "pfet")
@@ -37,7 +37,6 @@ DRAIN = tuple(
 QUANTITIES = ("id", "gm", "gds", "vth", "vdsat", "cgg", "cgd")
 COLUMNS = ("l_um", "vsb", "vds", "vgs") + QUANTITIES
 LIBRARY = "libs.tech/combined/sky130.lib.spice"
-TIME_LIMIT = 900
 
 
 class SweepError(RuntimeError):
@@ -163,21 +162,11 @@ def run_corner(corner, out, library):
     """Sweep one corner in its own folder and write out/<corner>.csv."""
     folder = out / "runs" / corner.name
     shutil.rmtree(folder, ignore_errors=True)
-    folder.mkdir(parents=True)
-    (folder / "sweep.sp").write_text(deck(corner, library))
-
     start = time.monotonic()
     try:
-        result = subprocess.run(["ngspice", "-b", "sweep.sp"], cwd=folder, capture_output=True,
-                                text=True, timeout=TIME_LIMIT)
-    except subprocess.TimeoutExpired as error:
-        raise SweepError(f"{corner.name}: ngspice ran past {TIME_LIMIT} s") from error
-    (folder / "sweep.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise SweepError(f"{corner.name}: ngspice exited with {result.returncode}, see {folder / 'sweep.log'}")
-    for line in (result.stdout + result.stderr).splitlines():
-        if line.lower().startswith("error") or "aborted" in line.lower():
-            raise SweepError(f"{corner.name}: ngspice said '{line.strip()}', see {folder / 'sweep.log'}")
+        spice.batch(deck(corner, library), folder, "sweep")
+    except spice.SpiceError as error:
+        raise SweepError(f"{corner.name}: {error}") from error
 
     raw_path = folder / "sweep.txt"
     if not raw_path.is_file():

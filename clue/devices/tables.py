@@ -125,7 +125,8 @@ class Table:
         curves = {}
         for name, values in self.values.items():
             grid = values[index]
-            # Along VDS, ID is close to linear even at the knee; along VSB it follows VTH exponentially
+            # Interpolate linearly along VDS, where ID is close to linear even at the knee, and
+            # exponentially along VSB, where ID follows VTH
             along_drain = [grid[b, drain[0]] * (1 - drain[2]) + grid[b, drain[1]] * drain[2] for b in body[:2]]
             if name in EXPONENTIAL and np.all(along_drain[0] > 0) and np.all(along_drain[1] > 0):
                 curve = np.exp(np.log(along_drain[0]) * (1 - body[2]) + np.log(along_drain[1]) * body[2])
@@ -187,7 +188,7 @@ class Table:
         curves = self.curves(l, vds, vsb)
         current = np.maximum(curves["id"], 1e-30)
         target = id_w * self.width
-        # ID rises with VGS; the log keeps the search even over decades
+        # Search on log ID, which rises with VGS and keeps the search even over decades
         vgs = self._crossing(np.log(current), math.log(target), 0, f"ID/W = {id_w:.4g} A/um", l, vds, vsb)
         return self._at(curves, vgs, l, vds, vsb)
 

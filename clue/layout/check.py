@@ -1,4 +1,4 @@
-"""Guard-ring and dummy check of a GDS."""
+"""Layout check of a GDS."""
 
 import time
 from dataclasses import dataclass, field
@@ -6,9 +6,9 @@ from pathlib import Path
 
 import klayout.db as db
 
+from clue.design import CELL, RAILS
 from clue.layout import plan as floorplan
-
-CELL = "ota"
+from clue.layout.geometry import GRID
 
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
@@ -16,7 +16,6 @@ LAYERS = {
     "via2": (69, 44), "met3": (70, 20), "met3_pin": (70, 16), "nsdm": (93, 44), "psdm": (94, 20),
 }
 LABELS = ((70, 5), (70, 16), (70, 20))
-RAILS = {"pfet": "VDD", "nfet": "VSS"}
 IMPLANTS = {"n-tap": "nsdm", "p-tap": "psdm"}
 
 # Every point of a ring must lie within this distance of a licon cut and of an mcon cut, um
@@ -24,6 +23,9 @@ CONTACT_REACH = 1.0
 
 # A ring open by up to twice this is closed to find its gap and the devices it should enclose, um
 GAP_CLOSING = 2.0
+
+# A matched unit may sit off its mirror image, or a gap off the array's own, by less than one grid step, um
+SYMMETRY_TOLERANCE = GRID
 
 # Record length 6 and record type HEADER
 GDS_HEADER = b"\x00\x06\x00\x02"
@@ -258,15 +260,19 @@ def find_islands(layout, top, devices):
         box = diffusion[index].bbox().to_dtype(dbu)
         if len(entry["types"]) > 1:
             raise LayoutCheckError(f"the diffusion at {extent(box)} holds both pfets and nfets")
-        island = Island(entry["types"].pop(), box, entry["fingers"], frozenset(entry["gates"]),
-                        frozenset(entry["diffusions"]))
-        island.kind = classify(island)
-        islands.append(island)
+        islands.append(Island(entry["types"].pop(), box, entry["fingers"], frozenset(entry["gates"]),
+                              frozenset(entry["diffusions"])))
+    for island in islands:
+        island.kind = classify(island, islands)
     return islands
 
 
-def classify(island):
-    """dummy, untied, other rail or active, from the nets of the island's gates and sources/drains."""
+def classify(island, islands=()):
+    """dummy, untied, other rail, shorted or active, from the nets of the island's gates and sources/drains.
+
+    An island with its gates on the rail whose source or drain shares a signal net with another island
+    is a working device whose gate net is shorted to the rail, not a dummy.
+    """
     rail = RAILS[island.type]
     other = next(name for name in RAILS.values() if name != rail)
     gates_tied = island.gates == {rail}
@@ -275,7 +281,11 @@ def classify(island):
         return "dummy"
     if island.gates | island.diffusions == {other}:
         return "other rail"
-    if gates_tied or diffusions_tied:
+    if gates_tied:
+        signals = island.diffusions - {rail}
+        shared = any(signals & (item.gates | item.diffusions) for item in islands if item is not island)
+        return "shorted" if shared else "untied"
+    if diffusions_tied:
         return "untied"
     return "active"
 
@@ -533,9 +543,16 @@ def check_row(number, row, planned, expected, dummies, say, fail):
 def check_line(number, name, line, expected, dummies, say, fail):
     where = f"row {number}"
     ends = {"left": [], "right": [], "centre": []}
+    shorted = [island for island in line if island.kind == "shorted"]
+    if shorted:
+        rail = RAILS[shorted[0].type]
+        nets = ",".join(sorted(set().union(*(island.diffusions for island in shorted)) - {rail}))
+        fail(f"{where} line {name}: {len(shorted)} device{'s' if len(shorted) > 1 else ''} from "
+             f"{position(shorted[0].box)} to {position(shorted[-1].box)} have their gates on {rail} and S/D on "
+             f"{nets}, so their gate net is shorted to {rail}")
     for island in line:
         island.row, island.line = number, name
-        if island.kind == "active":
+        if island.kind in ("active", "shorted"):
             continue
 
         # Place each dummy by the side of x = 0 it is on.  The block and every matched array in
@@ -572,6 +589,79 @@ def check_line(number, name, line, expected, dummies, say, fail):
             say(f"    line {name}: dummies {left} left, {right} right, as planned")
         else:
             say(f"    line {name}: no dummies, none planned")
+    entry = expected.lines.get(name)
+    if entry is not None:
+        for text in symmetry(array(line, entry.left, entry.right), entry.arrangement, say):
+            fail(f"{where} line {name}: {text}")
+
+
+# Matched arrays
+
+def array(line, left, right):
+    """The islands of a matched line from its outer left dummy to its outer right one, where the
+    plan asks for them; the tail units that flank the quad lie outside its dummies."""
+    start, stop = 0, len(line)
+    if left:
+        start = next((k for k, island in enumerate(line) if island.kind != "active" and island.x < 0), 0)
+    if right:
+        stop = next((k + 1 for k in range(len(line) - 1, -1, -1)
+                     if line[k].kind != "active" and line[k].x > 0), len(line))
+    return line[start:stop]
+
+
+def signature(island):
+    """What tells the devices of a matched pair apart: nets, fingers and drawn size."""
+    return (island.gates, island.diffusions, island.fingers, round(island.box.width(), 3),
+            round(island.box.height(), 3))
+
+
+def symmetry(islands, arrangement, say=print):
+    """Problems of a matched array: each unit's mirror image about the centre of the units must be a unit
+    of the same device (interleaved) or of the other device (mirrored), and every gap between neighbours,
+    end dummies included, the same, each within the tolerance."""
+    units = [island for island in islands if island.kind in ("active", "shorted")]
+    if not units:
+        return ["no units of the matched pair between its dummies"]
+    centre = (min(island.box.left for island in units) + max(island.box.right for island in units)) / 2
+    devices = {}
+    for island in units:
+        devices.setdefault(signature(island), []).append(island)
+    problems = []
+
+    # Find each unit's mirror image
+    for island in units:
+        target = 2 * centre - island.x
+        image = min(units, key=lambda item: abs(item.x - target))
+        miss = abs(image.x - target)
+        if miss >= SYMMETRY_TOLERANCE - 1e-9 or abs(image.y - island.y) >= SYMMETRY_TOLERANCE - 1e-9:
+            problems.append(f"unit off its mirror image, {island.type} at {position(island.box)} has none about "
+                            f"x = {centre:.3f} (the nearest unit is {miss:.3f} um off)")
+            continue
+        if signature(image)[2:] != signature(island)[2:]:
+            problems.append(f"unit unlike its mirror image, {island.type} at {position(island.box)} against "
+                            f"{position(image.box)}")
+            continue
+        mine, theirs = signature(island), signature(image)
+        if arrangement == "interleaved" and mine != theirs:
+            problems.append(f"not interleaved, the mirror image of the unit at {position(island.box)} is "
+                            f"a unit of the other device, at {position(image.box)}")
+        elif arrangement == "mirrored" and mine == theirs:
+            problems.append(f"not mirrored, the mirror image of the unit at {position(island.box)} is "
+                            f"a unit of the same device, at {position(image.box)}")
+
+    # Check the pitch: the generator puts one gap between every two neighbours of an array
+    ordered = sorted(islands, key=lambda island: island.box.left)
+    gaps = [(second.box.left - first.box.right, first, second) for first, second in zip(ordered, ordered[1:])]
+    if gaps:
+        common = sorted(gap for gap, _, _ in gaps)[len(gaps) // 2]
+        for gap, first, second in gaps:
+            if abs(gap - common) >= SYMMETRY_TOLERANCE - 1e-9:
+                problems.append(f"unit off the array's pitch, gap of {gap:.3f} um between {position(first.box)} "
+                                f"and {position(second.box)}, where the others are {common:.3f} um")
+    if not problems:
+        say(f"    {arrangement} about x = {centre:.3f}: {len(units)} units of {len(devices)} "
+            f"device{'s' if len(devices) > 1 else ''}, each on its mirror image and the array's pitch")
+    return problems
 
 
 def dummies_of(ends):

@@ -132,6 +132,8 @@ class Span:
     low: float
     high: float
     track: int = -1
+    devices: tuple = ()
+    bound: str = ""
 
 
 def assign_tracks(spans, positions, gap=TRACK_GAP, where="line", inwards=True):
@@ -152,8 +154,18 @@ def assign_tracks(spans, positions, gap=TRACK_GAP, where="line", inwards=True):
                 span.track = index
                 break
         else:
-            raise LayoutError(f"{where}: no free track for net {span.net} over {span.x1:.2f} to {span.x2:.2f} um")
+            raise LayoutError(no_track(span, where))
     return spans
+
+
+def no_track(span, where):
+    """Name the devices on a net that found no track, and the one that narrows its range."""
+    owners = f" of {', '.join(span.devices)}" if span.devices else ""
+    text = f"{where}: no free track for net {span.net}{owners} over {span.x1:.2f} to {span.x2:.2f} um"
+    if span.bound:
+        text += (f"; the {span.bound} leave room for a track only from {span.low:.2f} to {span.high:.2f} um "
+                 f"about the line's centre in y")
+    return text
 
 
 @dataclass

@@ -1,17 +1,16 @@
-"""OTA layout: five guarded rows, written as a batch Magic script."""
+"""OTA layout for batch Magic."""
 
 import json
 from dataclasses import dataclass, field
 from pathlib import Path
 
 from clue import design as design_file
+from clue.design import CELL, PORTS, RAILS
 from clue.layout.geometry import (
-    GATE_PAD_HEIGHT, STUB_WIDTH, TRACK_GAP, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH,
+    GATE_PAD_HEIGHT, GRID, STUB_WIDTH, TRACK_GAP, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH,
     VIA1_CUT, VIA1_PAD, VIA2_CUT, VIA2_PAD, Channel, LayoutError, Rect, Slot, Span, assign_tracks,
     centred, snap, units,
 )
-
-CELL = "ota"
 
 # Floorplan clearances, um
 SLOT_GAP = 0.60
@@ -28,9 +27,7 @@ ROW_GAP_SAME = 1.00
 ROW_GAP_MIXED = 3.00
 PORT_REACH = 1.50
 
-RAILS = {"pfet": "VDD", "nfet": "VSS"}
 TAPS = {"n-tap": ("mvnsd", "mvnsc"), "p-tap": ("mvpsd", "mvpsc")}
-PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 
 # Trunk order from left to right; pairs of matched nets sit at equal distances from the centre line
 TRUNKS = (
@@ -38,6 +35,9 @@ TRUNKS = (
     "TAIL",
     "INN", "FOLDB", "OUT", "SRCB", "VPB2", "IBIAS", "VDD",
 )
+# How the floorplan draws each matched line
+ARRANGEMENTS = {"1a": "interleaved", "2": "mirrored", "3": "mirrored", "4a": "interleaved", "4b": "interleaved",
+                "5a": "interleaved"}
 PORT_SIDE = {"VDD": "top", "VSS": "bottom", "INP": "bottom", "INN": "bottom", "OUT": "bottom", "IBIAS": "bottom"}
 
 
@@ -102,7 +102,8 @@ def bank(device, source, drain, gate, mirrored=False):
 
 def interdigitate(a_units, b_units, pattern="ABBA"):
     if len(a_units) != len(b_units) or len(a_units) % 2:
-        raise LayoutError(f"{a_units[0].device} and {b_units[0].device} need equal, even numbers of units to interleave")
+        raise LayoutError(f"{a_units[0].device} has {len(a_units)} units and {b_units[0].device} {len(b_units)}; "
+                          f"interleaving them {pattern} needs equal, even numbers")
     a_units, b_units, order = list(a_units), list(b_units), []
     while a_units:
         for letter in pattern:
@@ -134,9 +135,14 @@ def floorplan(design):
         raise LayoutError(f"{design.path}: no [layout] table, so the floorplan has no rows, rings or dummies")
     for name in ("M1", "M2"):
         if d[name].units % 4:
-            raise LayoutError(f"{name} needs a multiple of four units for the common-centroid quad")
+            raise LayoutError(f"{name} has {d[name].units} units; the common-centroid quad needs a multiple of four")
+    for device in d.values():
+        for key in ("w", "l"):
+            value = getattr(device, key)
+            if abs(value / GRID - round(value / GRID)) > 1e-6:
+                raise LayoutError(f"{device.name}: {key} = {value:g} um is off the {GRID} um grid")
 
-    # Row 1: folding sources, and below the tap strip the PMOS bias devices, which keeps the
+    # Put the folding sources in row 1 and the PMOS bias devices below its tap strip, which keeps the
     # folding line within the block's width
     folding = interdigitate(bank(d["M4"], "VDD", "FOLDA", "VPB1"), bank(d["M5"], "VDD", "FOLDB", "VPB1"))
     row1 = Row(1, "pfet", [
@@ -145,29 +151,25 @@ def floorplan(design):
              + bank(d["MB5"], "VDD", "VPB2", "VPB2") + bank(d["MB6"], "VDD", "VNB2", "VPB1"), lane="bottom"),
     ], split=True)
 
-    # Row 2: PMOS cascodes, mirrored
-    row2 = Row(2, "pfet", [
-        Line("2", grouped(bank(d["M6"], "FOLDA", "NMIR", "VPB2")
-                          + bank(d["M7"], "FOLDB", "OUT", "VPB2", mirrored=True), "M6M7")),
-    ])
+    # Mirror the PMOS cascodes in row 2
+    cascodes = bank(d["M6"], "FOLDA", "NMIR", "VPB2") + bank(d["M7"], "FOLDB", "OUT", "VPB2", mirrored=True)
+    row2 = Row(2, "pfet", [Line("2", grouped(ends(plan, "2", d["M6"], d["M7"], cascodes), "M6M7"))])
 
-    # Row 3: NMOS cascodes, mirrored
-    row3 = Row(3, "nfet", [
-        Line("3", grouped(bank(d["M8"], "SRCA", "NMIR", "VNB2")
-                          + bank(d["M9"], "SRCB", "OUT", "VNB2", mirrored=True), "M8M9")),
-    ])
+    # Mirror the NMOS cascodes in row 3
+    cascodes = bank(d["M8"], "SRCA", "NMIR", "VNB2") + bank(d["M9"], "SRCB", "OUT", "VNB2", mirrored=True)
+    row3 = Row(3, "nfet", [Line("3", grouped(ends(plan, "3", d["M8"], d["M9"], cascodes), "M8M9"))])
 
-    # Row 4: input quad, tail and reference
+    # Build the input quad, tail and reference of row 4
     quarter = d["M1"].units // 4
     pair_a = bank(d["M1"], "TAIL", "FOLDA", "INP")
     pair_b = bank(d["M2"], "TAIL", "FOLDB", "INN")
     upper = interdigitate(pair_a[:2 * quarter], pair_b[:2 * quarter], "ABBA")
     lower = interdigitate(pair_a[2 * quarter:], pair_b[2 * quarter:], "BAAB")
-    # Tail units flank the quad, four beside the upper line and the rest beside the lower,
+    # Flank the quad with the tail units, four beside the upper line and the rest beside the lower,
     # with MB1, which shares their unit, among the lower right ones
     tail = bank(d["M3"], "VSS", "TAIL", "IBIAS")
     if len(tail) < 5:
-        raise LayoutError("M3 needs five units or more to flank both lines of the quad")
+        raise LayoutError(f"M3 has {len(tail)} units; it needs five or more to flank both lines of the quad")
     upper_tail, lower_tail = tail[:4], tail[4:]
     half = (len(lower_tail) + 1) // 2
     lower_left, lower_right = lower_tail[:half], lower_tail[half:]
@@ -182,7 +184,7 @@ def floorplan(design):
              + grouped(lower_right, "right"), lane="bottom"),
     ])
 
-    # Row 5: bottom mirror and the NMOS bias devices
+    # Interleave the bottom mirror in row 5, above the NMOS bias devices
     mirror = interdigitate(bank(d["M10"], "VSS", "SRCA", "NMIR"), bank(d["M11"], "VSS", "SRCB", "NMIR"))
     row5 = Row(5, "nfet", [
         Line("5a", grouped(ends(plan, "5a", d["M10"], d["M11"], mirror), "M10M11")),
@@ -205,10 +207,16 @@ def check_plan(plan, rows):
     planned = [(row.number, row.device_type, row.lines) for row in plan.rows]
     if built != planned:
         raise LayoutError(f"{plan.path}: the [layout] rows {planned} differ from the floorplan's {built}")
-    matched = {"1a", "4a", "4b", "5a"}
     for name in plan.lines:
-        if name not in matched:
+        if name not in ARRANGEMENTS:
             raise LayoutError(f"{plan.path}: line {name} has no matched array to put dummies beside")
+    for name, arrangement in ARRANGEMENTS.items():
+        entry = plan.lines.get(name)
+        if entry is None:
+            raise LayoutError(f"{plan.path}: line {name} holds a matched array, so the [layout] table must list it")
+        if entry.arrangement != arrangement:
+            raise LayoutError(f"{plan.path}: line {name} is {entry.arrangement} in the [layout] table, "
+                              f"but the floorplan draws it {arrangement}")
     for row, entry in zip(rows, plan.rows):
         row.ring_kind = entry.ring
 
@@ -255,8 +263,13 @@ def route_line(line, trunks):
         for net, x in zip(slot.stripes, outline.stripes()):
             span = spans.setdefault(net, Span(net, trunks[net], trunks[net], -reach, reach))
             span.x1, span.x2 = min(span.x1, slot.x + x), max(span.x2, slot.x + x)
-            span.low = max(span.low, outline.shift - limit)
-            span.high = min(span.high, outline.shift + limit)
+            if slot.device not in span.devices:
+                span.devices += (slot.device,)
+            # Note the device whose fingers narrow the range most
+            low, high = outline.shift - limit, outline.shift + limit
+            if high - low < span.high - span.low - 1e-9:
+                span.bound = f"{slot.w:g} um fingers of {slot.device}"
+            span.low, span.high = max(span.low, low), min(span.high, high)
     for span in spans.values():
         span.x1 -= VIA2_PAD / 2
         span.x2 += VIA2_PAD / 2
@@ -270,6 +283,8 @@ def route_line(line, trunks):
                 continue
             span = gates.setdefault(slot.gate, Span(slot.gate, trunks[slot.gate], trunks[slot.gate], 0, 99))
             span.x1, span.x2 = min(span.x1, slot.x), max(span.x2, slot.x)
+            if slot.device not in span.devices:
+                span.devices += (slot.device,)
         for span in gates.values():
             span.x1 -= VIA2_PAD / 2
             span.x2 += VIA2_PAD / 2
@@ -347,7 +362,7 @@ def draw_line(drawing, line, trunks):
         slot.y = line.y
         drawing.devices.append(slot)
 
-    # Vias from every diffusion stripe to its net's track
+    # Drop a via from every diffusion stripe to its net's track
     for span in line.tracks:
         y = track_y(line, span)
         drawing.paint.append(Rect("metal2", snap(span.x1), y - TRACK_WIDTH / 2, snap(span.x2), y + TRACK_WIDTH / 2))
@@ -357,7 +372,7 @@ def draw_line(drawing, line, trunks):
                     drawing.via1(snap(slot.x + x), y)
         drawing.via2(span.net, trunks[span.net], y)
 
-    # Gate bars, stubs and channel tracks
+    # Draw the gate bars, stubs and channel tracks
     for lane in ("top", "bottom"):
         channel = getattr(line, lane)
         index = {span.net: span.track for span in channel.spans}
@@ -424,7 +439,7 @@ def build(design):
         for line in row.lines:
             draw_line(drawing, line, trunks)
 
-    # Rings, all as wide as the widest row
+    # Draw the rings, all as wide as the widest row
     extent = max(
         max(abs(slot.x) + slot.outline().half_width for line in row.lines for slot in line.slots)
         for row in rows
@@ -435,14 +450,14 @@ def build(design):
     ring_x = snap(extent + RING_CLEAR + RING_WIDTH / 2)
     rings = [draw_ring(drawing, row, -ring_x, ring_x) for row in rows]
 
-    # Rail trunks tie every ring of their rows
+    # Tie every ring to its rail's trunk
     for row in rows:
         rail = RAILS[row.type]
         for y in (row.ring[1], row.ring[3]):
             drawing.via1(trunks[rail], y)
             drawing.via2(rail, trunks[rail], y)
 
-    # Wells over the PMOS rows
+    # Cover the PMOS rows with the well
     wells = [row for row in rows if row.type == "pfet"]
     if wells:
         outer = ring_x + RING_WIDTH / 2 + WELL_ENCLOSURE
@@ -450,7 +465,7 @@ def build(design):
         bottom = min(row.ring[3] for row in wells) - RING_WIDTH / 2 - WELL_ENCLOSURE
         drawing.paint.insert(0, Rect("nwell", snap(-outer), snap(top), snap(outer), snap(bottom)))
 
-    # Trunks, with each port carried to its edge of the block
+    # Run the trunks, each port to its edge of the block
     block_top = max(rect.y2 for rect in drawing.paint) + PORT_REACH
     block_bottom = min(rect.y1 for rect in drawing.paint) - PORT_REACH
     for net, x in trunks.items():
@@ -470,7 +485,7 @@ def build(design):
                          snap(x + TRUNK_WIDTH / 2), snap(max(y, y - edge * 1.0)))
             drawing.labels.append((net, label))
 
-    # One entry for each dummy device as extraction sees it, a finger each
+    # Declare each dummy as extraction sees it, a finger each
     dummies = [
         {"name": f"{slot.name}.{finger + 1}", "row": row.number, "line": line.name, "type": slot.type,
          "rail": slot.gate, "gate_x": round(slot.x + x, 3), "y": round(line.y, 3)}

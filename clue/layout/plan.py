@@ -4,8 +4,11 @@ import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
+from clue.design import RAILS as DEVICE_RAILS
+
 RINGS = {"n-tap": "pfet", "p-tap": "nfet"}
-RAILS = {"n-tap": "VDD", "p-tap": "VSS"}
+RAILS = {ring: DEVICE_RAILS[device] for ring, device in RINGS.items()}
+ARRANGEMENTS = ("interleaved", "mirrored")
 
 
 class PlanError(ValueError):
@@ -33,6 +36,7 @@ class Line:
     devices: tuple
     left: int
     right: int
+    arrangement: str
 
 
 @dataclass(frozen=True)
@@ -102,7 +106,7 @@ def parse(data, path):
     lines = {}
     for index, table in enumerate(layout.get("line", []), 1):
         where = f"layout.line {index}"
-        _entry(path, where, table, ("name", "devices", "dummies"))
+        _entry(path, where, table, ("name", "devices", "arrangement", "dummies"))
         name = table.get("name")
         if name not in all_lines:
             raise PlanError(f"{path}: {where} names line {name!r}, which no row holds")
@@ -112,7 +116,14 @@ def parse(data, path):
         if not isinstance(dummies, list) or len(dummies) != 2:
             raise PlanError(f"{path}: {where}.dummies must be [left, right], not {dummies!r}")
         left, right = (_whole(path, f"{where}.dummies", value, 0) for value in dummies)
-        lines[name] = Line(name, _names(path, f"{where}.devices", table.get("devices")), left, right)
+        arrangement = table.get("arrangement")
+        if arrangement not in ARRANGEMENTS:
+            raise PlanError(f"{path}: {where}.arrangement must be one of {', '.join(ARRANGEMENTS)}, "
+                            f"not {arrangement!r}")
+        devices = _names(path, f"{where}.devices", table.get("devices"))
+        if len(devices) != 2:
+            raise PlanError(f"{path}: {where}.devices must name the two devices of a matched pair, not {devices!r}")
+        lines[name] = Line(name, devices, left, right, arrangement)
     return Plan(Path(path), tuple(rows), lines)
 
 
@@ -136,5 +147,5 @@ def text(plan):
     for line in plan.lines.values():
         devices = ", ".join(f'"{name}"' for name in line.devices)
         lines += ["[[layout.line]]", f'name = "{line.name}"', f"devices = [{devices}]",
-                  f"dummies = [{line.left}, {line.right}]", ""]
+                  f'arrangement = "{line.arrangement}"', f"dummies = [{line.left}, {line.right}]", ""]
     return "\n".join(lines).rstrip() + "\n"

@@ -14,9 +14,9 @@ import sky130_hdl21 as sky130
 from sky130_hdl21.primitives import NMOS_5p5V_D10_STD, PMOS_5p5V_D10_STD
 
 from clue import design as design_file
+from clue.design import PORTS
 
 DEVICES = {"nfet": NMOS_5p5V_D10_STD, "pfet": PMOS_5p5V_D10_STD}
-PORTS = ("VDD", "VSS", "INP", "INN", "OUT", "IBIAS")
 NETS = ("VPB1", "VPB2", "VNB2", "NB38", "TAIL", "FOLDA", "FOLDB", "NMIR", "SRCA", "SRCB")
 
 # Device, drain, gate, source and body, in the order of the Jinja2 template
@@ -55,7 +55,7 @@ def rounded(value):
 
 
 def params(device):
-    # Widths in um, as the kit's subcircuits take them
+    # Give widths in um, as the kit's subcircuits take them
     drains = (device.fingers + 1) // 2
     sources = (device.fingers + 2) // 2
     return sky130.MosParams(
@@ -78,7 +78,7 @@ def build(design):
     for name, drain, gate, source, body in BANKS:
         device = design[name]
         primitive = DEVICES[device.type](params(device))
-        # One instance per unit, never a multiplier
+        # Place one instance per unit rather than a multiplier
         for unit in range(device.units):
             instance = primitive(d=getattr(ota, drain), g=getattr(ota, gate), s=getattr(ota, source),
                                  b=getattr(ota, body))

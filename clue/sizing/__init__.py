@@ -1,1 +1,1 @@
-"""Sizing of the folded-cascode OTA: the eight steps, the gm/ID correction and the offset budget."""
+"""Sizing of the folded-cascode OTA."""

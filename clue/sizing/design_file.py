@@ -46,7 +46,7 @@ def text(result, targets, source):
             ]
         lines.pop()
     lines += ["", f"# Floorplan, as {source} gives it: rows from the top down, each in its own guard ring,",
-              "# and the dummies at the left and right end of each matched line"]
+              "# and the arrangement and end dummies of each matched line"]
     return "\n".join(lines) + "\n" + plan.text(targets.layout)
 
 

@@ -1,10 +1,8 @@
 """The eight-step folded-cascode procedure, by the square law.
 
-The steps follow Design of Folded-Cascode Operational Amplifier for High
-Frequency Application (Section IV, design equations 1 to 10) and the
-folded-cascode procedure of the telescopic and folded-cascode design paper
-(Section 3.3).  Comments marked 'Departs' note where the code does not follow
-the printed text.
+After Design of Folded-Cascode Operational Amplifier for High Frequency Application (Section IV, design
+equations 1 to 10) and Detailed design of a single stage telescopic op-amp and a single-ended folded
+cascode op-amp by design equations (Section 3.3).
 """
 
 import math
@@ -52,9 +50,9 @@ class Result:
 
 def currents(targets):
     """Steps 1 and 2: the tail and folding currents, in whole reference units."""
-    # Step 1: I3 = SR x CL, rounded up to whole units of the reference current
+    # Set I3 = SR x CL in whole reference units, rounded up (step 1)
     tail_units = math.ceil(targets.slew * targets.load / targets.ibias - 1e-9)
-    # Step 2: I4 = I5 = k x I3, to the nearest whole unit
+    # Set I4 = I5 = k x I3 to the nearest whole unit (step 2)
     fold_units = round(targets.fold_ratio * tail_units)
     if fold_units % 2:
         raise SizingError(f"I4 of {fold_units} reference units must be even to interleave M4 with M5")
@@ -110,22 +108,21 @@ def procedure(targets, kn, kp, vt1):
     quiescent = i4 - i3 / 2
     length = targets.length
 
-    # Step 3: S5 and S7 from the maximum output voltage
-    # Departs: the paper sizes M6 and M7 for I4, the current they carry while slewing; so does this code
+    # Size S5 and S7 for the maximum output voltage (step 3)
     vsd_top, vds_bottom = headroom(targets)
     s5 = 2 * i4 / (kp(length("M4")) * vsd_top ** 2)
     s7 = 2 * i4 / (kp(length("M6")) * vsd_top ** 2)
 
-    # Step 4: S9 and S11 from the minimum output voltage
+    # Size S9 and S11 for the minimum output voltage (step 4)
     # Departs: the printed heading names S3 to S6; the equations size S8 to S11
     s11 = 2 * i4 / (kn(length("M10")) * vds_bottom ** 2)
     s9 = 2 * i4 / (kn(length("M8")) * vds_bottom ** 2)
 
-    # Step 5: S1 = S2 from the gain-bandwidth product
+    # Size S1 = S2 for the gain-bandwidth product (step 5)
     gm1 = 2 * math.pi * targets.gb * targets.load
     s1 = gm1 ** 2 / (kn(length("M1")) * i3)
 
-    # Step 6: S3 from the minimum input common mode
+    # Size S3 for the minimum input common mode (step 6)
     # Departs: the square root covers I3/(KN S1) alone, and the margin comes off VDS3
     vgs1 = math.sqrt(i3 / (kn(length("M1")) * s1)) + vt1
     vds3 = targets.vin_min - targets.vss - vgs1 - targets.margin
@@ -133,23 +130,23 @@ def procedure(targets, kn, kp, vt1):
         raise SizingError(f"step 6: VGS1 of {vgs1:.3f} V leaves no room for M3 above {targets.vin_min} V")
     s3 = 2 * i3 / (kn(length("M3")) * vds3 ** 2)
 
-    # Step 7: S4 = S5 from the maximum input common mode, no smaller than in step 3
+    # Size S4 = S5 for the maximum input common mode, no smaller than S5 of step 3 (step 7)
     # Departs: the paper prints Vin(min) where Vin(max) belongs
     s4_ceiling = 2 * i4 / (kp(length("M4")) * (targets.vdd - targets.vin_max + vt1) ** 2)
     if s4_ceiling > s5:
         notes.append(f"step 7 widens M4 and M5 from S = {s5:.1f} to {s4_ceiling:.1f}")
     s4 = max(s5, s4_ceiling)
 
-    # Step 8: dissipation, with I10 = I11 at their quiescent current
+    # Add up the dissipation, with I10 = I11 at their quiescent current (step 8)
     supply = i3 + 2 * quiescent + 4 * targets.ibias
     pdiss = (targets.vdd - targets.vss) * (i3 + 2 * quiescent)
 
-    # Bias network: units of the devices it biases, and two diodes of reduced aspect
+    # Size the bias network as units of the devices it biases and two diodes of reduced aspect
     cascode_units, _ = finger_units(s7 * length("M6"))
     mb8_units = max(1, round(cascode_units * targets.ibias / quiescent))
     vdsat7 = vsd_top * math.sqrt(quiescent / i4)
     vdsat9 = vds_bottom * math.sqrt(quiescent / i4)
-    # VSG of MB5 = VSD5 + VSG7 and VGS of MB7 = VDS11 + VGS9, each share with its margin back
+    # Set VSG of MB5 = VSD5 + VSG7 and VGS of MB7 = VDS11 + VGS9, each share with its margin back
     s_mb5 = 2 * targets.ibias / (kp(length("MB5")) * (vsd_top + targets.margin + vdsat7) ** 2)
     s_mb7 = 2 * targets.ibias / (kn(length("MB7")) * (vds_bottom + targets.margin + vdsat9) ** 2)
 
@@ -160,7 +157,7 @@ def procedure(targets, kn, kp, vt1):
         units, width = finger_units(aspect * length(name))
         return Sized(name, width, length(name), units, current, basis, vdsat * math.sqrt(aspect * length(name) / width))
 
-    # The saturation voltage that each step claims, carried to the quiescent current by the square law
+    # Carry the saturation voltage that each step claims to the quiescent current by the square law
     at_quiescent = math.sqrt(quiescent / i4)
     units = targets.units
     devices = {
@@ -184,7 +181,7 @@ def bias_units(devices, targets, mb8_units):
     """The matched partners and the bias devices that are units of M3, M4 and M6."""
     def copy(name, owner, units, current, basis):
         source = devices[owner]
-        # Same unit, so the claimed saturation voltage follows the current per unit
+        # Scale the claimed saturation voltage with the current per unit, because the unit is the same
         density = (current / units) / (source.current / source.units)
         return Sized(name, source.width / source.units * units, source.length, units, current, basis,
                      source.vdsat * math.sqrt(density))

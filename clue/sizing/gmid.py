@@ -1,4 +1,4 @@
-"""The gm/ID correction: each width from the sweep tables, at the corner that binds it."""
+"""The gm/ID correction."""
 
 import math
 from dataclasses import replace
@@ -65,7 +65,7 @@ class Correction:
         self.tail_units = tail_units
         self.fold_units = fold_units
         self.vsd_top, self.vds_bottom = headroom(targets)
-        # Each output device sits at its saturation voltage plus the margin
+        # Give each output device its saturation voltage plus the margin
         self.top = self.vsd_top + targets.margin
         self.bottom = self.vds_bottom + targets.margin
 
@@ -132,7 +132,7 @@ class Correction:
 
         pair = bind("M1", self.pair_width)
         tail = bind("M3", lambda corner: self.tail_width(corner, pair))
-        # Departs: like the paper, M6 to M11 are sized for I4, the current they carry while slewing
+        # Size the output devices for I4, the current they carry while slewing
         fold = bind("M4", lambda corner: self.saturation_width("M4", "pfet", corner, self.vsd_top,
                                                                 self.top, 0.0, self.i4))
         cascode_p = bind("M6", lambda corner: self.saturation_width("M6", "pfet", corner, self.vsd_top,

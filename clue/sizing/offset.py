@@ -1,4 +1,4 @@
-"""Offset budget: sigma of the input offset from the kit's matching and the gm ratios."""
+"""The offset budget."""
 
 import math
 import os
@@ -65,7 +65,7 @@ def budget(devices, gm, matching):
     for name in PAIRS:
         device = devices[name]
         sigma_vth = matching[device.type] / math.sqrt(device.width * device.length)
-        # Both devices of a pair vary, each with its own draw
+        # Count both devices of a pair, each with its own draw
         terms[name] = 2 * (sigma_vth * gm[name] / gm["M1"]) ** 2
     return math.sqrt(sum(terms.values())), terms
 
@@ -188,7 +188,7 @@ def check(design_path, tables_folder, targets_path, out, samples=SAMPLES, pdk_ro
 
     out = Path(out)
     netlist = jinja_ota.write(design_path, out / "ota.spice")
-    # Samples run in blocks, one ngspice run per core; each sample keeps its own seed
+    # Run the samples in blocks, one ngspice run per core, each sample with its own seed
     jobs = max(1, min(len(os.sched_getaffinity(0)), samples))
     blocks = [(1 + samples * index // jobs, samples * (index + 1) // jobs) for index in range(jobs)]
     with ThreadPoolExecutor(max_workers=jobs) as pool:

@@ -1,12 +1,12 @@
-"""Predicted operating point of each sizing against ngspice, at tt, 27 C and 3.3 V."""
+"""Predicted operating point against ngspice."""
 
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
 from clue import spice
-from clue.design import MODELS
-from clue.netlist import jinja_ota
+from clue.design import CELL, MODELS
+from clue.netlist import jinja_ota, reader
 from clue.sizing.folded_cascode import TYPES, to_devices
 from clue.sizing.targets import SizingError
 
@@ -134,14 +134,14 @@ def deck(netlist, pdk_root=None):
 
 
 def netlist_devices(netlist):
-    """Every MOS instance of the netlist, lower case, with its type."""
-    found = []
-    for line in Path(netlist).read_text().splitlines():
-        words = line.split()
-        if words and words[0][0] in "xX" and len(words) > 5:
-            for device_type, model in MODELS.items():
-                if words[5] == model:
-                    found.append((words[0].lower(), device_type))
+    """Every MOS instance of the cell, lower case, with its type."""
+    types = {model: device_type for device_type, model in MODELS.items()}
+    try:
+        cell = reader.read(Path(netlist).read_text()).get(CELL)
+    except reader.NetlistError as error:
+        raise SizingError(f"{netlist}: {error}") from error
+    found = [(item.name.lower(), types[item.model]) for item in (cell.instances if cell else [])
+             if item.is_mos and item.model in types]
     if not found:
         raise SizingError(f"{netlist}: no MOS instance")
     return found

@@ -1,10 +1,10 @@
-"""`clue size`: both sizing methods, written as design files."""
+"""The `clue size` command."""
 
 from clue.devices.tables import Tables
 from clue.sizing import design_file, folded_cascode, gmid, offset
 from clue.sizing.targets import load
 
-# The procedure's KN and KP are fitted at tt, 27 C and VDS = 1 V, as doc/devices.md gives them
+# The procedure's KN and KP are fitted at tt, 27 C and VDS = 1 V, as the Device tables page gives them
 SQUARE_LAW_CORNER = ("tt", 27)
 FIT_DRAIN = 1.0
 

@@ -1,4 +1,4 @@
-"""`clue check-slewing`: the cascode currents while the follower slews, on the schematic."""
+"""The slewing check."""
 
 from pathlib import Path
 
@@ -39,8 +39,8 @@ def deck(netlist, corner, pdk_root=None):
         "save v(out) " + " ".join(probe for found in probes.values() for probe in found),
         f"tran 1n {3 * LEVEL}",
     ]
-    # The output slews between 20 % and 80 % of the step; the input edge itself kicks the folding
-    # nodes through the tail for a few ns before that, which is reported but not judged
+    # Judge the cascodes while the output slews between 20 % and 80 % of the step. The input edge
+    # itself kicks the folding nodes through the tail for a few ns before that, which is reported but not judged.
     low = LOW + 0.2 * (HIGH - LOW)
     high = LOW + 0.8 * (HIGH - LOW)
     lines += [

@@ -1,4 +1,4 @@
-"""`clue check-prediction`: both sizings against ngspice, and doc/prediction.md."""
+"""The prediction check and its page."""
 
 from pathlib import Path
 

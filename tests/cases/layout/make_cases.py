@@ -15,14 +15,14 @@ from pathlib import Path
 
 import klayout.db as db
 
-CELL = "ota"
+from clue.design import CELL, RAILS
+from clue.layout.plan import RAILS as TAP_RAILS
+
 LAYERS = {
     "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44), "poly": (66, 20), "licon": (66, 44),
     "li1": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44), "met2": (69, 20),
     "via2": (69, 44), "met3": (70, 20), "label": (70, 5), "pin": (70, 16), "nsdm": (93, 44), "psdm": (94, 20),
 }
-RAILS = {"pfet": "VDD", "nfet": "VSS"}
-TAP_RAILS = {"n-tap": "VDD", "p-tap": "VSS"}
 LABELLED = ("VDD", "VSS", "SIG")
 IMPLANT = {"pfet": "psdm", "nfet": "nsdm", "n-tap": "nsdm", "p-tap": "psdm"}
 
@@ -307,6 +307,18 @@ def cases():
     rows = copy.deepcopy(clean)
     rows[0].lines[1].devices.append(dummy("pfet", 4.4, 2))
     made["dummy_in_unlisted_line"] = (rows, {})
+
+    # Move the right-hand unit of line 2a off its mirror image: far, by one grid step, and by less
+    for name, shift in (("unit_moved", 0.2), ("unit_moved_one_grid", 0.005), ("unit_moved_under_grid", 0.004)):
+        rows = copy.deepcopy(clean)
+        rows[1].lines[0].devices[2].x += shift
+        made[name] = (rows, {})
+
+    # Put the gates of both units of line 2a on VSS, which shorts their gate net to the rail
+    rows = copy.deepcopy(clean)
+    for device in rows[1].lines[0].devices[1:3]:
+        device.gate = "VSS"
+    made["gate_shorted_to_rail"] = (rows, {})
 
     made["no_labels"] = (clean, {"labels": False})
     return made

@@ -12,9 +12,11 @@ lines = ["2a"]
 [[layout.line]]
 name = "1a"
 devices = ["MP1", "MP2"]
+arrangement = "interleaved"
 dummies = [1, 1]
 
 [[layout.line]]
 name = "2a"
 devices = ["MN1", "MN2"]
+arrangement = "interleaved"
 dummies = [1, 1]

@@ -4,14 +4,14 @@ clue sizes analog cells on SKY130 by the classic folded-cascode procedure, corre
 
 ## Quick start
 
-On a fresh machine with the tools below, run from the repository's root:
+You need the tools listed below. On a fresh machine, run these from the repository's root:
 
 ```
 make         # build the OTA's netlist and layout and sign it off
 make test    # run the unit tests and the sign-off
 ```
 
-`make` first makes the project's venv (.venv, with every Python package that clue needs) and the Hdl21 venv (.venv-hdl21, with hdl21 and sky130-hdl21, which pin their own packages), then writes the netlist (build/ota/ota.spice), the Magic script and its layout (build/ota/ota.tcl, build/ota/ota.gds) and runs `signoff run signoff/ota.toml`. `make test` also sweeps both 5 V devices (build/tables), checks that doc/devices.md, design/ota.toml and doc/prediction.md are what the sweeps and the sizing give, runs the prediction, slewing and offset checks, and after the sign-off holds the extracted step figures against I3/CL and the ac UGB (`make crosscheck`). A block is signed off only when the last line of that run reads `SIGNOFF PASS`. `SIGNOFF OPEN` means that every check that failed is listed in signoff/pending, the list of open items, which CI prints.
+`make` first makes the project's venv (.venv, with every Python package that clue needs) and the Hdl21 venv (.venv-hdl21, with hdl21 and sky130-hdl21, which pin their own packages), then writes the netlist (build/ota/ota.spice), the Magic script and its layout (build/ota/ota.tcl, build/ota/ota.gds) and runs `signoff run signoff/ota.toml`. `make test` also sweeps both 5 V devices (build/tables), checks that doc/devices.md, design/ota.toml and doc/prediction.md are what the sweeps and the sizing give, runs the prediction, slewing and offset checks, and after the sign-off holds the extracted step figures against I3/CL and the ac UGB (`make crosscheck`). A block is signed off only when the last line of that run reads `SIGNOFF PASS`. When you see `SIGNOFF OPEN` instead, every check that failed is listed in signoff/pending, the list of open items, which CI prints.
 
 ## Tools
 
@@ -25,9 +25,11 @@ make test    # run the unit tests and the sign-off
 | KLayout | the kit's DRC deck, run by `signoff` |
 | `signoff` | the machine's tested sign-off command: DRC, LVS, extraction and every row of the specification at every corner |
 
-The kit is read from `$PDK_ROOT` (default /opt/pdk).
+The kit is read from `$PDK_ROOT` (default /opt/pdk), which you set when your kit is installed elsewhere.
 
 ## Commands
+
+You can run each `clue` command as `.venv/bin/clue` once `make venv` has made the venv, or through the make target in parentheses.
 
 | Command | Writes |
 |---|---|
@@ -41,14 +43,14 @@ The kit is read from `$PDK_ROOT` (default /opt/pdk).
 | `clue crosscheck` (`make crosscheck`) | nothing but the operating point in build/crosscheck; reads build/signoff/ota and fails when an extracted slew edge at tt is more than 20 % from its slewing current over CL, or the ac UGB at any corner more than 15 % from the step bench's small-step figure |
 | `clue layout` | build/ota/ota.tcl, the batch Magic script, drawn from design/ota.toml with the rows, rings and dummies of its [layout] table, and build/ota/ota.layout.json, which declares the rings and dummies drawn |
 | `make layout` | build/ota/ota.gds, by running the script in Magic with the kit's magicrc |
-| `clue check-layout` (`make check-layout`) | nothing; finds every guard ring and dummy of build/ota/ota.gds from its shapes and nets with KLayout, and fails when they differ from the [layout] table of design/ota.toml |
+| `clue check-layout` (`make check-layout`) | nothing; finds every guard ring and dummy of build/ota/ota.gds from its shapes and nets with KLayout, and fails when they, or the arrangement of a matched line, differ from the [layout] table of design/ota.toml |
 | `make signoff` | the sign-off report in build/signoff/ota/ |
 | `make mc500` | 500 mismatch samples of the offset bench on the extracted netlist at tt, through `signoff sim`, in build/signoff/ota.sim.offset/; not part of `make test` |
 | `clue mc-summary` | nothing; prints the sigma, the worst sample and the share within 3 mV of that run, and fails when its sigma is not the one that signoff printed |
 
 ## The OTA
 
-The OTA is an NMOS-input, single-ended folded cascode with a wide-swing bottom mirror and its own bias network, fed by a 10 uA reference current. See doc/ota.md for the circuit, its sizing, the layout and the signed-off figures, and doc/design_review.rst for the faults found in its plan and how each is covered.
+The OTA is an NMOS-input, single-ended folded cascode with a wide-swing bottom mirror and its own bias network, fed by a 10 uA reference current. You will find the circuit, its sizing, the layout and the signed-off figures in [Folded-cascode OTA](doc/ota.md), and the faults found in its plan and how each is covered in [Design review of the OTA plan](doc/design_review.rst).
 
 | Port | Direction | Description |
 |---|---|---|

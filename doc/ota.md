@@ -6,9 +6,9 @@ A 10 uA reference enters IBIAS and is copied into three bias branches. VPB1 come
 
 ## Sizing
 
-`clue size` (`make size`) writes design/ota.toml from the sizing targets in design/ota_targets.toml and the device sweeps of doc/devices.md. CI sizes the OTA again from fresh sweeps and fails when the result differs from the committed file. The sizing has three parts.
+You run `clue size` (`make size`) to write design/ota.toml from the sizing targets in design/ota_targets.toml and the device sweeps of the Device tables page. CI sizes the OTA again from fresh sweeps and fails when the result differs from the committed file. The sizing has three parts.
 
-The eight steps of Design of Folded-Cascode Operational Amplifier for High Frequency Application (Section IV, design equations 1 to 10) come first, by the square law, with KN and KP fitted at tt and 27 C at each device's own length. The steps run at the lowest supply, 3.0 V, with the output between 0.5 V and 2.4 V, and the 50 mV margin of the saturation row comes off each device's share of the headroom, so M4 to M7 get a VDSAT of 0.25 V and M8 to M11 one of 0.20 V. I3 is 26 V/us into 3.4 pF, rounded up to nine reference units (90 uA), and I4 is 1.33 x I3, twelve units (120 uA). The code departs from the printed text in four places, each marked in clue/sizing/folded_cascode.py. The square root of step 6 covers I3/(KN S1) alone. Step 7 uses Vin(max) where the paper prints Vin(min). Step 4 sizes S8 to S11, where the printed heading names S3 to S6. The margin is taken off each share. Like the paper, the code sizes M6 to M11 for the full I4 that they carry while slewing.
+The eight steps of Design of Folded-Cascode Operational Amplifier for High Frequency Application (Section IV, design equations 1 to 10) come first, by the square law, with KN and KP fitted at tt and 27 C at each device's own length. The steps run at the lowest supply, 3.0 V, with the output between 0.5 V and 2.4 V, and the 50 mV margin of the saturation row comes off each device's share of the headroom, so M4 to M7 get a VDSAT of 0.25 V and M8 to M11 one of 0.20 V. I3 is 26 V/us into 3.4 pF, rounded up to nine reference units (90 uA), and I4 is 1.33 x I3, twelve units (120 uA). The code departs from the printed text in four places, each marked in the sizing code. The square root of step 6 covers I3/(KN S1) alone. Step 7 uses Vin(max) where the paper prints Vin(min). Step 4 sizes S8 to S11, where the printed heading names S3 to S6. The margin is taken off each share. Like the paper, the code sizes M6 to M11 for the full I4 that they carry while slewing.
 
 The gm/ID correction keeps the procedure's currents and lengths and takes each width from the sweep tables at the device's estimated bias. Each width is worked out at the five corners of the sign-off (tt 27 C 3.3 V, ss 125 C 3.0 V, ff -40 C 3.6 V, ss -40 C 3.0 V, ff 125 C 3.0 V), and the widest is kept. M1 is sized for gm1 = 2 pi x 25 MHz x 3.4 pF = 534 uS with its source where the follower at VDD/2 puts it, M3 for an input floor of 1.30 V with VGS1 at the pair's real source voltage and the margin on M3, and the output devices for their VDSAT. The reduced-aspect diodes MB5 and MB7 are then sized for the greatest least margin of the two devices of their stacks over the five corners, from the tables with body effect. Widths are rounded up to whole fingers of 10 um, the width that the tables were swept at, because ngspice picks a different model bin for a narrower finger: near threshold a 4.55/0.5 um pfet carries 25 % more current per um than a 10/0.5 um one. A unit narrower than one finger keeps its own width.
 
@@ -29,7 +29,7 @@ MB1, MB2 and MB4 are units of M3, MB3 and MB6 units of M4, and MB8 one unit of M
 
 ### Prediction check
 
-`clue check-prediction` (`make check-prediction`) simulates the operating point of both sizings at tt, 27 C and 3.3 V and compares each figure that the sizing claims with ngspice: gm1, I3, the slew rate I3/CL, and every device's drain current and VDSAT. A figure off by more than 30 % fails the check unless it stands with its reason in tests/cases/prediction_misses.txt, which may never hold gm1, I3, the slew rate or a device of M4 to M11. The corrected run must also hold I3, I4 and I6 within 10 %. doc/prediction.md is the generated side-by-side list. On this design no figure of either sizing is off by more than 30 %, so the list of misses is empty. Each square-law claim of VDSAT is carried to the width that rounding gives, and lies up to 20 % above ngspice's, because BSIM4 reaches saturation below the square law's overdrive. gm1 of the square-law pair falls 13 % short of its 534 uS. The corrected claims land within 7 %, except the drain current of MB6 and MB7, which is 11 % over the 10 uA that MB6 copies, because MB6 runs at about 2 V against the 0.3 V of MB3. Run: `make prediction-doc` on 2026-12-25.
+`clue check-prediction` (`make check-prediction`) simulates the operating point of both sizings at tt, 27 C and 3.3 V and compares each figure that the sizing claims with ngspice: gm1, I3, the slew rate I3/CL, and every device's drain current and VDSAT. A figure off by more than 30 % fails the check unless you list it with its reason in tests/cases/prediction_misses.txt, which may never hold gm1, I3, the slew rate or a device of M4 to M11. The corrected run must also hold I3, I4 and I6 within 10 %. doc/prediction.md is the generated side-by-side list. On this design no figure of either sizing is off by more than 30 %, so the list of misses is empty. Each square-law claim of VDSAT is carried to the width that rounding gives, and lies up to 20 % above ngspice's, because BSIM4 reaches saturation below the square law's overdrive. gm1 of the square-law pair falls 13 % short of its 534 uS. The corrected claims land within 7 %, except the drain current of MB6 and MB7, which is 11 % over the 10 uA that MB6 copies, because MB6 runs at about 2 V against the 0.3 V of MB3. Run: `make prediction-doc` on 2026-12-25.
 
 The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_swapped.patch) leaves the claims unchanged and makes the output devices 2.5 to 3.9 times too narrow or too wide, so M4 to M11 miss by 42 % to 61 % and the check fails.
 
@@ -43,7 +43,7 @@ The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_sw
 
 ## Netlist
 
-`clue netlist` writes build/ota/ota.spice from design/ota.toml as an Hdl21 module, with the kit's devices from sky130-hdl21, in .venv-hdl21. Hdl21 and its kit package pin their own versions of pydantic, so they run in that venv as a subprocess of clue. The Jinja2 template of clue/netlist/templates stays as the fallback: when .venv-hdl21 is absent, `clue netlist` writes the template's netlist and says that it did. tests/test_hdl21.py holds the two netlists equal device by device, in nets, model, W, L and nf.
+`clue netlist` writes build/ota/ota.spice from design/ota.toml as an Hdl21 module, with the kit's devices from sky130-hdl21, in .venv-hdl21. Hdl21 and its kit package pin their own versions of pydantic, so they run in that venv as a subprocess of clue. The Jinja2 template of clue/netlist/templates stays as the fallback: when you have no .venv-hdl21, `clue netlist` writes the template's netlist and says that it did. tests/test_hdl21.py holds the two netlists equal device by device, in nets, model, W, L and nf.
 
 ## Layout
 
@@ -59,23 +59,25 @@ The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_sw
 
 Dummies have gate, source and drain on their rail. Source and drain stripes join horizontal metal2 tracks over the devices, gate contacts join metal2 tracks in a channel beside each line, and each net runs between rows on one vertical metal3 trunk. Matched nets have their trunks at equal distances from the centre line. Every port is a labelled metal3 shape at the block's edge, VDD at the top and the others at the bottom, and metal4 and above stay free.
 
-The rows, the kind of each ring and the number of dummies at each end of the matched lines 1a, 4a, 4b and 5a come from the [layout] table of design/ota.toml, which `clue size` carries over from design/ota_targets.toml. The generator draws from that table and refuses one whose rows differ from its floorplan. build/ota/ota.layout.json declares each ring and each dummy finger drawn, for the op bench, which leaves the dummies out of the saturation row.
+The rows, the kind of each ring, and for each matched line (1a, 2, 3, 4a, 4b and 5a) its arrangement and the number of dummies at each end come from the [layout] table of design/ota.toml, which `clue size` carries over from design/ota_targets.toml, so you change them there. Lines 1a, 4a, 4b and 5a are interleaved, so that each device's units are symmetric about the line's centre, and lines 2 and 3 are mirrored, so that M7 and M9 are the mirror images of M6 and M8. The generator draws from that table and refuses one whose rows or arrangements differ from its floorplan, or that leaves a matched line out. A design that the generator cannot draw (matched units in unequal or odd numbers, or fingers too narrow to leave a free track for a net) stops `clue layout` with one line that names the device, and exit status 2. build/ota/ota.layout.json declares each ring and each dummy finger drawn, for the op bench, which leaves the dummies out of the saturation row.
 
 ### Layout check
 
-DRC and LVS cannot see a missing guard ring or dummy, because the dummies are not in the schematic and a ring only ties the substrate or well to a rail that is already connected. `clue check-layout` (`make check-layout`) reads build/ota/ota.gds with KLayout's Python module and finds both from the geometry alone. A ring is a closed loop of tap diffusion, covered by li1 and metal1 along its whole length, with licon and mcon cuts within 1 um of every point, under the implant of its kind and, for an n-tap ring, inside the n-well. A dummy is a diffusion island whose every gate, source and drain lies on the rail of its row, as the nets that KLayout extracts from the layout say. The check holds both against the [layout] table and never reads build/ota/ota.layout.json. It fails on a ring that is missing, broken or of the wrong kind, and on a dummy that is missing, untied or extra. Dummies are counted on each side of x = 0, the centre of every matched array. Run: `make check-layout` on 2026-12-25, 0.4 s.
+DRC and LVS cannot see a missing guard ring or dummy, because the dummies are not in the schematic and a ring only ties the substrate or well to a rail that is already connected. `clue check-layout` (`make check-layout`) reads build/ota/ota.gds with KLayout's Python module and finds both from the geometry alone. A ring is a closed loop of tap diffusion, covered by li1 and metal1 along its whole length, with licon and mcon cuts within 1 um of every point, under the implant of its kind and, for an n-tap ring, inside the n-well. A dummy is a diffusion island whose every gate, source and drain lies on the rail of its row, as the nets that KLayout extracts from the layout say. The check holds both against the [layout] table and never reads build/ota/ota.layout.json. It fails on a ring that is missing, broken or of the wrong kind, and on a dummy that is missing, untied or extra. Dummies are counted on each side of x = 0, the centre of every matched array. An island whose gates lie on the rail while its source or drain shares a signal net with other devices is not taken for a dummy, and the check reports the gate net as shorted to the rail.
 
-| Row | Ring found | Line | Dummies found, left and right |
-|---|---|---|---|
-| 1 | n-tap on VDD, closed, two holes (the tap strip) | 1a | 1 and 1, pfet of 2 fingers |
-| 1 | | 1b | none |
-| 2 | n-tap on VDD, closed | 2 | none |
-| 3 | p-tap on VSS, closed | 3 | none |
-| 4 | p-tap on VSS, closed | 4a, 4b | 1 and 1 on each line, nfet of 2 fingers |
-| 5 | p-tap on VSS, closed | 5a | 1 and 1, nfet of 1 finger |
-| 5 | | 5b | none |
+The check also holds every matched line to its arrangement. Between the line's outer dummies, devices are told apart by their nets and drawn size, and the mirror image of each unit about the centre of the units must be a unit of the same size, of the same device on an interleaved line and of the other device on a mirrored one. Every gap between neighbours, end dummies included, must equal the others. Both hold within less than one step of the 0.005 um grid, so a unit moved by 0.005 um fails and one moved by 0.004 um passes. A unit moved on its own fails twice, once as off its mirror image and once as off the array's pitch, and an end unit of a line with dummies fails on the pitch alone. Run: `make check-layout` on 2026-12-25, 0.3 s.
 
-Two faults of the sign-off are planted in the generator for this check. tests/faults/ring_deleted.patch leaves out the ring of row 3, and the check prints "row 3: no ring round the devices at x -17.140 to 17.140, y -61.485 to -51.485, plan has a p-tap ring". tests/faults/dummy_deleted.patch leaves the right-hand dummy of the M10/M11 line out of the Magic script and takes out the script's own placement check, and the check prints "row 5 line 5a: 0 dummies at the right end, plan has 1 (1 missing)". tests/test_layout_check.py runs the check on small GDS cases that tests/cases/layout/make_cases.py writes into a temporary folder (a ring with a 1 um gap, a missing ring, a ring of the wrong kind, a dummy with its gate on a signal net, one dummy fewer and one more, and others). No GDS is committed, so the script writes the cases afresh at each run. A ring open in two places is rejoined only when each gap is 4 um or less, and two neighbouring rows that have both lost their rings read as one row, so the check then fails on the row count rather than naming each missing ring.
+| Row | Ring found | Line | Dummies found, left and right | Arrangement found |
+|---|---|---|---|---|
+| 1 | n-tap on VDD, closed, two holes (the tap strip) | 1a | 1 and 1, pfet of 2 fingers | interleaved, 24 units of 2 devices |
+| 1 | | 1b | none | not matched |
+| 2 | n-tap on VDD, closed | 2 | none | mirrored, 12 units of 2 devices |
+| 3 | p-tap on VSS, closed | 3 | none | mirrored, 16 units of 2 devices |
+| 4 | p-tap on VSS, closed | 4a, 4b | 1 and 1 on each line, nfet of 2 fingers | interleaved, 4 units of 2 devices on each line |
+| 5 | p-tap on VSS, closed | 5a | 1 and 1, nfet of 1 finger | interleaved, 28 units of 2 devices |
+| 5 | | 5b | none | not matched |
+
+Three faults of the sign-off are planted in the generator for this check. tests/faults/unit_moved.patch places one unit of M11 (M11_3, line 5a) 0.2 um to the right of its slot while its vias stay put, and the check prints "row 5 line 5a: unit off its mirror image" for that unit and its image and "unit off the array's pitch" for the two gaps beside it. tests/faults/ring_deleted.patch leaves out the ring of row 3, and the check prints "row 3: no ring round the devices at x -17.140 to 17.140, y -61.485 to -51.485, plan has a p-tap ring". tests/faults/dummy_deleted.patch leaves the right-hand dummy of the M10/M11 line out of the Magic script and takes out the script's own placement check, and the check prints "row 5 line 5a: 0 dummies at the right end, plan has 1 (1 missing)". tests/test_layout_check.py runs the check on small GDS cases that tests/cases/layout/make_cases.py writes into a temporary folder (a ring with a 1 um gap, a missing ring, a ring of the wrong kind, a dummy with its gate on a signal net, one dummy fewer and one more, and others). No GDS is committed, so the script writes the cases afresh at each run. A ring open in two places is rejoined only when each gap is 4 um or less, and two neighbouring rows that have both lost their rings read as one row, so the check then fails on the row count rather than naming each missing ring.
 
 ## Signed-off figures
 
@@ -107,7 +109,7 @@ The stretch row swing_high misses at the three corners of 3.0 V, where the highe
 
 benches/offset.sp holds the follower at VDD/2 with 3 pF on OUT and prints OUT minus INP. The offset row runs it on 30 mismatch samples with fixed seeds at tt, and the sigma of those samples must be 3 mV or less. In the sign-off run of this page the 30 samples give 1.97 mV.
 
-`make mc500` runs the same bench on 500 samples of the extracted netlist at tt through `signoff sim`, and `clue mc-summary` prints their sigma, their mean, the sample farthest from zero and the share of samples within 3 mV. It also holds its sigma against the one that signoff printed for the same samples. The target takes about 5 minutes on 8 cores and is not part of `make test`. Run: `make mc500` on 2026-12-25.
+You can run the same bench on 500 samples of the extracted netlist at tt through `signoff sim` with `make mc500`, and `clue mc-summary` prints their sigma, their mean, the sample farthest from zero and the share of samples within 3 mV. It also holds its sigma against the one that signoff printed for the same samples. The target takes about 5 minutes on 8 cores and is not part of `make test`. Run: `make mc500` on 2026-12-25.
 
 | Figure | 500 samples |
 |---|---|
@@ -126,7 +128,7 @@ The rising edge is about 10 % faster than the falling one at every corner, while
 
 ## Cross-checks
 
-`clue crosscheck` (`make crosscheck`) reads the sign-off run in build/signoff/ota and holds its figures against two simple models. Each slew edge at tt must lie within 20 % of its slewing current over the load. The output can source I5 - I4 + I3 and sink I3 + I4 - I5, both taken from the schematic operating point at tt, 27 C and 3.3 V, and the load is the bench's 3 pF plus the 0.40 pF that the sizing targets give the output node itself. The ac UGB at each corner must lie within 15 % of the small-step figure of the step bench. A halved tail current moves a slew ratio by far more than 20 %, and a UGB off by a factor of 2 moves its ratio by far more than 15 %. The two edges swapped are caught only where their currents differ by more than the tolerance, as in the check's unit test (30 V/us against 20 V/us). On this design the source and sink currents are within 1 % of each other, so a swap of the two edges would pass the check unseen. Run: `make crosscheck` on 2026-12-25, after `signoff run signoff/ota.toml` on the same day.
+Once you have a sign-off run in build/signoff/ota, `clue crosscheck` (`make crosscheck`) holds its figures against two simple models. Each slew edge at tt must lie within 20 % of its slewing current over the load. The output can source I5 - I4 + I3 and sink I3 + I4 - I5, both taken from the schematic operating point at tt, 27 C and 3.3 V, and the load is the bench's 3 pF plus the 0.40 pF that the sizing targets give the output node itself. The ac UGB at each corner must lie within 15 % of the small-step figure of the step bench. A halved tail current moves a slew ratio by far more than 20 %, and a UGB off by a factor of 2 moves its ratio by far more than 15 %. The two edges swapped are caught only where their currents differ by more than the tolerance, as in the check's unit test (30 V/us against 20 V/us). On this design the source and sink currents are within 1 % of each other, so a swap of the two edges would pass the check unseen. Run: `make crosscheck` on 2026-12-25, after `signoff run signoff/ota.toml` on the same day.
 
 | Figure | Measured | Model | Ratio |
 |---|---|---|---|
@@ -189,4 +191,4 @@ Only the load compensates this OTA, so its phase margin falls as the load shrink
 | 1.5 pF | 54.3 MHz | 60.6 deg |
 | 3 pF | 32.8 MHz | 71.4 deg |
 
-A circuit that drives less than 3 pF, such as the neuron's integrator, must add a grounded capacitor at OUT.
+If your circuit drives less than 3 pF, as the neuron's integrator does, you must add a grounded capacitor at OUT.
