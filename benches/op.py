@@ -72,6 +72,33 @@ def parse_device(item):
     return Device(name.lower(), item.model.lower(), drain, gate, source, bulk)
 
 
+def inner_mos(name, subcircuits, within=()):
+    """Path to the first MOS device held in .subckt name or its children, None if it holds none."""
+    if name in within:
+        raise BenchError(f".subckt {name} instantiates itself")
+    for item in subcircuits[name].instances:
+        if item.name[0] in "mM" or (item.name[0] in "xX" and MOS_MODEL.fullmatch(item.model)):
+            return item.name
+        child = item.model.lower()
+        if item.name[0] in "xX" and child in subcircuits:
+            path = inner_mos(child, subcircuits, within + (name,))
+            if path:
+                return f"{item.name}.{path}"
+    return None
+
+
+def check_children(cell, subcircuits):
+    # Fail on MOS devices in child subcircuits, since the bench sweeps and reads the cell's own alone
+    for item in subcircuits[cell].instances:
+        child = item.model.lower()
+        if item.name[0] not in "xX" or MOS_MODEL.fullmatch(item.model) or child not in subcircuits:
+            continue
+        path = inner_mos(child, subcircuits, (cell,))
+        if path:
+            raise BenchError(f"instance {item.name} of .subckt {child} holds MOS device {item.name}.{path}, "
+                             f"which the bench cannot reach; give the netlist of .subckt {cell} flat")
+
+
 def parse_netlist(text, cell=CELL):
     """Return the ports of the cell and its MOS devices in netlist order."""
     try:
@@ -80,6 +107,7 @@ def parse_netlist(text, cell=CELL):
         raise BenchError(str(error)) from None
     if cell not in subcircuits:
         raise BenchError(f"netlist holds no .subckt {cell}")
+    check_children(cell, subcircuits)
     devices = [device for device in map(parse_device, subcircuits[cell].instances) if device is not None]
     if not devices:
         raise BenchError(f"no MOS devices found in .subckt {cell}")
@@ -237,6 +265,11 @@ def parse_table(text, names, rows=None):
     return table
 
 
+def check_point(table, vdd):
+    if abs(table["v(inp)"][0] - vdd / 2) > 1e-9:
+        raise BenchError(f"operating point at INP {number(table['v(inp)'][0])} V, expected {number(vdd / 2)} V")
+
+
 def check_sweep(table, points):
     for value, point in zip(table["v(inp)"], points):
         if abs(value - point) > 1e-6:
@@ -348,8 +381,7 @@ def bench(options):
 
     # Read the operating point and the sweep
     point = parse_table(read_result(directory, POINT_NAME), ["v(inp)", "i(vdd)"], rows=1)
-    if abs(point["v(inp)"][0] - vdd / 2) > 1e-9:
-        raise BenchError(f"operating point at INP {number(point['v(inp)'][0])} V, expected {number(vdd / 2)} V")
+    check_point(point, vdd)
     points = sweep_points(vdd)
     sweep = parse_table(read_result(directory, SWEEP_NAME), sweep_vectors(active), rows=len(points))
     check_sweep(sweep, points)

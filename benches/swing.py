@@ -12,6 +12,9 @@ COLUMNS = ("vin_sweep", "v(out)", "v(vdd)")
 BAND = 0.01
 # VIN must start within this of 0 V and end within this of VDD, V
 SPAN_TOLERANCE = 1e-3
+# A VIN step longer than this many typical steps means rows are missing. It stays below 2, since a
+# single lost row doubles the step and must not rest on rounding.
+GAP_LIMIT = 1.5
 
 
 class SweepError(Exception):
@@ -82,7 +85,7 @@ def read_sweep(path):
     steps = sorted(after.vin - before.vin for before, after in zip(points, points[1:]))
     typical = steps[len(steps) // 2]
     for before, after in zip(points, points[1:]):
-        if after.vin - before.vin > 2 * typical:
+        if after.vin - before.vin > GAP_LIMIT * typical:
             raise SweepError(f"{path}, lines {before.line} and {after.line}: VIN jumps from {before.vin} V "
                              f"to {after.vin} V, so rows are missing")
     vdd = points[0].vdd

@@ -6,9 +6,10 @@ BOLTZMANN = 1.380649e-23
 # The kit's holistic thermal-noise model (tnoimod 1) puts the NMOS well above the long-channel
 # 2/3 at these lengths and the PMOS a little below it, so one round figure stands for both
 GAMMA = 1.0
-# Largest ratio of simulated to hand density in either direction, tight enough that a factor
-# of 2 falls outside
-TOLERANCE = 1.5
+# Range of the simulated noise power over the hand figure.  The hand figure leaves out flicker
+# noise and takes gamma = 1, which together put it under the simulation, so the power may exceed
+# it but not fall below it, and twice or half the power falls outside.
+POWER_RANGE = (1.0, 2.0)
 DEVICES = ("M1", "M2", "M4", "M5", "M10", "M11")
 
 
@@ -42,13 +43,14 @@ def thermal_density(gm, temp_c, gamma=GAMMA, source="the operating point"):
     return math.sqrt(power)
 
 
-def compare(simulated, hand, tolerance=TOLERANCE):
-    """Ratio of simulated to hand density; raises NoiseError when it lies beyond the tolerance either way."""
+def compare(simulated, hand, power_range=POWER_RANGE):
+    """Ratio of simulated to hand noise power; raises NoiseError when it lies outside the range."""
     for label, value in (("simulated", simulated), ("hand", hand)):
         if not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise NoiseError(f"the {label} noise density is {value!r}, not a positive number")
-    ratio = simulated / hand
-    if not 1 / tolerance <= ratio <= tolerance:
-        raise NoiseError(f"simulated {simulated * 1e9:.2f} nV/rtHz is {ratio:.3f} times the hand figure "
-                         f"{hand * 1e9:.2f} nV/rtHz, beyond a factor of {tolerance}")
+    ratio = (simulated / hand) ** 2
+    low, high = power_range
+    if not low <= ratio <= high:
+        raise NoiseError(f"simulated {simulated * 1e9:.2f} nV/rtHz has {ratio:.3f} times the power of the hand "
+                         f"figure {hand * 1e9:.2f} nV/rtHz, outside {low:g} to {high:g}")
     return ratio

@@ -1,6 +1,7 @@
 """The figures that a signoff run leaves in its spec folder."""
 
 import csv
+import math
 from pathlib import Path
 
 
@@ -13,10 +14,24 @@ def values(table):
     table = Path(table)
     if not table.is_file():
         raise RunError(f"{table}: no per-corner values")
+    reader = csv.DictReader(table.read_text().splitlines())
+    if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+        raise RunError(f"{table}:1: no row, where and value columns")
     found = {}
-    for number, row in enumerate(csv.DictReader(table.read_text().splitlines()), 2):
+    lines = {}
+    for row in reader:
+        number = reader.line_num
         try:
-            found[row["row"], row["where"]] = float(row["value"])
+            key = row["row"], row["where"]
+            value = float(row["value"])
         except (KeyError, TypeError, ValueError) as error:
             raise RunError(f"{table}:{number}: cannot read the row") from error
+        if None in key:
+            raise RunError(f"{table}:{number}: cannot read the row")
+        if not math.isfinite(value):
+            raise RunError(f"{table}:{number}: {key[0]} at {key[1]} is {row['value']}, not a finite number")
+        if key in lines:
+            raise RunError(f"{table}:{number}: {key[0]} at {key[1]} again, first on line {lines[key]}")
+        found[key] = value
+        lines[key] = number
     return found

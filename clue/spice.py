@@ -7,7 +7,12 @@ import shutil
 import subprocess
 from pathlib import Path
 
-FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+NAMED = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
+FIGURE = re.compile(rf"^{NUMBER}$")
+# A .meas result with its interval or instant, as ngspice prints it
+MEASURE = re.compile(rf"^{NUMBER}(?:\s+(?:at|with|from|to|targ|trig)=\s*{NUMBER})+$")
+NOT_FINITE = re.compile(r"^[-+]?(?:nan|inf(?:inity)?)$", re.IGNORECASE)
 # ngspice can run an error message onto the end of a number, so no word boundary leads "error"
 ERROR_LINE = re.compile(r"error\b|\baborted\b|singular matrix|timestep too small", re.IGNORECASE)
 
@@ -63,12 +68,26 @@ def run(deck, folder, name="run"):
 
 
 def figures(output, where):
+    """Each name = value line of the output; a named line that is not one finite number fails."""
     found = {}
-    for line in output.splitlines():
-        match = FIGURE.match(line)
-        if match:
-            value = float(match.group(2))
-            if not math.isfinite(value):
-                raise SpiceError(f"{where}: {match.group(1)} is not a number")
-            found[match.group(1)] = value
+    lines = {}
+    for number, line in enumerate(output.splitlines(), 1):
+        match = NAMED.match(line)
+        if not match:
+            continue
+        name, text = match.groups()
+
+        # Skip .meas results with an interval, because the decks echo each figure they need at another precision
+        if MEASURE.match(text):
+            continue
+        if not FIGURE.match(text) and not NOT_FINITE.match(text):
+            raise SpiceError(f"{where}:{number}: cannot read '{line.strip()}' as one number")
+        value = float(text)
+        if not math.isfinite(value):
+            raise SpiceError(f"{where}:{number}: '{line.strip()}' is not a finite number")
+        if name in found and found[name] != value:
+            first, earlier = lines[name]
+            raise SpiceError(f"{where}:{number}: '{line.strip()}' differs from '{earlier}' on line {first}")
+        found[name] = value
+        lines.setdefault(name, (number, line.strip()))
     return found

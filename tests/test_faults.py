@@ -1,5 +1,6 @@
 """The planted faults still apply to the sources they damage."""
 
+import re
 import subprocess
 from pathlib import Path
 
@@ -20,7 +21,8 @@ def test_fault_says_it_is_deliberate_and_applies(patch):
                             capture_output=True, text=True)
     print(result.stdout)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "offset" not in result.stdout and "fuzz" not in result.stdout
+    # patch says "(offset N lines)" or "with fuzz N" when a hunk does not apply where it was cut
+    assert not re.search(r"\(offset -?\d+ lines?\)|with fuzz \d", result.stdout)
 
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])

@@ -127,9 +127,14 @@ def test_matched_trunks_sit_at_equal_distances_from_the_centre():
 
 def test_every_shape_is_on_the_grid(built):
     _, drawing, _ = built
-    for rect in [*drawing.paint, *drawing.contacts]:
+    shapes = [*drawing.paint, *drawing.contacts]
+    print(f"{len(shapes)} shapes")
+    assert len(shapes) > 1000
+    for rect in shapes:
         for value in (rect.x1, rect.y1, rect.x2, rect.y2):
-            geometry.units(value)
+            assert geometry.units(value) * geometry.GRID == pytest.approx(value, abs=1e-9)
+    for slot in drawing.devices:
+        assert geometry.units(slot.x) * geometry.GRID == pytest.approx(slot.x, abs=1e-9)
 
 
 def test_off_grid_length_fails():

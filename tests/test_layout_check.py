@@ -42,9 +42,10 @@ def ends(result):
                   for island in result.dummies)
 
 
-# Clean cases
+# Clean cases, with each limit that a faulty case below crosses just met
 
-@pytest.mark.parametrize("name", ["clean", "clean_reversed", "unit_moved_under_grid"])
+@pytest.mark.parametrize("name", ["clean", "clean_reversed", "unit_moved_under_grid", "ntap_well_flush",
+                                  "ptap_well_abutting", "ring_implant_flush", "other_implant_abutting"])
 def test_clean_case_passes(cases, name):
     result, lines = run(cases / f"{name}.gds")
     assert result.passed, result.problems
@@ -74,6 +75,21 @@ FAULTS = {
     "unit_moved_one_grid": (r"^row 2 line 2a: unit off the array's pitch, gap of 0\.995 um ", 2),
     "gate_shorted_to_rail": (r"^row 2 line 2a: 2 devices from \(-1\.300, -23\.200\) to \(1\.300, -23\.200\) have "
                              r"their gates on VSS and S/D on \$\d+, so their gate net is shorted to VSS$", 1),
+    "ntap_outside_well": (r"^row 1: part of the n-tap ring lies outside nwell, near \(11\.898, -8\.000\)$", 1),
+    "ptap_inside_well": (r"^row 2: part of the p-tap ring lies in nwell, near \(11\.898, -23\.700\)$", 1),
+    # li1 and met1 of the clean case end flush with the tap
+    "li1_short": (r"^row 1: li1 does not cover the ring near \(11\.898, -8\.000\)$", 1),
+    "met1_short": (r"^row 1: met1 does not cover the ring near \(11\.898, -8\.000\)$", 1),
+    "ring_implant_short": (r"^row 1: part of the ring lacks nsdm, near \(11\.898, -8\.000\)$", 1),
+    "ring_no_implant": (r"^row 1: the ring is under neither nsdm nor psdm$", 2),
+    "dummy_pfet_on_vss": (r"^row 1 line 1a: dummy at the right end tied to the wrong rail, pfet, 2 fingers at "
+                          r"\(4\.400, -5\.800\), gates on VSS, S/D on VSS$", 1),
+    "dummy_nfet_on_vdd": (r"^row 2 line 2a: dummy at the left end tied to the wrong rail, nfet, 1 finger at "
+                          r"\(-3\.900, -24\.800\), gates on VDD, S/D on VDD$", 1),
+    "dummy_on_centre": (r"^row 1 line 1b: dummy on the centre line at \(0\.000, -12\.400\)$", 1),
+    "dummy_beside_centre": (r"^row 1 line 1b: 1 dummy at the right end, plan has 0 \(1 extra\)$", 1),
+    "device_outside_ring": (r"^pfet at \(14\.000, -11\.600\) lies outside the ring beside it \(n-tap, "
+                            r"x -11\.900 to 11\.900, y -16\.000 to 0\.000\)$", 1),
 }
 
 
@@ -142,6 +158,12 @@ def test_truncated_gds_names_the_file(cases, tmp_path):
 def test_gds_without_the_top_cell(cases):
     with pytest.raises(LayoutCheckError, match=r"clean\.gds: no cell amp in the GDS \(its top cells: ota\)"):
         run(cases / "clean.gds", cell="amp")
+
+
+def test_island_of_pfets_and_nfets_is_refused(cases):
+    with pytest.raises(LayoutCheckError, match=r"mixed_island\.gds: the diffusion at x -5\.700 to -3\.100, "
+                                               r"y -6\.000 to -4\.000 holds both pfets and nfets$"):
+        run(cases / "mixed_island.gds")
 
 
 def test_gds_without_labels(cases):
@@ -227,6 +249,22 @@ def test_devices_go_to_the_innermost_of_nested_rings(reverse):
              check.Ring("n-tap", frame(10000).bbox().to_dtype(0.001), 1, frame(10000).holes())]
     rows = check.build_rows(rings[::-1] if reverse else rings, [island(0, 0)], 0.001, [])
     assert [(row.ring.kind, len(row.islands)) for row in rows] == [("p-tap", 0), ("n-tap", 1)]
+
+
+@pytest.mark.parametrize("x, y, inside, beside", [
+    (9.495, 0.0, True, False), (9.5, 0.0, True, False), (9.505, 0.0, False, True),
+    (12.0, 10.0, False, True), (12.0, 10.005, False, False),
+])
+def test_a_device_goes_by_its_centre_into_or_beside_a_ring(x, y, inside, beside):
+    ring = check.Ring("n-tap", frame(10000).bbox().to_dtype(0.001), 1, frame(10000).holes())
+    problems = []
+    rows = check.build_rows([ring], [island(x, y)], 0.001, problems)
+    print(problems)
+    assert len(next(row for row in rows if row.ring is ring).islands) == inside
+    expected = [f"pfet at ({x:.3f}, {y:.3f}) lies outside the ring beside it "
+                f"(n-tap, x -10.000 to 10.000, y -10.000 to 10.000)"] if beside else []
+    assert problems == expected
+    assert len(rows) == 1 + (not inside and not beside)
 
 
 @pytest.mark.parametrize("split, kind, stray", [(0.7, "n-tap", "psdm"), (0.3, "p-tap", "nsdm")])

@@ -10,14 +10,14 @@ from clue.montecarlo import MonteCarloError
 CORNER = "tt_3v3_27c"
 
 
-def fake_run(folder, values, sigma=None, garble=None):
+def fake_run(folder, values, sigma=None, garble=None, garbled="vos_mv = -0.4 1.2\n"):
     """A `signoff sim` spec folder with one sample folder and run.log for each value."""
     for number, value in enumerate(values, 1):
         sample = folder / "offset" / f"{CORNER}_sample_{number}"
         sample.mkdir(parents=True)
         text = f"vos_mv = {value}\n"
         if garble == number:
-            text = "vos_mv = -0.4 1.2\n"
+            text = garbled
         (sample / "run.log").write_text(text)
     if sigma is None:
         sigma = montecarlo.summary(values)["sigma"]
@@ -57,6 +57,14 @@ def test_a_sigma_unlike_signoffs_fails(tmp_path):
     assert montecarlo.run(fake_run(tmp_path, values, sigma=2 * sigma), CORNER, 5) == 1
 
 
+@pytest.mark.parametrize("error, holds", [(0.99e-3, True), (1.01e-3, False), (-0.99e-3, True), (-1.01e-3, False)])
+def test_sigma_just_either_side_of_its_tolerance(tmp_path, error, holds):
+    values = [0.3, -1.2, 2.5, -3.4, 0.9]
+    theirs = montecarlo.summary(values)["sigma"] * (1 + error)
+    print(f"signoff's sigma off by {error:+.2e}")
+    assert montecarlo.run(fake_run(tmp_path, values, sigma=theirs), CORNER, 5) == (0 if holds else 1)
+
+
 def test_a_missing_sample_fails(tmp_path):
     fake_run(tmp_path, [0.1, 0.2, 0.3])
     with pytest.raises(MonteCarloError, match="1 of 4 samples"):
@@ -69,9 +77,15 @@ def test_an_extra_sample_fails(tmp_path):
         montecarlo.run(tmp_path, CORNER, 2)
 
 
-def test_a_garbled_log_fails(tmp_path):
-    fake_run(tmp_path, [0.1, 0.2, 0.3], garble=2)
-    with pytest.raises(MonteCarloError, match=f"{CORNER}_sample_2/run.log: no vos_mv"):
+@pytest.mark.parametrize("garbled, words", [
+    ("vos_mv = -0.4 1.2\n", "run.log:1: cannot read 'vos_mv = -0.4 1.2'"),
+    ("vos_mv = nan\n", "run.log:1: 'vos_mv = nan' is not a finite number"),
+    ("vos_mv = 0.2\nvos_mv = 0.3\n", "run.log:2: 'vos_mv = 0.3' differs"),
+    ("settle_ns = 12.0\n", "run.log: no vos_mv printed"),
+], ids=["two numbers", "nan", "printed twice", "no figure"])
+def test_a_garbled_log_fails(tmp_path, garbled, words):
+    fake_run(tmp_path, [0.1, 0.2, 0.3], garble=2, garbled=garbled)
+    with pytest.raises(MonteCarloError, match=f"{CORNER}_sample_2/{words}"):
         montecarlo.run(tmp_path, CORNER, 3)
 
 

@@ -56,18 +56,17 @@ def test_a_garbled_gm_is_refused(value):
         noise.thermal_density(point, 27)
 
 
-def test_a_ratio_just_inside_the_tolerance_passes_on_both_sides():
+def test_a_power_ratio_just_inside_the_range_passes_at_both_ends():
     hand = 10e-9
-    assert noise.compare(hand * 1.499, hand) == pytest.approx(1.499)
-    assert noise.compare(hand / 1.499, hand) == pytest.approx(1 / 1.499)
+    assert noise.compare(hand * math.sqrt(1.999), hand) == pytest.approx(1.999)
+    assert noise.compare(hand * math.sqrt(1.001), hand) == pytest.approx(1.001)
 
 
-def test_a_ratio_just_past_the_tolerance_fails_on_both_sides():
+@pytest.mark.parametrize("power", [2.001, 0.999, 0.5, 4.0])
+def test_a_power_ratio_just_past_the_range_fails_at_both_ends(power):
     hand = 10e-9
-    with pytest.raises(noise.NoiseError, match="beyond a factor of 1.5"):
-        noise.compare(hand * 1.501, hand)
-    with pytest.raises(noise.NoiseError, match="beyond a factor of 1.5"):
-        noise.compare(hand / 1.501, hand)
+    with pytest.raises(noise.NoiseError, match="outside 1 to 2"):
+        noise.compare(hand * math.sqrt(power), hand)
 
 
 @pytest.mark.parametrize("simulated, hand", [(0.0, 10e-9), (10e-9, math.nan), (-5e-9, 10e-9)])
@@ -90,7 +89,13 @@ def test_simulated_noise_matches_the_hand_calculation(tmp_path):
     # power at tt (the pair's share equals its thermal noise there), so the ratio sits near 1.2
     ratio = noise.compare(simulated, hand)
     print(f"simulated {simulated * 1e9:.2f} nV/rtHz, hand {hand * 1e9:.2f} nV/rtHz at gamma {noise.GAMMA}, "
-          f"ratio {ratio:.3f}")
+          f"power ratio {ratio:.3f}")
+    assert noise.POWER_RANGE[0] <= ratio <= noise.POWER_RANGE[1]
+
+    # Half or twice the simulated power must fall outside
+    for scale in (0.5, 2.0):
+        with pytest.raises(noise.NoiseError, match="outside"):
+            noise.compare(simulated * math.sqrt(scale), hand)
 
 
 def test_a_failed_noise_measure_voids_the_run(tmp_path):

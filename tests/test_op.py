@@ -166,9 +166,111 @@ def test_netlist_without_ota_or_devices_fails():
         op.parse_netlist(subckt("R1 VDD VSS 1k"))
 
 
+@pytest.mark.parametrize("second", ["X1", "x1"])
+def test_duplicate_device_name_fails_in_either_case(second):
+    text = subckt("X1 OUT INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1",
+                  f"{second} OUT INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1")
+    with pytest.raises(op.BenchError, match="device name x1 appears more than once"):
+        op.parse_netlist(text)
+
+
+def test_device_names_one_character_apart_pass():
+    text = subckt("X1 OUT INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1",
+                  "X11 OUT INN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1")
+    assert [item.name for item in op.parse_netlist(text)[1]] == ["x1", "x11"]
+
+
+@pytest.mark.parametrize("model", [NFET, "sky130_fd_pr__pfet_01v8"])
+def test_kit_model_on_an_m_line_is_a_device(model):
+    _, devices = op.parse_netlist(subckt(f"M1 OUT INP VSS VSS {model} w=2 l=1"))
+    assert [(item.name, item.model) for item in devices] == [("m1", model)]
+
+
+@pytest.mark.parametrize("model", ["nch", "sky130_fd_pr__nfet", "sky130_fd_pr__res_generic_nd"])
+def test_other_model_on_an_m_line_fails(model):
+    with pytest.raises(op.BenchError, match=f"MOS device M1 uses model {model}, which is not a kit MOS model"):
+        op.parse_netlist(subckt(f"M1 OUT INP VSS VSS {model} w=2 l=1"))
+
+
+def test_subckt_closed_on_the_last_line_passes():
+    text = ".subckt ota VDD VSS INP INN OUT IBIAS\nX0 OUT INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5\n.ends ota"
+    assert [item.name for item in op.parse_netlist(text)[1]] == ["x0"]
+
+
+def test_unclosed_subckt_fails():
+    text = ".subckt ota VDD VSS INP INN OUT IBIAS\nX0 OUT INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5\n"
+    with pytest.raises(op.BenchError, match="netlist ends inside .subckt ota"):
+        op.parse_netlist(text)
+
+
 def test_unaddressable_device_name_fails():
     with pytest.raises(op.BenchError, match="cannot be addressed"):
         op.parse_netlist(subckt("X1/X0 OUT INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1"))
+
+
+# Child subcircuits
+
+HALF = [".subckt half d g s", "X0 d g s s sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1", ".ends"]
+
+
+def test_child_subckt_without_mos_devices_passes():
+    text = subckt("X0 OUT INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1", "Xload OUT VSS load") + \
+        "\n".join([".subckt load a b", "R1 a b 1k", "C1 a b 1p", ".ends"]) + "\n"
+    assert [item.name for item in op.parse_netlist(text)[1]] == ["x0"]
+
+
+@pytest.mark.parametrize("before", [True, False], ids=["defined_before", "defined_after"])
+def test_mos_device_in_a_child_subckt_fails_naming_the_instance(before):
+    cell = subckt("X0 OUT INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1", "Xhalf OUT INN VSS half")
+    child = "\n".join(HALF) + "\n"
+    with pytest.raises(op.BenchError) as error:
+        op.parse_netlist(child + cell if before else cell + child)
+    print(error.value)
+    assert "instance Xhalf of .subckt half holds MOS device Xhalf.X0, which the bench cannot reach" in str(error.value)
+
+
+def test_mos_device_two_levels_down_fails_naming_the_path():
+    text = subckt("Xtop OUT INP VSS outer") + "\n".join([
+        ".subckt outer d g s", "Xin d g s inner", ".ends",
+        ".subckt inner d g s", "R1 d s 1k", "M1 d g s s nch w=2 l=1", ".ends"]) + "\n"
+    with pytest.raises(op.BenchError, match="instance Xtop of .subckt outer holds MOS device Xtop.Xin.M1"):
+        op.parse_netlist(text)
+
+
+def test_child_subckt_that_instantiates_itself_fails():
+    text = subckt("X0 OUT INP VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=1", "Xloop OUT VSS loop") + \
+        "\n".join([".subckt loop a b", "Xagain a b loop", ".ends"]) + "\n"
+    with pytest.raises(op.BenchError, match=".subckt loop instantiates itself"):
+        op.parse_netlist(text)
+
+
+def test_mos_device_in_a_child_subckt_fails_in_main(bench_env, tmp_path, monkeypatch, capsys):
+    text = (CASES / "standin_ota.sp").read_text().replace("C1 OUT VSS 10f", "Xhalf OUT INN VSS half")
+    (tmp_path / "nested.sp").write_text(text + "\n".join(HALF) + "\n")
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(tmp_path / "nested.sp"))
+    assert op.main(["--declared-count", "1"]) == 1
+    assert "instance Xhalf of .subckt half holds MOS device Xhalf.X0" in capsys.readouterr().err
+
+
+# Supply
+
+@pytest.mark.parametrize("vdd", ["0", "-0", "-3.3", "inf", "nan"])
+def test_supply_that_is_not_positive_fails(bench_env, monkeypatch, capsys, vdd):
+    monkeypatch.setenv("SIGNOFF_VDD", vdd)
+    assert op.main(["--declared-count", "1"]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    assert f"SIGNOFF_VDD must be positive, not {vdd}\n" in err
+
+
+def test_supply_just_above_zero_passes_its_check(bench_env, monkeypatch, capsys):
+    # Such a supply fails later, on the sweep
+    monkeypatch.setenv("SIGNOFF_VDD", "1e-12")
+    assert op.main(["--declared-count", "1"]) == 1
+    err = capsys.readouterr().err
+    print(err)
+    assert "must be positive" not in err
+    assert "sweep of INP from 1.4 V to -0.599999999999 V holds no points" in err
 
 
 def test_missing_netlist_fails(bench_env, tmp_path, monkeypatch, capsys):
@@ -242,6 +344,54 @@ def test_sweep_point_count_differing_fails():
     rows = [(1.4 + 0.05 * index, [(1.0, 0.2)]) for index in range(26)]
     with pytest.raises(op.BenchError, match="returned 26 points, expected 27"):
         op.parse_table(sweep_text(devices, rows), op.sweep_vectors(devices), rows=len(op.sweep_points(3.3)))
+
+
+def shifted_points(offset):
+    points = op.sweep_points(3.3)
+    return points, {"v(inp)": [point + (offset if index == 1 else 0.0) for index, point in enumerate(points)]}
+
+
+@pytest.mark.parametrize("offset", [0.9e-6, -0.9e-6])
+def test_sweep_point_within_a_microvolt_passes(offset):
+    points, table = shifted_points(offset)
+    op.check_sweep(table, points)
+
+
+@pytest.mark.parametrize("offset, shown", [(1.1e-6, "1.4500011"), (-1.1e-6, "1.4499989")])
+def test_sweep_point_past_a_microvolt_fails(offset, shown):
+    points, table = shifted_points(offset)
+    with pytest.raises(op.BenchError, match=f"sweep point at INP {shown} V, expected 1.45 V"):
+        op.check_sweep(table, points)
+
+
+@pytest.mark.parametrize("offset", [0.9e-9, -0.9e-9])
+def test_operating_point_within_a_nanovolt_passes(offset):
+    op.check_point({"v(inp)": [1.65 + offset]}, 3.3)
+
+
+@pytest.mark.parametrize("offset", [1.1e-9, -1.1e-9])
+def test_operating_point_past_a_nanovolt_fails(offset):
+    with pytest.raises(op.BenchError, match="operating point at INP 1.6499999989 V|operating point at INP 1.6500000011 V"):
+        op.check_point({"v(inp)": [1.65 + offset]}, 3.3)
+
+
+def written_by_ngspice(inp):
+    """A stand-in for the ngspice run that writes an operating point at the given INP and a sweep with margin."""
+    def run(directory, deck):
+        active, _ = op.split_dummies(op.parse_netlist((CASES / "standin_ota.sp").read_text())[1])
+        (directory / op.POINT_NAME).write_text(f" inp v(inp) i(vdd)\n 1.65e+00 {inp} -1.1e-04\n")
+        rows = [(point, [(1.0, 0.2)] * len(active)) for point in op.sweep_points(3.3)]
+        (directory / op.SWEEP_NAME).write_text(sweep_text(active, rows))
+    return run
+
+
+@pytest.mark.parametrize("inp, status", [("1.6500000009e+00", 0), ("1.6500000011e+00", 1)])
+def test_operating_point_check_applies_in_main(bench_env, monkeypatch, capsys, inp, status):
+    monkeypatch.setattr(op, "run_ngspice", written_by_ngspice(inp))
+    assert op.main(["--declared-count", "1"]) == status
+    err = capsys.readouterr().err
+    print(err)
+    assert ("operating point at INP 1.6500000011 V, expected 1.65 V" in err) == (status == 1)
 
 
 def test_ngspice_error_in_log_fails():

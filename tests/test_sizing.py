@@ -2,18 +2,22 @@
 
 import math
 import os
-import stat
 from pathlib import Path
+from types import SimpleNamespace
 
 import pytest
 
+from clue import design as design_file
 from clue import spice
+from clue.devices.tables import Point
+from clue.netlist import jinja_ota
 from clue.sizing import folded_cascode, gmid, offset, predict, slewing, targets
 from clue.sizing.folded_cascode import Sized
 from clue.sizing.targets import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 TARGETS = ROOT / "design" / "ota_targets.toml"
+DESIGN = ROOT / "design" / "ota.toml"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
 
 
@@ -245,6 +249,27 @@ def test_sample_sigma():
         offset.sample_sigma([1.0])
 
 
+def offsets(sigma):
+    """Two printed offsets in mV about a mean of 0.3 mV, with this sample sigma in mV."""
+    half = sigma / math.sqrt(2)
+    return {"vos_1": 0.3 + half, "vos_2": 0.3 - half}
+
+
+@pytest.mark.parametrize("mc, status", [(1.24, 0), (1.26, 1), (0.76, 0), (0.74, 1)])
+def test_offset_verdict_just_inside_and_past_the_tolerance(mc, status):
+    lines = []
+    assert offset.verdict(1e-3, offsets(mc), 2, "here", lines.append) == status
+    print("\n".join(lines))
+    assert ("FAIL" in lines[-1]) is bool(status)
+
+
+def test_offset_verdict_with_a_missing_sample_fails():
+    with pytest.raises(SizingError, match="here: sample 3 printed no offset"):
+        offset.verdict(1e-3, offsets(1.0), 3, "here", print)
+    with pytest.raises(SizingError, match="fewer than two"):
+        offset.verdict(1e-3, {"vos_1": 0.3}, 1, "here", print)
+
+
 # Prediction verdicts
 
 def items(errors):
@@ -290,7 +315,15 @@ def test_bad_lists_of_misses_fail(tmp_path, line, words):
 
 
 def test_the_committed_list_of_misses_reads():
-    predict.read_misses(ROOT / "tests" / "cases" / "prediction_misses.txt")
+    path = ROOT / "tests" / "cases" / "prediction_misses.txt"
+    misses = predict.read_misses(path)
+    entries = [line.split() for line in path.read_text().splitlines() if line.strip() and not line.startswith("#")]
+    print(f"{len(entries)} known misses: {sorted(misses)}")
+    assert len(misses) == len(entries)
+    assert all(len(words) >= 4 for words in entries)
+    assert all(reason.strip() for reason in misses.values())
+    assert not [words[1] for words in entries if words[1] in predict.NEVER_LISTED]
+    assert not [key for _, key in misses if key.split()[0] in predict.NEVER_LISTED]
 
 
 def test_a_missing_list_fails(tmp_path):
@@ -332,32 +365,65 @@ def test_slewing_with_a_missing_figure_or_no_current_fails():
         slewing.verdict(printed(0.0, 1.0, 1.0), "M6", "here")
 
 
-# ngspice runner
+def fake_slewing(monkeypatch, corner=None, key=None, value=None):
+    """Stand in for ngspice: every cascode keeps 40 % of its current while slewing, except key at corner."""
+    runs = []
 
-def fake_ngspice(tmp_path, monkeypatch, body):
-    folder = tmp_path / "bin"
-    folder.mkdir()
-    script = folder / "ngspice"
-    script.write_text("#!/bin/sh\n" + body + "\n")
-    script.chmod(script.stat().st_mode | stat.S_IEXEC)
-    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    def run(deck, folder, name):
+        runs.append(Path(folder).name)
+        found = {}
+        for label in ("m6", "m7"):
+            found.update({f"{label}_quiescent": 75e-6, f"{label}_rising": 30e-6, f"{label}_falling": 120e-6,
+                          f"{label}_edges": 1e-7})
+        if Path(folder).name == corner:
+            if value is None:
+                del found[key]
+            else:
+                found[key] = value
+        return found
+
+    monkeypatch.setattr(spice, "run", run)
+    return runs
 
 
-@pytest.mark.parametrize("body, words", [
-    ("exit 1", "exited with status 1"),
-    ("echo 'Error: unknown subckt'", "ngspice said 'Error: unknown subckt'"),
-    ("echo 'doAnalyses: TRAN:  Timestep too small'", "Timestep too small"),
-])
-def test_spice_run_fails_on_a_failed_simulation(tmp_path, monkeypatch, body, words):
-    fake_ngspice(tmp_path, monkeypatch, body)
-    with pytest.raises(spice.SpiceError, match=words):
-        spice.run("* deck\n.end\n", tmp_path / "run")
+@pytest.mark.parametrize("corner, key", [("tt_27c", "m6_rising"), ("ss_125c", "m7_falling"), ("ff_m40c", "m7_rising")])
+@pytest.mark.parametrize("least, status", [(15.1e-6, 0), (14.9e-6, 1)], ids=["inside", "past"])
+def test_slewing_check_fails_just_past_its_floor(tmp_path, monkeypatch, corner, key, least, status):
+    runs = fake_slewing(monkeypatch, corner, key, least)
+    lines = []
+    assert slewing.run(DESIGN, tmp_path, report=lines.append) == status
+    print("\n".join(lines))
+    assert runs == ["tt_27c", "ss_125c", "ff_m40c"]
+    assert ("FAIL" in lines[-1]) is bool(status)
+    assert (f"{key[:2].upper()} at {corner.split('_')[0]}" in lines[-1]) is bool(status)
 
 
-def test_spice_run_reads_figures(tmp_path, monkeypatch):
-    fake_ngspice(tmp_path, monkeypatch, "echo 'vos_1 = -1.5e-3'; echo 'vos_2 = nan'; echo 'note = fine'")
-    assert spice.run("* deck\n.end\n", tmp_path / "run") == {"vos_1": -1.5e-3}
+def test_slewing_check_with_a_missing_figure_fails(tmp_path, monkeypatch):
+    fake_slewing(monkeypatch, "ss_125c", "m7_edges")
+    with pytest.raises(SizingError, match="no m7_edges was printed"):
+        slewing.run(DESIGN, tmp_path, report=print)
 
+
+def test_starved_cascode_carries_i4_less_i3_while_slewing(tmp_path):
+    design = design_file.load(DESIGN)
+    reference = design.ibias_ua * 1e-6
+    i3 = design["M3"].units / design["MB1"].units * reference
+    i4 = design["M4"].units / design["MB3"].units * reference
+    netlist = jinja_ota.write(DESIGN, tmp_path / "ota.spice")
+    found = spice.run(slewing.deck(netlist, slewing.CORNERS[0]), tmp_path / "tt_27c", "step")
+    quiescent, *_, share = slewing.verdict(found, "M6", tmp_path)
+    least = share * quiescent
+    print(f"M6 at tt: quiescent {quiescent * 1e6:.1f} uA against {(i4 - i3 / 2) * 1e6:.1f} uA, least while slewing "
+          f"{least * 1e6:.1f} uA against I4 - I3 = {(i4 - i3) * 1e6:.1f} uA")
+
+    # While the output rises, M1 takes the whole tail and M6 is left with I4 - I3. The hand figure
+    # leaves out how I3 and I4 move with their drain voltages, a few per cent at tt, so 10 % is
+    # allowed. The greatest current over the same window lies about 20 % over, and is rejected.
+    assert least == pytest.approx(i4 - i3, rel=0.10)
+    assert quiescent == pytest.approx(i4 - i3 / 2, rel=0.10)
+
+
+# Predictions against hand figures
 
 def test_square_law_claims_follow_the_rounded_width():
     result = hand_procedure()
@@ -366,3 +432,80 @@ def test_square_law_claims_follow_the_rounded_width():
     assert predicted["M4"]["vdsat"] == pytest.approx(0.25 * math.sqrt(192 / 240))
     assert predicted["M4"]["id"] == pytest.approx(120e-6)
     assert figures["I3"] == pytest.approx(90e-6) and figures["slew"] == pytest.approx(90e-6 / 3.4e-12)
+
+
+def wide_pair_procedure():
+    """The eight steps at half the KN, so that M1 rounds up from 63.4 um to four units of two 10 um fingers."""
+    return folded_cascode.procedure(targets.load(TARGETS), lambda length: KN / 2, lambda length: KP, VT1)
+
+
+def test_gm1_of_the_square_law_follows_the_rounded_width():
+    result = wide_pair_procedure()
+    width = folded_cascode.to_devices(result)["M1"].total_width
+    assert result.devices["M1"].width == pytest.approx(63.38, abs=0.01) and width == pytest.approx(80.0)
+    _, figures = predict.square_law(result, targets.load(TARGETS))
+
+    # gm1 = sqrt(2 KN W/L I1) = sqrt(2 x 50 uA/V^2 x 80 x 45 uA) = 600 uS
+    hand = math.sqrt(2 * (KN / 2) * width / 1.0 * 45e-6)
+    print(f"square-law gm1 at {width:g} um: {figures['gm1'] * 1e6:.2f} uS, by hand {hand * 1e6:.2f} uS")
+    assert hand == pytest.approx(600e-6)
+    assert figures["gm1"] == pytest.approx(hand, rel=1e-6)
+
+
+class SquareLawTable:
+    """A stand-in sweep table of a square-law device, swept 10 um wide like the real ones."""
+
+    width = 10.0
+
+    def __init__(self, k, vt):
+        self.k, self.vt = k, vt
+
+    def at_current(self, l, id_w, vds, vsb=0.0):
+        current = id_w * self.width
+        overdrive = math.sqrt(2 * current * l / (self.k * self.width))
+        values = {"id": current, "gm": 2 * current / overdrive, "vdsat": overdrive}
+        return Point(l, self.vt + overdrive, vds, vsb, self.width, values)
+
+    def diode(self, l, id_w, vsb=0.0):
+        point = self.at_current(l, id_w, 0.0, vsb)
+        return self.at_current(l, id_w, point.vgs, vsb)
+
+
+def test_gm1_from_the_tables_scales_the_swept_width_to_m1():
+    result = wide_pair_procedure()
+    nfet, pfet = SquareLawTable(KN / 2, VT1), SquareLawTable(KP, VT1)
+    correction = SimpleNamespace(table=lambda device, corner: nfet if device == "nfet" else pfet, top=0.5, bottom=0.4)
+    _, figures = predict.from_tables(result, targets.load(TARGETS), correction)
+
+    # The table holds 10 um of M1 at its current density; M1 is 80 um wide
+    width = folded_cascode.to_devices(result)["M1"].total_width
+    swept = nfet.at_current(1.0, 45e-6 / width, 1.0)["gm"]
+    hand = swept * width / 10.0
+    print(f"gm1 from the tables: {figures['gm1'] * 1e6:.2f} uS, by hand {swept * 1e6:.2f} uS x {width:g} um / 10 um "
+          f"= {hand * 1e6:.2f} uS")
+    assert hand == pytest.approx(math.sqrt(2 * (KN / 2) * width / 1.0 * 45e-6))
+    assert figures["gm1"] == pytest.approx(hand, rel=1e-6)
+
+
+def test_simulated_gm1_is_the_sum_over_the_units_of_m1(tmp_path, monkeypatch):
+    def run(deck, folder, name):
+        found = {}
+        for line in deck.splitlines():
+            if line.startswith("let "):
+                key = line.split()[1]
+                instance, quantity = key.rsplit("_", 1)
+                found[key] = {"id": 10e-6, "vdsat": 0.2, "gm": 7e-6}[quantity]
+                # Give each unit of M1 its own gm, 100 uS to 400 uS
+                if instance.startswith("xm1_") and quantity == "gm":
+                    found[key] = 100e-6 * int(instance.split("_")[1])
+        return found
+
+    monkeypatch.setattr(spice, "run", run)
+    simulated = predict.simulate(DESIGN, tmp_path)
+    predicted = {name: {"id": 10e-6, "vdsat": 0.2} for name in folded_cascode.TYPES}
+    found = predict.compare(predicted, {"gm1": 534e-6, "I3": 90e-6, "slew": 26e6}, simulated, 3.4e-12)
+    gm1 = next(item for item in found if item.key == "gm1")
+    print(f"gm1 read {gm1.simulated * 1e6:.1f} uS from {design_file.load(DESIGN)['M1'].units} units")
+    assert design_file.load(DESIGN)["M1"].units == 4
+    assert gm1.simulated == pytest.approx(100e-6 + 200e-6 + 300e-6 + 400e-6, rel=1e-9)
+    assert gm1.predicted == pytest.approx(534e-6)

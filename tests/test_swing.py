@@ -117,6 +117,43 @@ def test_output_that_never_crosses_mid_supply_fails(tmp_path):
         swing.measure(path)
 
 
+# Limits of the input checks
+
+@pytest.mark.parametrize("name", ["near_repeated_vin.txt", "vdd_step_inside.txt", "gap_inside.txt",
+                                  "start_inside.txt", "end_inside.txt"])
+def test_sweep_just_inside_an_input_limit_measures_as_the_knee(name):
+    knee = measured("knee.txt")
+    result = measured(name)
+    assert result.slope == pytest.approx(knee.slope, abs=1e-6)
+    assert result.low == pytest.approx(knee.low, abs=1e-6)
+    assert result.high == pytest.approx(knee.high, abs=1e-6)
+    assert result.notes == ()
+
+
+@pytest.mark.parametrize("name, says", [
+    pytest.param("repeated_vin.txt", "lines 202 and 203: VIN 1.0 V appears twice", id="repeated_vin"),
+    pytest.param("vdd_step_outside.txt", "line 402: VDD 3.3000011 V differs from 3.3 V on line 2",
+                 id="vdd_step"),
+    pytest.param("gap_outside.txt", "lines 201 and 202: VIN jumps from 0.995 V to 1.003 V", id="gap"),
+    pytest.param("missing_row.txt", "lines 201 and 202: VIN jumps from 0.995 V to 1.005 V", id="missing_row"),
+    pytest.param("start_outside.txt", "VIN runs from 0.0011 V to 3.3 V", id="start"),
+    pytest.param("end_outside.txt", "VIN runs from 0.0 V to 3.2989 V", id="end"),
+    pytest.param("glitch_above_mid.txt", "OUT crosses VDD/2 = 1.65 V 3 times", id="crossings"),
+])
+def test_sweep_just_past_an_input_limit_fails(name, says):
+    with pytest.raises(swing.SweepError) as error:
+        swing.measure(CASES / name)
+    print(error.value)
+    assert f"{name}, {says}" in str(error.value) or f"{name}: {says}" in str(error.value)
+
+
+def test_glitch_that_stays_below_mid_supply_ends_the_range():
+    result = measured("glitch_below_mid.txt")
+    assert result.slope == pytest.approx(-1.0, abs=1e-6)
+    assert result.low == pytest.approx(1.605, abs=1e-6)
+    assert result.high == pytest.approx(measured("knee.txt").high, abs=1e-6)
+
+
 def test_script_exits_non_zero_on_a_missing_sweep(tmp_path):
     printed = run_script(tmp_path)
     assert printed.returncode != 0

@@ -197,14 +197,19 @@ def check(design_path, tables_folder, targets_path, out, samples=SAMPLES, pdk_ro
         printed = {}
         for run in runs:
             printed.update(run.result())
+    return verdict(sigma, printed, samples, out, report)
+
+
+def verdict(budget_sigma, printed, samples, where, report=print):
+    """Judge the sigma of the printed offsets, in mV, against the budget in V: 0 if it agrees, 1 if not."""
     values = []
     for sample in range(1, samples + 1):
         key = f"vos_{sample}"
         if key not in printed:
-            raise SizingError(f"{out}: sample {sample} printed no offset")
+            raise SizingError(f"{where}: sample {sample} printed no offset")
         values.append(printed[key])
     mc = sample_sigma(values) / 1000
-    ratio, agrees = agreement(sigma, mc)
+    ratio, agrees = agreement(budget_sigma, mc)
     report(f"clue check-offset: {samples} mismatch samples of the schematic at tt give sigma {mc * 1000:.3f} mV, "
            f"mean {sum(values) / len(values):+.3f} mV, worst {max(values, key=abs):+.3f} mV")
     if not agrees:

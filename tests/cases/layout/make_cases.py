@@ -25,6 +25,7 @@ LAYERS = {
 }
 LABELLED = ("VDD", "VSS", "SIG")
 IMPLANT = {"pfet": "psdm", "nfet": "nsdm", "n-tap": "nsdm", "p-tap": "psdm"}
+OTHER = {"pfet": "nfet", "nfet": "pfet"}
 
 # Device and routing sizes, um
 PITCH = 1.0
@@ -58,6 +59,7 @@ class Device:
     fingers: int
     gate: str
     stripes: list
+    implant_split: float = None
 
 
 @dataclass
@@ -73,6 +75,9 @@ class Row:
     ring_present: bool = True
     gap: float = 0.0
     bare_side: str = ""
+    reach: dict = field(default_factory=dict)
+    well_beside: float = None
+    ring_implant: bool = True
 
 
 def dummy(type, x, fingers):
@@ -137,8 +142,14 @@ def draw_device(drawing, type, device, bottom):
     top = bottom + WIDTH
     half = device.fingers * PITCH / 2 + DIFF_END
     drawing.box("diff", device.x - half, bottom, device.x + half, top)
-    drawing.box(IMPLANT[type], device.x - half - IMPLANT_GROW, bottom - IMPLANT_GROW,
-                device.x + half + IMPLANT_GROW, top + IMPLANT_GROW)
+    left, right = device.x - half - IMPLANT_GROW, device.x + half + IMPLANT_GROW
+    if device.implant_split is None:
+        drawing.box(IMPLANT[type], left, bottom - IMPLANT_GROW, right, top + IMPLANT_GROW)
+    else:
+        # Give the diffusion right of the split the other type's implant
+        split = device.x + device.implant_split
+        drawing.box(IMPLANT[type], left, bottom - IMPLANT_GROW, split, top + IMPLANT_GROW)
+        drawing.box(IMPLANT[OTHER[type]], split, bottom - IMPLANT_GROW, right, top + IMPLANT_GROW)
     gates = [device.x + (k + 0.5 - device.fingers / 2) * PITCH for k in range(device.fingers)]
     stripes = [device.x + (k - device.fingers / 2) * PITCH for k in range(device.fingers + 1)]
 
@@ -195,8 +206,14 @@ def draw_line(drawing, type, line, y):
 
 
 def draw_ring(drawing, row, x1, y1, x2, y2):
-    """Draw the ring whose centre line runs round the box, with its gap in the top side."""
+    """Draw the ring whose centre line runs round the box, with its gap in the top side.
+
+    row.reach moves li1, met1 or the implant at the ring's outer right edge, by how far each
+    reaches past the tap there (um), and row.well_beside draws an n-well beside that edge that
+    overlaps the tap by so much.
+    """
     half = RING / 2
+    outer = x2 + half
     sides = [(x1 - half, y1 - half, x2 + half, y1 + half, "bottom"),
              (x1 - half, y1 - half, x1 + half, y2 + half, "left"),
              (x2 - half, y1 - half, x2 + half, y2 + half, "right")]
@@ -206,14 +223,19 @@ def draw_ring(drawing, row, x1, y1, x2, y2):
     else:
         sides += [(x1 - half, y2 - half, x2 + half, y2 + half, "top")]
     for left, low, right, high, side in sides:
-        for layer in ("tap", "li1", "met1"):
-            drawing.box(layer, left, low, right, high)
-        drawing.box(IMPLANT[row.ring], left - IMPLANT_GROW, low - IMPLANT_GROW, right + IMPLANT_GROW,
-                    high + IMPLANT_GROW)
+        reach = row.reach if right == outer else {}
+        drawing.box("tap", left, low, right, high)
+        for layer in ("li1", "met1"):
+            drawing.box(layer, left, low, right + reach.get(layer, 0.0), high)
+        if row.ring_implant:
+            drawing.box(IMPLANT[row.ring], left - IMPLANT_GROW, low - IMPLANT_GROW,
+                        right + reach.get("implant", IMPLANT_GROW), high + IMPLANT_GROW)
         if row.ring == "n-tap" and row.type == "nfet":
             drawing.box("nwell", left - WELL_GROW, low - WELL_GROW, right + WELL_GROW, high + WELL_GROW)
         if side != row.bare_side:
             drawing.cuts(left, low, right, high)
+    if row.well_beside is not None:
+        drawing.box("nwell", outer - row.well_beside, y1 - half, outer + 1.0, y2 + half)
 
     # Tie the ring to its rail's trunk at the bottom and top sides
     rail = TAP_RAILS[row.ring]
@@ -238,7 +260,7 @@ def draw(rows):
             draw_ring(drawing, row, -x, y, x, ring_top)
         if row.type == "pfet":
             drawing.box("nwell", -x - RING / 2 - WELL_GROW, y - RING / 2 - WELL_GROW,
-                        x + RING / 2 + WELL_GROW, ring_top + RING / 2 + WELL_GROW)
+                        x + RING / 2 + row.reach.get("nwell", WELL_GROW), ring_top + RING / 2 + WELL_GROW)
         y -= RING / 2 + ROW_GAP
 
     # Run the trunks on met3 from top to bottom, labelled at the top
@@ -319,6 +341,60 @@ def cases():
     for device in rows[1].lines[0].devices[1:3]:
         device.gate = "VSS"
     made["gate_shorted_to_rail"] = (rows, {})
+
+    # Pull the n-well of row 1 back to the outer edge of its n-tap ring, then one grid step past it
+    for name, margin in (("ntap_well_flush", 0.0), ("ntap_outside_well", -0.005)):
+        rows = copy.deepcopy(clean)
+        rows[0].reach["nwell"] = margin
+        made[name] = (rows, {})
+
+    # Put an n-well beside the p-tap ring of row 2, touching it, then overlapping it by one grid step
+    for name, overlap in (("ptap_well_abutting", 0.0), ("ptap_inside_well", 0.005)):
+        rows = copy.deepcopy(clean)
+        rows[1].well_beside = overlap
+        made[name] = (rows, {})
+
+    # Stop li1, met1 or the implant of ring 1 one grid step short of its outer right edge
+    for name, layer in (("li1_short", "li1"), ("met1_short", "met1"), ("ring_implant_short", "implant")):
+        rows = copy.deepcopy(clean)
+        rows[0].reach[layer] = -0.005
+        made[name] = (rows, {})
+
+    rows = copy.deepcopy(clean)
+    rows[0].reach["implant"] = 0.0
+    made["ring_implant_flush"] = (rows, {})
+
+    rows = copy.deepcopy(clean)
+    rows[0].ring_implant = False
+    made["ring_no_implant"] = (rows, {})
+
+    # Tie an end dummy to the other type's rail, in either row
+    rows = copy.deepcopy(clean)
+    rows[0].lines[0].devices[-1] = dummy("nfet", 4.4, 2)
+    made["dummy_pfet_on_vss"] = (rows, {})
+
+    rows = copy.deepcopy(clean)
+    rows[1].lines[0].devices[0] = dummy("pfet", -3.9, 1)
+    made["dummy_nfet_on_vdd"] = (rows, {})
+
+    # Move the units of line 1b apart and put a dummy on x = 0 between them, then one grid step right of it
+    for name, x in (("dummy_on_centre", 0.0), ("dummy_beside_centre", 0.005)):
+        rows = copy.deepcopy(clean)
+        first, second = rows[0].lines[1].devices
+        first.x, second.x = -2.3, 2.3
+        rows[0].lines[1].devices.insert(1, dummy("pfet", x, 1))
+        made[name] = (rows, {})
+
+    # Put a unit of line 1b outside the right side of its ring
+    rows = copy.deepcopy(clean)
+    rows[0].lines[1].devices.append(active("pfet", 14.0, "NA"))
+    made["device_outside_ring"] = (rows, {})
+
+    # Give the right-hand finger of the left dummy of line 1a nsdm, then only the edge of its diffusion
+    for name, split in (("mixed_island", 0.0), ("other_implant_abutting", 1.3)):
+        rows = copy.deepcopy(clean)
+        rows[0].lines[0].devices[0].implant_split = split
+        made[name] = (rows, {})
 
     made["no_labels"] = (clean, {"labels": False})
     return made

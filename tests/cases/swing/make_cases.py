@@ -12,8 +12,10 @@ HEADER = " vin_sweep       v(out)          v(vdd)         \n"
 
 
 def wrdata(rows):
-    """Format (VIN, OUT) rows as ngspice's wrdata writes them with wr_singlescale and wr_vecnames."""
-    return HEADER + "".join(f" {vin:.8e}  {out:.8e}  {VDD:.8e} \n" for vin, out in rows)
+    """Format (VIN, OUT) or (VIN, OUT, VDD) rows as ngspice's wrdata writes them with wr_singlescale and
+    wr_vecnames."""
+    rows = [row if len(row) == 3 else (*row, VDD) for row in rows]
+    return HEADER + "".join(f" {vin:.8e}  {out:.8e}  {vdd:.8e} \n" for vin, out, vdd in rows)
 
 
 def sweep(transfer):
@@ -50,6 +52,17 @@ def straight(vin):
     return VDD / 2 - 0.998 * (vin - VDD / 2)
 
 
+def knee_with(vin, *rows):
+    """The knee sweep with its row at VIN replaced by the given rows, none, one or more."""
+    index = round(vin / STEP)
+    knee_rows = sweep(knee)
+    return wrdata(knee_rows[:index] + list(rows) + knee_rows[index + 1:])
+
+
+def on_knee(vin):
+    return vin, knee(vin)
+
+
 def main(folder):
     folder = Path(folder)
     knee_rows = sweep(knee)
@@ -67,6 +80,24 @@ def main(folder):
         "garbled.txt": knee_text.replace(" 1.00000000e+00  2.30000000e+00", " 1.00000000e+00  2.3000x000e+00"),
         "missing_column.txt": knee_text.replace(" 2.00000000e+00  1.30000000e+00  3.30000000e+00 ",
                                                 " 2.00000000e+00  1.30000000e+00 "),
+        # The row at VIN 1 V twice, then beside one 10 nV on, the least step that the format holds
+        "repeated_vin.txt": knee_with(1.0, on_knee(1.0), on_knee(1.0)),
+        "near_repeated_vin.txt": knee_with(1.0, on_knee(1.0), on_knee(1.00000001)),
+        # VDD off by 0.9 and 1.1 uV on the row at VIN 2 V, either side of the 1 uV limit
+        "vdd_step_inside.txt": knee_with(2.0, (*on_knee(2.0), VDD + 0.9e-6)),
+        "vdd_step_outside.txt": knee_with(2.0, (*on_knee(2.0), VDD + 1.1e-6)),
+        # The row at VIN 1 V moved to give a step of 1.4 and 1.6 typical steps, then dropped
+        "gap_inside.txt": knee_with(1.0, on_knee(1.002)),
+        "gap_outside.txt": knee_with(1.0, on_knee(1.003)),
+        "missing_row.txt": knee_with(1.0),
+        # VIN starting 0.9 and 1.1 mV above 0 V and ending as far below VDD
+        "start_inside.txt": knee_with(0.0, on_knee(0.0009)),
+        "start_outside.txt": knee_with(0.0, on_knee(0.0011)),
+        "end_inside.txt": knee_with(VDD, on_knee(VDD - 0.0009)),
+        "end_outside.txt": knee_with(VDD, on_knee(VDD - 0.0011)),
+        # OUT at VIN 1.7 V lifted to 0.1 mV below VDD/2, then 0.1 mV above, which crosses it twice more
+        "glitch_below_mid.txt": knee_with(1.7, (1.7, VDD / 2 - 1e-4)),
+        "glitch_above_mid.txt": knee_with(1.7, (1.7, VDD / 2 + 1e-4)),
     }
     for name, text in cases.items():
         (folder / name).write_text(text)

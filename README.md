@@ -50,7 +50,7 @@ You can run each `clue` command as `.venv/bin/clue` once `make venv` has made th
 
 ## The OTA
 
-The OTA is an NMOS-input, single-ended folded cascode with a wide-swing bottom mirror and its own bias network, fed by a 10 uA reference current. You will find the circuit, its sizing, the layout and the signed-off figures in [Folded-cascode OTA](doc/ota.md), and the faults found in its plan and how each is covered in [Design review of the OTA plan](doc/design_review.rst).
+The OTA is an NMOS-input, single-ended folded cascode with a wide-swing bottom mirror and its own bias network, fed by a 10 uA reference current. You will find the circuit, its sizing, the layout and the signed-off figures in [Folded-cascode OTA](doc/ota.md), and the faults found in its plan and how each is covered in [Design review of the OTA plan](doc/design_review.rst). [Own checks and their faults](doc/checks.md) lists the faults that every sign-off plants in the design and in clue's own checks.
 
 | Port | Direction | Description |
 |---|---|---|

@@ -149,7 +149,7 @@ The sign-off also plants tests/faults/tail_halved.patch, which halves the width 
 
 benches/cmrr.sp and benches/psrr.sp close the follower at DC only, through a 1 GH inductor from OUT to INN and a 1 F capacitor from INN to a common-mode source. The two resonate at 5 uHz, so the operating point is that of the follower at VDD/2 while the loop is open at 100 Hz. A resistor in place of the inductor would carry the common-mode drive into OUT and hide part of the OTA's own common-mode gain. Each rejection is the differential gain at 100 Hz over the gain from the disturbance to OUT at 100 Hz. The VSS ripple drives the OTA's own VSS pin alone, and every other part of the bench stays on ground. tests/test_rejection.py runs both decks on a linear stand-in of known transconductances and holds the three figures to a hand calculation within 0.01 dB.
 
-benches/noise.sp runs ngspice's noise analysis on the follower and prints the input-referred density at 1 MHz. It runs without `.options klu`, because ngspice refuses a noise analysis under KLU. tests/test_noise.py compares the figure at tt on the schematic with the thermal noise of M1, M2, M4, M5, M10 and M11 referred to the input through their gm, taken from the schematic operating point: vn^2 = 2 x 4kT gamma / gm1 x (1 + gm4/gm1 + gm10/gm1). With gamma = 1 the hand figure is 12.63 nV/rtHz against 15.26 nV/rtHz simulated, a ratio of 1.21, and the test allows a factor of 1.5 either way, so a factor of 2 fails. The value of gamma was chosen after looking at the kit's thermal-noise model and the per-device noise of that same run, which gives an effective gamma of about 1.3 for M1 and M2 and about 0.6 for M4 and M5, so the comparison is not independent of the simulation in gamma. The hand figure leaves out flicker noise, which is about 31 % of the simulated noise power at 1 MHz. Run: `pytest tests/test_noise.py` on 2026-12-25.
+benches/noise.sp runs ngspice's noise analysis on the follower and prints the input-referred density at 1 MHz. It runs without `.options klu`, because ngspice refuses a noise analysis under KLU. tests/test_noise.py compares the figure at tt on the schematic with the thermal noise of M1, M2, M4, M5, M10 and M11 referred to the input through their gm, taken from the schematic operating point: vn^2 = 2 x 4kT gamma / gm1 x (1 + gm4/gm1 + gm10/gm1). With gamma = 1 the hand figure is 12.63 nV/rtHz against 15.26 nV/rtHz simulated, a ratio of 1.21 in density and 1.46 in power. The test compares power, which must lie from 1 to 2 times the hand figure, because the hand figure leaves out flicker noise and so sits below the simulation. Half or twice the simulated power falls outside. The value of gamma was chosen after looking at the kit's thermal-noise model and the per-device noise of that same run, which gives an effective gamma of about 1.3 for M1 and M2 and about 0.6 for M4 and M5, so the comparison is not independent of the simulation in gamma. The hand figure leaves out flicker noise, which is about 31 % of the simulated noise power at 1 MHz. Run: `pytest tests/test_noise.py` on 2026-12-25.
 
 ## Output swing
 
