@@ -10,7 +10,7 @@ PYTHON := $(VENV)/bin/python
 CLUE := $(PYTHON) -m clue.cli
 
 .PHONY: all venv venv-hdl21 netlist layout tables devices-doc check-devices-doc size check-sizing check-prediction \
-	prediction-doc check-slewing check-offset check-layout signoff crosscheck mc500 test unit clean
+	prediction-doc sizing-study check-slewing check-offset check-layout signoff crosscheck mc500 test unit clean
 
 all: signoff
 
@@ -85,6 +85,11 @@ check-prediction: $(TABLES)/done
 
 prediction-doc: $(TABLES)/done
 	$(CLUE) check-prediction --out build/prediction --doc doc/prediction.md
+
+# The sizing over a grid of targets, simulated at three corners; not part of make test
+sizing-study: $(TABLES)/done
+	@echo "== sizing-study at $$(date +%T)"
+	$(CLUE) sizing-study --cases tests/cases/targets --tables $(TABLES) --out build/sizing-study --doc doc/sizing-study.md
 
 check-slewing: $(VENV)/installed
 	@echo "== check-slewing at $$(date +%T)"

@@ -191,7 +191,7 @@ def sweep_vectors(devices):
     return names
 
 
-def build_deck(header, netlist, ports, devices, vdd):
+def build_deck(header, netlist, ports, devices, vdd, ibias=BIAS_CURRENT, load=LOAD_CAP):
     """Return the deck text for the active devices."""
     points = sweep_points(vdd)
     lines = [
@@ -201,9 +201,9 @@ def build_deck(header, netlist, ports, devices, vdd):
         "",
         f"vdd vdd 0 {number(vdd)}",
         f"vinp inp 0 {number(vdd / 2)}",
-        f"ib vdd ibias {BIAS_CURRENT}",
+        f"ib vdd ibias {ibias}",
         dut_line(ports),
-        f"cload out 0 {LOAD_CAP}",
+        f"cload out 0 {load}",
         "",
         ".options klu",
         ".save v(inp) i(vdd)",
@@ -333,7 +333,7 @@ def arguments(argv):
                        help="number of dummies, for a netlist without a layout")
     parser.add_argument("--schematic", default=SCHEMATIC_DEFAULT, metavar="PATH",
                         help="the cell's schematic netlist, which holds no dummies")
-    return parser.parse_args(argv)
+    return with_load_and_reference(parser).parse_args(argv)
 
 
 def is_schematic(devices, path):
@@ -376,7 +376,7 @@ def bench(options):
           f"{os.environ.get('SIGNOFF_CORNER', 'unnamed')}", file=sys.stderr)
 
     # Simulate the sweep
-    deck = build_deck(header, netlist, ports, active, vdd)
+    deck = build_deck(header, netlist, ports, active, vdd, options.ibias, options.load)
     run_ngspice(directory, deck)
 
     # Read the operating point and the sweep
@@ -390,6 +390,25 @@ def bench(options):
     print(f"supply_ua = {-point['i(vdd)'][0] * 1e6:.4f}")
     print(f"sat_margin_mv = {least.margin_mv:.3f}")
     print(f"least margin: {least.device.name} ({least.device.model}) at INP {least.inp:.2f} V")
+
+
+# The load and reference options sit below the bench, so that the faults planted above keep their line numbers
+SPICE_VALUE = re.compile(r"(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?(?:f|p|n|u|m|k|meg|g)?", re.IGNORECASE)
+
+
+def spice_value(text):
+    if not SPICE_VALUE.fullmatch(text):
+        raise argparse.ArgumentTypeError(f"{text!r} is not a SPICE value such as 3p or 10u")
+    return text
+
+
+def with_load_and_reference(parser):
+    """The options that set the bench's load and reference current, which the sizing study changes."""
+    parser.add_argument("--load", type=spice_value, default=LOAD_CAP, metavar="VALUE",
+                        help=f"capacitance on OUT (default {LOAD_CAP})")
+    parser.add_argument("--ibias", type=spice_value, default=BIAS_CURRENT, metavar="VALUE",
+                        help=f"reference current into IBIAS (default {BIAS_CURRENT})")
+    return parser
 
 
 def main(argv=None):

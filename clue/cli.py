@@ -92,6 +92,12 @@ def check_prediction(args):
     return study.run(args.targets, args.tables, args.out, args.misses, args.doc)
 
 
+def sizing_study(args):
+    from clue.sizing import sizing_study as study
+
+    return study.run(args.cases, args.tables, args.out, args.doc, args.jobs)
+
+
 def check_slewing(args):
     from clue.sizing import slewing
 
@@ -181,6 +187,15 @@ def build_parser():
                          help="list of known misses, each with its reason")
     command.add_argument("--doc", default="build/prediction/prediction.md", help="Markdown study to write")
     command.set_defaults(run=check_prediction)
+
+    command = commands.add_parser("sizing-study", help="size and simulate a grid of targets at three corners")
+    command.add_argument("--cases", default="tests/cases/targets", help="folder of the target files")
+    command.add_argument("--tables", default="build/tables", help="folder of the sweep tables")
+    command.add_argument("--out", default="build/sizing-study", help="folder for the designs and runs")
+    command.add_argument("--doc", default="doc/sizing-study.md", help="Markdown study to write")
+    command.add_argument("--jobs", type=int,
+                         help="ngspice runs at once (default: one per core that this process may run on)")
+    command.set_defaults(run=sizing_study)
 
     command = commands.add_parser("check-slewing", help="I6 and I7 while the follower slews, at three corners")
     command.add_argument("--design", default="design/ota.toml", help="design file to check")

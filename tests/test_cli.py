@@ -7,7 +7,7 @@ from pathlib import Path
 
 import pytest
 
-from clue import cli
+from clue import cli, design
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -29,10 +29,16 @@ def test_the_committed_design_lays_out(tmp_path):
     assert status == 0 and error == ""
 
 
+MIRROR = design.load(ROOT / "design" / "ota.toml")["M10"].units
+FOLD = design.load(ROOT / "design" / "ota.toml")["M4"].units
+
+
 @pytest.mark.parametrize("device, key, value, words", [
-    ("M10", "units", "13", "M10 has 13 units and M11 14; interleaving them ABBA needs equal, even numbers"),
-    ("M11", "units", "13", "M10 has 14 units and M11 13; interleaving them ABBA needs equal, even numbers"),
-    ("M4", "units", "11", "M4 has 11 units and M5 12"),
+    ("M10", "units", str(MIRROR + 1),
+     f"M10 has {MIRROR + 1} units and M11 {MIRROR}; interleaving them ABBA needs equal, even numbers"),
+    ("M11", "units", str(MIRROR + 1),
+     f"M10 has {MIRROR} units and M11 {MIRROR + 1}; interleaving them ABBA needs equal, even numbers"),
+    ("M4", "units", str(FOLD - 1), f"M4 has {FOLD - 1} units and M5 {FOLD}"),
     ("MB5", "w", "1.2", "line 1b: no free track for net VPB2 of MB5 over"),
     ("MB6", "w", "1.2", "no free track for net VNB2 of MB6 over"),
     ("M1", "units", "6", "M1 has 6 units; the common-centroid quad needs a multiple of four"),

@@ -25,19 +25,20 @@ def test_committed_design_loads_every_device():
     assert sizes.ibias_ua == 10
 
 
-def test_tail_is_nine_units_of_its_own_field_at_the_reference_size():
+def test_tail_is_eight_units_of_its_own_field_at_the_reference_size():
     sizes = design.load(DESIGN)
     tail, reference = sizes["M3"], sizes["MB1"]
-    assert tail.units == 9 and reference.units == 1
+    # I3 = 80 uA of the 10 uA reference
+    assert tail.units == 8 and reference.units == 1
     assert (tail.w, tail.l, tail.fingers) == (reference.w, reference.l, reference.fingers)
     raw = tomllib.loads(DESIGN.read_text())
     assert "w" in raw["device"]["M3"], "the tail must carry its own width"
 
 
-def test_folding_sources_are_twelve_units_of_mb3():
+def test_folding_sources_are_ten_units_of_mb3():
     sizes = design.load(DESIGN)
     for name in ("M4", "M5"):
-        assert sizes[name].units == 12
+        assert sizes[name].units == 10
         assert (sizes[name].w, sizes[name].l) == (sizes["MB3"].w, sizes["MB3"].l)
 
 

@@ -42,6 +42,7 @@ def test_tail_halved_fault_halves_the_tail_current_alone(tmp_path):
     tail, reference = simulated["M3"]["id"], simulated["MB1"]["id"]
     print(f"patched tail {tail * 1e6:.1f} uA, reference {reference * 1e6:.2f} uA, "
           f"MB2 {simulated['MB2']['id'] * 1e6:.2f} uA, M4 {simulated['M4']['id'] * 1e6:.1f} uA")
-    assert tail == pytest.approx(45e-6, rel=0.10)
+    # The design's I3 is 80 uA and I4 100 uA
+    assert tail == pytest.approx(40e-6, rel=0.10)
     assert reference == pytest.approx(10e-6, rel=0.01)
-    assert simulated["M4"]["id"] == pytest.approx(120e-6, rel=0.05)
+    assert simulated["M4"]["id"] == pytest.approx(100e-6, rel=0.05)

@@ -5,7 +5,7 @@ from pathlib import Path
 
 import pytest
 
-from clue import cli
+from clue import cli, design
 from clue.netlist import compare
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,13 +26,13 @@ def netlists(tmp_path_factory):
 def test_hdl21_and_jinja_netlists_agree_device_by_device(netlists):
     count, problems = compare.compare(*netlists)
     print(f"{count} MOS devices compared, {len(problems)} differences")
-    assert count == 105 and problems == []
+    assert count == sum(device.units for device in design.load(DESIGN).devices.values()) and problems == []
 
 
 def test_hdl21_netlist_repeats_units_and_never_multiplies(netlists):
     text = netlists[1].read_text().lower()
     assert not re.search(r"\bm\s*=|\bmult\s*=", text)
-    assert text.count("xm3_") == 9
+    assert text.count("xm3_") == design.load(DESIGN)["M3"].units
 
 
 def edited(netlist, tmp_path, old, new):
@@ -51,8 +51,8 @@ def edited(netlist, tmp_path, old, new):
      "xmb5_1: model"),
     ("XM4_1 FOLDA VPB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=2", "XM4_1 FOLDA VPB1 VDD VDD sky130_fd_pr__pfet_g5v0d10v5 w=20 l=2 nf=1",
      "xm4_1: nf 2.0 against 1.0"),
-    ("XM3_9 ", "XM3_10 ", "xm3_9: only in"),
-    ("XMB1_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.75", "XMB1_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 m=2 w=4.75",
+    ("XM3_8 ", "XM3_10 ", "xm3_8: only in"),
+    ("XMB1_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=4.45", "XMB1_1 IBIAS IBIAS VSS VSS sky130_fd_pr__nfet_g5v0d10v5 m=2 w=4.45",
      "xmb1_1: m None against 2.0"),
     ("l=0.5 ", "l=0.5u ", ": l 0.5 against 5e-07"),
 ])

@@ -388,11 +388,15 @@ def test_block_passes_with_its_planned_rings_and_dummies():
     assert [ring.kind for ring in result.rings] == ["n-tap", "n-tap", "p-tap", "p-tap", "p-tap"]
     assert [ring.holes for ring in result.rings] == [2, 1, 1, 1, 1]
     assert all(ring.closed for ring in result.rings)
+    # Each end dummy has the fingers of the device beside it
+    sizes = design.load(DESIGN)
+    fingers = {"1a": sizes["M4"].fingers, "4a": sizes["M1"].fingers, "4b": sizes["M1"].fingers,
+               "5a": sizes["M10"].fingers}
     assert ends(result) == [
-        (1, "1a", "left", "pfet", 2), (1, "1a", "right", "pfet", 2),
-        (4, "4a", "left", "nfet", 2), (4, "4a", "right", "nfet", 2),
-        (4, "4b", "left", "nfet", 2), (4, "4b", "right", "nfet", 2),
-        (5, "5a", "left", "nfet", 1), (5, "5a", "right", "nfet", 1),
+        (1, "1a", "left", "pfet", fingers["1a"]), (1, "1a", "right", "pfet", fingers["1a"]),
+        (4, "4a", "left", "nfet", fingers["4a"]), (4, "4a", "right", "nfet", fingers["4a"]),
+        (4, "4b", "left", "nfet", fingers["4b"]), (4, "4b", "right", "nfet", fingers["4b"]),
+        (5, "5a", "left", "nfet", fingers["5a"]), (5, "5a", "right", "nfet", fingers["5a"]),
     ]
 
 
@@ -413,16 +417,22 @@ def block_with_tap_removed(tmp_path, box):
 
 
 def test_block_with_a_ring_deleted_fails_for_its_row(tmp_path):
-    result, _ = run(block_with_tap_removed(tmp_path, (-80, -64, 80, -48)), DESIGN)
+    # Cut away all tap within row 3's ring, whose centre line the declaration gives
+    _, declaration = ota.build(design.load(DESIGN))
+    left, top, right, bottom = next(ring for ring in declaration["rings"] if ring["row"] == 3)["centre_line"]
+    result, _ = run(block_with_tap_removed(tmp_path, (left - 1, bottom - 0.3, right + 1, top + 0.3)), DESIGN)
     assert [ring.kind for ring in result.rings] == ["n-tap", "n-tap", "p-tap", "p-tap"]
     assert len(result.problems) == 1
     assert re.match(r"row 3: no ring round the devices at .*, plan has a p-tap ring$", result.problems[0])
 
 
 def test_block_with_a_gap_in_a_ring_fails_at_the_gap(tmp_path):
-    result, _ = run(block_with_tap_removed(tmp_path, (30, -120, 31, -119)), DESIGN)
-    assert result.problems == ["row 5: the p-tap ring is broken, gap at (30.500, -119.295) "
-                               "(x 30.000 to 31.000, y -119.545 to -119.045)"]
+    # Cut 1 um out of the bottom side of row 5's ring, whose centre line the declaration gives
+    _, declaration = ota.build(design.load(DESIGN))
+    bottom = next(ring for ring in declaration["rings"] if ring["row"] == 5)["centre_line"][3]
+    result, _ = run(block_with_tap_removed(tmp_path, (30, bottom - 1, 31, bottom + 1)), DESIGN)
+    assert result.problems == [f"row 5: the p-tap ring is broken, gap at (30.500, {bottom:.3f}) "
+                               f"(x 30.000 to 31.000, y {bottom - 0.25:.3f} to {bottom + 0.25:.3f})"]
 
 
 def test_block_with_an_m11_unit_moved_fails_on_its_mirror_image(tmp_path):
@@ -461,5 +471,6 @@ def test_block_with_the_mirror_gate_on_vss_names_the_short(tmp_path):
     layout.write(str(path))
     result, _ = run(path, DESIGN)
     assert len(result.problems) == 1, result.problems
-    assert re.match(r"row 5 line 5a: 28 devices from .* have their gates on VSS and S/D on \$\d+,\$\d+, "
+    units = 2 * design.load(DESIGN)["M10"].units
+    assert re.match(rf"row 5 line 5a: {units} devices from .* have their gates on VSS and S/D on \$\d+,\$\d+, "
                     r"so their gate net is shorted to VSS$", result.problems[0])

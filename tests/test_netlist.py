@@ -52,12 +52,12 @@ def test_widths_lengths_and_models_follow_the_design(text):
             assert int(params["nf"]) == device.fingers
 
 
-def test_tail_current_is_nine_reference_units(text):
+def test_tail_current_is_eight_reference_units(text):
     found = instances(text)
     assert {tuple(nets) for nets, _, _ in found["M3"]} == {("TAIL", "IBIAS", "VSS", "VSS")}
     assert found["MB1"][0][0] == ["IBIAS", "IBIAS", "VSS", "VSS"]
     total = sum(float(params["w"]) for _, _, params in found["M3"])
-    assert total == pytest.approx(9 * float(found["MB1"][0][2]["w"]))
+    assert total == pytest.approx(8 * float(found["MB1"][0][2]["w"]))
 
 
 def test_wide_swing_reference_sits_under_mb8(text):

@@ -3,6 +3,7 @@
 import math
 import os
 from pathlib import Path
+from dataclasses import replace
 from types import SimpleNamespace
 
 import pytest
@@ -33,19 +34,31 @@ def changed_targets(tmp_path, old, new):
 
 def test_targets_load():
     loaded = targets.load(TARGETS)
-    assert loaded.slew == pytest.approx(26e6) and loaded.load == pytest.approx(3.4e-12)
+    # The rows with their 15 % margins, into the 3 pF load and the node's own 0.4 pF
+    assert loaded.slew == pytest.approx(23e6) and loaded.gb == pytest.approx(23e6)
+    assert loaded.load == pytest.approx(3.4e-12) and loaded.bench_load == pytest.approx(3e-12)
+    assert loaded.slew_row == pytest.approx(20e6) and loaded.supply_budget == pytest.approx(350e-6)
+    assert loaded.ibias_choices == (pytest.approx(10e-6),) and loaded.ibias == 0.0
     assert loaded.length("M5") == loaded.length("M4") and loaded.length("MB8") == loaded.length("M6")
 
 
 @pytest.mark.parametrize("old, new, words", [
-    ("fold_ratio = 1.33", "fold_ratio = 1.51", "fold_ratio must lie in 1.2 to 1.5"),
-    ("fold_ratio = 1.33", "fold_ratio = 1.19", "fold_ratio must lie in 1.2 to 1.5"),
+    ("fold_ratio = 1.2", "fold_ratio = 1.51", "fold_ratio must lie in 1.2 to 1.5"),
+    ("fold_ratio = 1.2", "fold_ratio = 1.19", "fold_ratio must lie in 1.2 to 1.5"),
     ("M1 = 1.0", "M1 = 1.5", "length.M1 must be one of the swept lengths"),
     ("M1 = 4\n", "M1 = 6\n", "units.M1 must be a multiple of four"),
-    ("slew_v_us = 26.0", "slew_v_us = 0.0", "slew_v_us must be positive"),
+    ("slew_v_us = 20.0", "slew_v_us = 0.0", "slew_v_us must be positive"),
     ("vin_min = 1.30", "vin_min = 2.5", "the input range"),
-    ("gb_mhz = 25.0", "gb_mhz = \"fast\"", "gb_mhz must be a number"),
-    ("gb_mhz = 25.0", "gb_mhz = 25.0\nspeed = 1", "unknown key specification.speed"),
+    ("gb_mhz = 20.0", "gb_mhz = \"fast\"", "gb_mhz must be a number"),
+    ("gb_mhz = 20.0", "gb_mhz = 20.0\nspeed = 1", "unknown key specification.speed"),
+    ("supply_ua = 350.0\n", "", "specification.supply_ua is missing"),
+    ("supply_ua = 350.0", "supply_ua = -1.0", "supply_ua must be positive"),
+    ("gb_margin_pct = 15.0", "gb_margin_pct = -1.0", "gb_margin_pct must be zero or more"),
+    ("ibias_ua = [10.0]", "ibias_ua = 10.0", "ibias_ua must be a list"),
+    ("ibias_ua = [10.0]", "ibias_ua = []", "ibias_ua must be a list"),
+    ("ibias_ua = [10.0]", "ibias_ua = [10.0, 10.0]", "each once"),
+    ("ibias_ua = [10.0]", "ibias_ua = [10.0, -5.0]", "positive currents"),
+    ("ibias_ua = [10.0]", "ibias_ua = [10.0, \"5u\"]", "ibias_ua must be a number"),
     ("[length]", "[length", "targets.toml"),
     ('ring = "p-tap"', 'ring = "n-well"', "ring must be one of"),
     ("[[layout.row]]", "[[layout.rows]]", "unknown key layout.rows"),
@@ -56,7 +69,7 @@ def test_bad_targets_fail(tmp_path, old, new, words):
 
 
 def test_fold_ratio_on_its_limits_loads(tmp_path):
-    assert targets.load(changed_targets(tmp_path, "fold_ratio = 1.33", "fold_ratio = 1.5")).fold_ratio == 1.5
+    assert targets.load(changed_targets(tmp_path, "fold_ratio = 1.2", "fold_ratio = 1.5")).fold_ratio == 1.5
 
 
 def test_missing_targets_fail(tmp_path):
@@ -69,8 +82,13 @@ def test_missing_targets_fail(tmp_path):
 KN, KP, VT1 = 100e-6, 40e-6, 0.8
 
 
+def hand_targets(path=TARGETS):
+    """The targets with the slew, load, bandwidth and currents of the hand calculation below."""
+    return replace(targets.load(path), slew=26e6, load=3.4e-12, gb=25e6, ibias=10e-6, tail_units=9, fold_units=12)
+
+
 def hand_procedure(path=TARGETS):
-    return folded_cascode.procedure(targets.load(path), lambda length: KN, lambda length: KP, VT1)
+    return folded_cascode.procedure(hand_targets(path), lambda length: KN, lambda length: KP, VT1)
 
 
 def test_procedure_against_a_hand_calculation():
@@ -81,9 +99,9 @@ def test_procedure_against_a_hand_calculation():
     # S5 = S7 = 2 x 120 uA / (40 uA/V^2 x 0.25^2) = 96, at L = 2 um and 0.5 um; M6 is an even
     # number of whole 10 um fingers
     assert widths["M4"] == pytest.approx(96 * 2.0) and widths["M6"] == pytest.approx(60.0)
-    # S9 = S11 = 2 x 120 uA / (100 uA/V^2 x 0.2^2) = 60, at L = 1 um and 2 um, also whole fingers
-    assert widths["M8"] == pytest.approx(60.0) and widths["M10"] == pytest.approx(120.0)
-    assert result.devices["M10"].units == 12 and result.devices["M6"].units == 6
+    # S9 = S11 = 2 x 120 uA / (100 uA/V^2 x 0.2^2) = 60, both at L = 1 um, also whole fingers
+    assert widths["M8"] == pytest.approx(60.0) and widths["M10"] == pytest.approx(60.0)
+    assert result.devices["M10"].units == 6 and result.devices["M6"].units == 6
     # gm1 = 2 pi 25 MHz 3.4 pF = 534.07 uS; S1 = gm1^2 / (KN I3) = 31.69
     gm1 = 2 * math.pi * 25e6 * 3.4e-12
     assert result.figures["gm1"] == pytest.approx(gm1)
@@ -116,9 +134,9 @@ def test_no_headroom_fails(tmp_path):
         hand_procedure(changed_targets(tmp_path, "vout_max = 2.4", "vout_max = 2.91"))
 
 
-def test_an_odd_folding_current_fails(tmp_path):
-    with pytest.raises(SizingError, match="must be even"):
-        hand_procedure(changed_targets(tmp_path, "fold_ratio = 1.33", "fold_ratio = 1.45"))
+def test_the_steps_need_chosen_currents():
+    with pytest.raises(SizingError, match="not chosen yet"):
+        folded_cascode.procedure(targets.load(TARGETS), lambda length: KN, lambda length: KP, VT1)
 
 
 # Rounding
@@ -427,7 +445,7 @@ def test_starved_cascode_carries_i4_less_i3_while_slewing(tmp_path):
 
 def test_square_law_claims_follow_the_rounded_width():
     result = hand_procedure()
-    predicted, figures = predict.square_law(result, targets.load(TARGETS))
+    predicted, figures = predict.square_law(result, hand_targets())
     # M4: 192 um rounds up to 12 units of two 10 um fingers, 240 um
     assert predicted["M4"]["vdsat"] == pytest.approx(0.25 * math.sqrt(192 / 240))
     assert predicted["M4"]["id"] == pytest.approx(120e-6)
@@ -436,14 +454,14 @@ def test_square_law_claims_follow_the_rounded_width():
 
 def wide_pair_procedure():
     """The eight steps at half the KN, so that M1 rounds up from 63.4 um to four units of two 10 um fingers."""
-    return folded_cascode.procedure(targets.load(TARGETS), lambda length: KN / 2, lambda length: KP, VT1)
+    return folded_cascode.procedure(hand_targets(), lambda length: KN / 2, lambda length: KP, VT1)
 
 
 def test_gm1_of_the_square_law_follows_the_rounded_width():
     result = wide_pair_procedure()
     width = folded_cascode.to_devices(result)["M1"].total_width
     assert result.devices["M1"].width == pytest.approx(63.38, abs=0.01) and width == pytest.approx(80.0)
-    _, figures = predict.square_law(result, targets.load(TARGETS))
+    _, figures = predict.square_law(result, hand_targets())
 
     # gm1 = sqrt(2 KN W/L I1) = sqrt(2 x 50 uA/V^2 x 80 x 45 uA) = 600 uS
     hand = math.sqrt(2 * (KN / 2) * width / 1.0 * 45e-6)
@@ -475,7 +493,7 @@ def test_gm1_from_the_tables_scales_the_swept_width_to_m1():
     result = wide_pair_procedure()
     nfet, pfet = SquareLawTable(KN / 2, VT1), SquareLawTable(KP, VT1)
     correction = SimpleNamespace(table=lambda device, corner: nfet if device == "nfet" else pfet, top=0.5, bottom=0.4)
-    _, figures = predict.from_tables(result, targets.load(TARGETS), correction)
+    _, figures = predict.from_tables(result, hand_targets(), correction)
 
     # The table holds 10 um of M1 at its current density; M1 is 80 um wide
     width = folded_cascode.to_devices(result)["M1"].total_width

@@ -12,7 +12,7 @@ GROUPS = (
     ("PMOS cascodes, units of the MB8 size", ("M6", "M7")),
     ("NMOS cascodes", ("M8", "M9")),
     ("Bottom mirror", ("M10", "M11")),
-    ("Bias network, one reference current per branch", ("MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8")),
+    ("Bias network: the reference, the VPB1 branch on one reference current and the cascode bias branches on less", ("MB1", "MB2", "MB3", "MB4", "MB5", "MB6", "MB7", "MB8")),
 )
 
 

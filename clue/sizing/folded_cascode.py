@@ -49,14 +49,14 @@ class Result:
 
 
 def currents(targets):
-    """Steps 1 and 2: the tail and folding currents, in whole reference units."""
-    # Set I3 = SR x CL in whole reference units, rounded up (step 1)
-    tail_units = math.ceil(targets.slew * targets.load / targets.ibias - 1e-9)
-    # Set I4 = I5 = k x I3 to the nearest whole unit (step 2)
-    fold_units = round(targets.fold_ratio * tail_units)
-    if fold_units % 2:
-        raise SizingError(f"I4 of {fold_units} reference units must be even to interleave M4 with M5")
-    return tail_units, fold_units
+    """Steps 1 and 2: the tail and folding currents, in whole reference units.
+
+    Departs: step 1 takes I3 as the larger of SR x CL and the current that gives gm1 at a gm/ID
+    that the tables reach, and clue.sizing.currents chooses the units before the steps run.
+    """
+    if not targets.tail_units or not targets.fold_units or not targets.ibias:
+        raise SizingError("the tail and fold currents are not chosen yet")
+    return targets.tail_units, targets.fold_units
 
 
 def headroom(targets):

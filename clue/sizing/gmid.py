@@ -5,15 +5,20 @@ from dataclasses import replace
 
 import numpy as np
 
+from clue.devices.sweep import LENGTHS
 from clue.devices.tables import TableError
+from clue.sizing.currents import CORNERS, corner_name
 from clue.sizing.folded_cascode import (
     Result, Sized, WIDTH_GRID, bias_units, currents, finger_units, headroom, order, to_devices,
 )
 from clue.sizing.targets import SizingError
 
-# Process, temperature and supply of the sign-off corners and the crossings of the ranges
-CORNERS = (("tt", 27, 3.3), ("ss", 125, 3.0), ("ff", -40, 3.6), ("ss", -40, 3.0), ("ff", 125, 3.0))
 TRIES = 60
+TYPICAL = ("tt", 27, 3.3)
+
+# A diode narrower than this falls in another model bin than the 10 um fingers of the tables,
+# so its length grows until its width reaches it
+DIODE_WIDTH_LEAST = 4.0
 
 
 def binding(widths):
@@ -22,11 +27,6 @@ def binding(widths):
         raise SizingError("no corner to choose from")
     corner = max(widths, key=lambda key: widths[key])
     return corner, widths[corner]
-
-
-def corner_name(corner):
-    process, temp, _ = corner
-    return f"{process} {temp} C"
 
 
 def settle(step, start, what):
@@ -169,11 +169,13 @@ class Correction:
                       name):
         """Margins of the lower device and the cascode of a stack whose cascode gate sits on a diode.
 
-        room is the voltage across the stack, diode the length of the diode that biases the
-        cascode, and start the least voltage across the lower device at which the search begins.
+        room is the voltage across the stack, diode the length of the diode that biases the cascode
+        and the current of its branch at each corner, and start the least voltage across the lower
+        device at which the search begins.
         """
         table = self.table(device_type, corner)
-        gate = table.diode(self.targets.length(diode), self.targets.ibias / diode_width).vgs
+        length, branch = diode
+        gate = table.diode(length, branch[corner] / diode_width).vgs
 
         def cascode_at(lower):
             return table.at_current(cascode.l, self.quiescent / cascode.total_width, room - lower, lower)
@@ -184,14 +186,14 @@ class Correction:
         point = table.at_current(lower_device.l, current / lower_device.total_width, lower, 0.0)
         return lower - point["vdsat"], room - lower - cascode_at(lower)["vdsat"]
 
-    def top_margins(self, corner, devices, diode_width):
+    def top_margins(self, corner, devices, diode, diode_width):
         """Margins of M5 and M7 with VPB2 from MB5, M7's output at VDD - (VDD - vout_max)."""
-        return self.stack_margins("pfet", corner, self.targets.vdd - self.targets.vout_max, "MB5", diode_width,
+        return self.stack_margins("pfet", corner, self.targets.vdd - self.targets.vout_max, diode, diode_width,
                                   devices["M5"], self.i4, devices["M7"], 0.3, "VSD5")
 
-    def bottom_margins(self, corner, devices, diode_width):
+    def bottom_margins(self, corner, devices, diode, diode_width):
         """Margins of M11 and M9 with VNB2 from MB7, M9's output at vout_min."""
-        return self.stack_margins("nfet", corner, self.targets.vout_min - self.targets.vss, "MB7", diode_width,
+        return self.stack_margins("nfet", corner, self.targets.vout_min - self.targets.vss, diode, diode_width,
                                   devices["M11"], self.quiescent, devices["M9"], 0.25, "VDS11")
 
     def diode_width(self, margins, what):
@@ -215,6 +217,47 @@ class Correction:
                               f"under the {self.targets.margin * 1000:.0f} mV margin")
         return round(float(fine[best]), 2), scores[best]
 
+    # Cascode bias branches
+
+    def sink_currents(self, device_type, unit, reference_gate, length):
+        """The current at each corner of a sink that is the reference's unit at a longer length, its gate
+        on the reference's."""
+        found = {}
+        for corner in CORNERS:
+            table = self.table(device_type, corner)
+            vgs = reference_gate(table)
+            found[corner] = table.point(length, vgs, corner[2] / 2)["id"] * unit.unit_width / table.width
+        return found
+
+    def branch_diode(self, diode, length, branch, margins):
+        """The diode's width at a length, with the branch current of each corner."""
+        return self.diode_width(lambda corner, width: margins(corner, (length, branch), width), diode)
+
+    def bias_branch(self, sink, owner, reference_gate, diode, margins):
+        """The sink and diode of a cascode bias branch: the least current, from a quarter of a reference
+        unit up, whose diode keeps the margin at a width of DIODE_WIDTH_LEAST or more.  Where no diode
+        is that wide, the widest that keeps the margin is taken, and its width says so."""
+        unit = self.devices[owner]
+        device_type = "nfet" if sink == "MB4" else "pfet"
+        sink_lengths = [value for value in LENGTHS if unit.l < value <= 4 * unit.l + 1e-9][::-1]
+        diode_lengths = [value for value in LENGTHS if value >= self.targets.length(diode) - 1e-9]
+        tried, narrow = [], []
+        for sink_length in sink_lengths + [unit.l]:
+            branch = self.sink_currents(device_type, unit, reference_gate, sink_length)
+            for diode_length in diode_lengths:
+                try:
+                    width, margin = self.branch_diode(diode, diode_length, branch, margins)
+                except SizingError as error:
+                    tried.append(f"{sink} at L = {sink_length:g} um and {diode} at L = {diode_length:g} um: {error}")
+                    continue
+                if width >= DIODE_WIDTH_LEAST - 1e-9:
+                    return sink_length, branch, diode_length, width, margin
+                narrow.append((width, sink_length, branch, diode_length, margin))
+        if narrow:
+            width, sink_length, branch, diode_length, margin = max(narrow, key=lambda item: item[0])
+            return sink_length, branch, diode_length, width, margin
+        raise SizingError(f"no bias branch for {diode} keeps the margin: " + "; ".join(tried[-3:]))
+
 
 def correct(tables, targets, grow=None):
     """Size by gm/ID; grow(devices) may enlarge the loads for the offset before the diodes are sized."""
@@ -227,22 +270,41 @@ def correct(tables, targets, grow=None):
         devices, grown = grow(correction, devices)
         notes += grown
     rounded = to_devices(Result("gm/ID", order({**devices, **placeholders(devices, targets)})))
+    correction.devices = rounded
 
-    p_width, p_margin = correction.diode_width(lambda corner, width: correction.top_margins(corner, rounded, width),
-                                               "MB5")
-    n_width, n_margin = correction.diode_width(lambda corner, width: correction.bottom_margins(corner, rounded, width),
-                                               "MB7")
-    devices["MB5"] = Sized("MB5", p_width, targets.length("MB5"), 1, targets.ibias,
-                           f"diode for VPB2, least margin of M5 and M7 {p_margin * 1000:.0f} mV")
-    devices["MB7"] = Sized("MB7", n_width, targets.length("MB7"), 1, targets.ibias,
-                           f"diode for VNB2, least margin of M11 and M9 {n_margin * 1000:.0f} mV")
-    for name, widths in correction.widths.items():
-        notes.append(f"{name} needs " + ", ".join(f"{width:.1f} um at {corner_name(corner)}"
-                                                   for corner, width in widths.items()))
+    # Size each cascode bias branch: its sink copies the reference's gate at a longer length
+    def reference_n(table):
+        unit = rounded["MB1"]
+        return table.diode(unit.l, targets.ibias / unit.total_width).vgs
+
+    def reference_p(table):
+        unit = rounded["MB3"]
+        return table.at_current(unit.l, targets.ibias / unit.total_width, correction.top).vgs
+
+    branches = {}
+    for sink, owner, reference, diode, margins, node, pair in (
+            ("MB4", "M3", reference_n, "MB5", correction.top_margins, "VPB2", "M5 and M7"),
+            ("MB6", "M4", reference_p, "MB7", correction.bottom_margins, "VNB2", "M11 and M9")):
+        sink_length, branch, diode_length, width, margin = correction.bias_branch(
+            sink, owner, reference, diode, lambda corner, diode, width, margins=margins: margins(corner, rounded,
+                                                                                                diode, width))
+        typical = branch[TYPICAL]
+        branches[node] = max(branch.values())
+        unit = devices[owner]
+        devices[sink] = Sized(sink, unit.width / unit.units, sink_length, 1, typical,
+                              f"sinks {typical * 1e6:.2f} uA for {node} at tt, a unit of {owner} at L = {sink_length:g} um")
+        basis = f"diode for {node}, least margin of {pair} {margin * 1000:.0f} mV"
+        if width < DIODE_WIDTH_LEAST - 1e-9:
+            basis += f", narrower than the {DIODE_WIDTH_LEAST:g} um that the tables hold"
+            notes.append(f"{diode} is {width:.2f} um wide at L = {diode_length:g} um, under the "
+                         f"{DIODE_WIDTH_LEAST:g} um that the tables hold, so its VGS may differ from theirs")
+        devices[diode] = Sized(diode, width, diode_length, 1, typical, basis)
+
     gm1 = 2 * math.pi * targets.gb * targets.load
+    supply = correction.i3 + 2 * correction.quiescent + 2 * targets.ibias + sum(branches.values())
     return Result("gm/ID", order(devices), {
         "i3": correction.i3, "i4": correction.i4, "quiescent": correction.quiescent, "gm1": gm1,
-        "slew": correction.i3 / targets.load, "supply": correction.i3 + 2 * correction.quiescent + 4 * targets.ibias,
+        "slew": correction.i3 / targets.load, "supply": supply, "branches": branches,
         "pdiss": (targets.vdd - targets.vss) * (correction.i3 + 2 * correction.quiescent),
     }, notes)
 

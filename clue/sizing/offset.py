@@ -172,11 +172,12 @@ def check(design_path, tables_folder, targets_path, out, samples=SAMPLES, pdk_ro
     from clue.devices.tables import Tables
     from clue.netlist import jinja_ota
     from clue.sizing.folded_cascode import Sized
+    from clue.sizing.currents import from_design
     from clue.sizing.gmid import Correction
     from clue.sizing.targets import load
 
-    targets = load(targets_path)
     design = design_file.load(design_path)
+    targets = from_design(load(targets_path), design)
     correction = Correction(Tables(tables_folder), targets)
     currents = {"M1": correction.i3 / 2, "M4": correction.i4, "M10": correction.quiescent}
     devices = {name: Sized(name, design[name].total_width, design[name].l, design[name].units, currents[name])

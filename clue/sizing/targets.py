@@ -1,4 +1,4 @@
-"""Sizing targets, read from design/ota_targets.toml."""
+"""Sizing targets."""
 
 import math
 import tomllib
@@ -14,19 +14,21 @@ class SizingError(ValueError):
 
 
 SPECIFICATION = (
-    "slew_v_us", "load_pf", "gb_mhz", "vdd", "vss", "vout_min", "vout_max", "vin_min", "vin_max",
-    "margin_mv", "fold_ratio", "ibias_ua", "offset_mv",
+    "slew_v_us", "slew_margin_pct", "gb_mhz", "gb_margin_pct", "load_pf", "own_pf", "supply_ua",
+    "vdd", "vss", "vout_min", "vout_max", "vin_min", "vin_max", "margin_mv", "fold_ratio", "ibias_ua", "offset_mv",
 )
 LENGTH_KEYS = ("M1", "M3", "M4", "M6", "M8", "M10", "MB5", "MB7")
 UNIT_KEYS = ("M1",)
+# I4 = I5 over I3, the range of step 2
+FOLD_RATIOS = (1.2, 1.5)
 
 
 @dataclass(frozen=True)
 class Targets:
     path: Path
-    slew: float          # V/s
-    load: float          # F
-    gb: float            # Hz
+    slew: float          # V/s, the slew row with its margin
+    load: float          # F, the bench's load and the output node's own
+    gb: float            # Hz, the UGB row with its margin
     vdd: float
     vss: float
     vout_min: float
@@ -35,11 +37,19 @@ class Targets:
     vin_max: float
     margin: float        # V
     fold_ratio: float
-    ibias: float         # A
     offset: float        # V
     lengths: dict        # um
     units: dict
     layout: plan.Plan    # the floorplan, carried into the design file
+    slew_row: float = 0.0        # V/s
+    gb_row: float = 0.0          # Hz
+    bench_load: float = 0.0      # F
+    supply_budget: float = 0.0   # A
+    ibias_choices: tuple = ()    # A, the reference currents allowed
+    # Chosen by clue.sizing.currents
+    ibias: float = 0.0           # A
+    tail_units: int = 0
+    fold_units: int = 0
 
     def length(self, name):
         """The channel length of a device, from the device that sets it for its group."""
@@ -48,9 +58,15 @@ class Targets:
 
 # Devices that take the length of another
 GROUP = {
-    "M2": "M1", "MB1": "M3", "MB2": "M3", "MB4": "M3", "M5": "M4", "MB3": "M4", "MB6": "M4",
+    "M2": "M1", "MB1": "M3", "MB2": "M3", "M5": "M4", "MB3": "M4",
     "M7": "M6", "MB8": "M6", "M9": "M8", "M11": "M10",
 }
+
+
+def _number(path, key, value):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise SizingError(f"{path}: specification.{key} must be a number, not {value!r}")
+    return float(value)
 
 
 def load(path):
@@ -62,17 +78,28 @@ def load(path):
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from error
 
-    numbers = {}
+    # Read the specification
     table = data.get("specification", {})
-    for key in SPECIFICATION:
-        value = table.get(key)
-        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
-            raise SizingError(f"{path}: specification.{key} must be a number, not {value!r}")
-        numbers[key] = float(value)
+    if not isinstance(table, dict):
+        raise SizingError(f"{path}: [specification] is not a table")
     unknown = set(table) - set(SPECIFICATION)
     if unknown:
         raise SizingError(f"{path}: unknown key specification.{sorted(unknown)[0]}")
+    numbers = {}
+    for key in SPECIFICATION:
+        if key not in table:
+            raise SizingError(f"{path}: specification.{key} is missing")
+        if key == "ibias_ua":
+            continue
+        numbers[key] = _number(path, key, table[key])
+    choices = table["ibias_ua"]
+    if not isinstance(choices, list) or not choices:
+        raise SizingError(f"{path}: specification.ibias_ua must be a list of reference currents, not {choices!r}")
+    choices = [_number(path, "ibias_ua", value) for value in choices]
+    if any(value <= 0 for value in choices) or len(set(choices)) != len(choices):
+        raise SizingError(f"{path}: specification.ibias_ua must list positive currents, each once")
 
+    # Read the lengths, units and floorplan
     lengths = {}
     for key in LENGTH_KEYS:
         value = data.get("length", {}).get(key)
@@ -93,21 +120,25 @@ def load(path):
     except plan.PlanError as error:
         raise SizingError(str(error)) from error
 
+    # Check the ranges
     if not numbers["vss"] < numbers["vout_min"] < numbers["vout_max"] < numbers["vdd"]:
         raise SizingError(f"{path}: the output range must lie between vss and vdd")
     if not numbers["vss"] < numbers["vin_min"] < numbers["vin_max"] <= numbers["vdd"]:
         raise SizingError(f"{path}: the input range must lie between vss and vdd")
-    for key in ("slew_v_us", "load_pf", "gb_mhz", "margin_mv", "ibias_ua", "offset_mv"):
+    for key in ("slew_v_us", "load_pf", "gb_mhz", "margin_mv", "offset_mv", "supply_ua"):
         if numbers[key] <= 0:
             raise SizingError(f"{path}: specification.{key} must be positive")
-    if not 1.2 <= numbers["fold_ratio"] <= 1.5:
+    for key in ("slew_margin_pct", "gb_margin_pct", "own_pf"):
+        if numbers[key] < 0:
+            raise SizingError(f"{path}: specification.{key} must be zero or more")
+    if not FOLD_RATIOS[0] <= numbers["fold_ratio"] <= FOLD_RATIOS[1]:
         raise SizingError(f"{path}: specification.fold_ratio must lie in 1.2 to 1.5, the range of step 2")
 
     return Targets(
         path=path,
-        slew=numbers["slew_v_us"] * 1e6,
-        load=numbers["load_pf"] * 1e-12,
-        gb=numbers["gb_mhz"] * 1e6,
+        slew=numbers["slew_v_us"] * 1e6 * (1 + numbers["slew_margin_pct"] / 100),
+        load=(numbers["load_pf"] + numbers["own_pf"]) * 1e-12,
+        gb=numbers["gb_mhz"] * 1e6 * (1 + numbers["gb_margin_pct"] / 100),
         vdd=numbers["vdd"],
         vss=numbers["vss"],
         vout_min=numbers["vout_min"],
@@ -116,9 +147,13 @@ def load(path):
         vin_max=numbers["vin_max"],
         margin=numbers["margin_mv"] * 1e-3,
         fold_ratio=numbers["fold_ratio"],
-        ibias=numbers["ibias_ua"] * 1e-6,
         offset=numbers["offset_mv"] * 1e-3,
         lengths=lengths,
         units=units,
         layout=layout,
+        slew_row=numbers["slew_v_us"] * 1e6,
+        gb_row=numbers["gb_mhz"] * 1e6,
+        bench_load=numbers["load_pf"] * 1e-12,
+        supply_budget=numbers["supply_ua"] * 1e-6,
+        ibias_choices=tuple(value * 1e-6 for value in choices),
     )

@@ -35,7 +35,8 @@ You can run each `clue` command as `.venv/bin/clue` once `make venv` has made th
 |---|---|
 | `clue sweep` (`make tables`) | build/tables/*.csv, the ngspice sweeps of both 5 V devices at five processes and three temperatures |
 | `clue devices-doc` (`make devices-doc`) | doc/devices.md, KN, KP and VTH at every process and temperature, with gm/ID plots |
-| `clue size` (`make size`) | design/ota.toml, by the eight steps of the folded-cascode procedure, the gm/ID correction and the offset budget, from design/ota_targets.toml and the sweeps |
+| `clue size` (`make size`) | design/ota.toml, from the rows, load and supply budget of design/ota_targets.toml and the sweeps: the tail and fold currents in whole reference units, the eight steps of the folded-cascode procedure, the gm/ID correction, the offset budget and the cascode bias branches; it refuses a target over its supply budget and prints the design's guaranteed figures of merit |
+| `clue sizing-study` (`make sizing-study`) | doc/sizing-study.md, from a grid of targets in tests/cases/targets, each sized and simulated on its schematic at three corners with the ac, step and op benches at its own load; not part of `make test` |
 | `clue check-prediction` (`make check-prediction`) | both sizings against the ngspice operating point at tt, and doc/prediction.md (`make prediction-doc`) |
 | `clue check-slewing` (`make check-slewing`) | nothing; fails when a cascode of the output branches starves while the follower slews |
 | `clue check-offset` (`make check-offset`) | nothing; fails when the offset budget and 200 mismatch samples of the schematic disagree |

@@ -2,44 +2,73 @@
 
 The OTA is the NMOS-input, single-ended folded cascode of Design of Folded-Cascode Operational Amplifier for High Frequency Application (Section II). M1 and M2 drive the folding nodes under the PMOS sources M4 and M5, the cascodes M6 to M9 carry the signal to OUT, and M10 and M11 form a wide-swing mirror whose gates sit on the drain of M6 and M8. Every device is `sky130_fd_pr__nfet_g5v0d10v5` or `sky130_fd_pr__pfet_g5v0d10v5`. The load on OUT compensates the amplifier, so OUT needs 3 pF or more to ground.
 
-A 10 uA reference enters IBIAS and is copied into three bias branches. VPB1 comes from a wide-swing reference, in which MB3 sits under MB8 and takes its gate from MB8's drain, so that MB3 copies M4 at nearly the same source-drain voltage. VPB2 and VNB2 come from the diodes MB5 and MB7, whose reduced aspect leaves room for the folding sources and the bottom mirror under the cascodes.
+A 10 uA reference enters IBIAS and is copied into three bias branches. VPB1 comes from a wide-swing reference, in which MB3 sits under MB8 and takes its gate from MB8's drain, so that MB3 copies M4 at nearly the same source-drain voltage. VPB2 and VNB2 come from the diodes MB5 and MB7, whose reduced aspect leaves room for the folding sources and the bottom mirror under the cascodes. These two branches carry no signal, so they run on less than a reference unit: their sinks MB4 and MB6 are units of M3 and M4 at a longer length, with their gates on the reference's.
 
 ## Sizing
 
-You run `clue size` (`make size`) to write design/ota.toml from the sizing targets in design/ota_targets.toml and the device sweeps of the Device tables page. CI sizes the OTA again from fresh sweeps and fails when the result differs from the committed file. The sizing has three parts.
+You run `clue size` (`make size`) to write design/ota.toml from the sizing targets in design/ota_targets.toml and the device sweeps of the Device tables page. CI sizes the OTA again from fresh sweeps and fails when the result differs from the committed file. The sizing has four parts, and each of them works from the targets alone.
 
-The eight steps of Design of Folded-Cascode Operational Amplifier for High Frequency Application (Section IV, design equations 1 to 10) come first, by the square law, with KN and KP fitted at tt and 27 C at each device's own length. The steps run at the lowest supply, 3.0 V, with the output between 0.5 V and 2.4 V, and the 50 mV margin of the saturation row comes off each device's share of the headroom, so M4 to M7 get a VDSAT of 0.25 V and M8 to M11 one of 0.20 V. I3 is 26 V/us into 3.4 pF, rounded up to nine reference units (90 uA), and I4 is 1.33 x I3, twelve units (120 uA). The code departs from the printed text in four places, each marked in the sizing code. The square root of step 6 covers I3/(KN S1) alone. Step 7 uses Vin(max) where the paper prints Vin(min). Step 4 sizes S8 to S11, where the printed heading names S3 to S6. The margin is taken off each share. Like the paper, the code sizes M6 to M11 for the full I4 that they carry while slewing.
+The targets give the rows rather than the design's own figures: the slew and UGB rows (20 V/us and 20 MHz), the margin that the sizing aims for over each (15 %), the benches' load (3 pF) and the output node's own capacitance (0.4 pF), the supply row as a budget (350 uA), and the reference currents that IBIAS may carry. The OTA's port takes 10 uA, so its targets allow that current alone, and a second OTA may allow several.
 
-The gm/ID correction keeps the procedure's currents and lengths and takes each width from the sweep tables at the device's estimated bias. Each width is worked out at the five corners of the sign-off (tt 27 C 3.3 V, ss 125 C 3.0 V, ff -40 C 3.6 V, ss -40 C 3.0 V, ff 125 C 3.0 V), and the widest is kept. M1 is sized for gm1 = 2 pi x 25 MHz x 3.4 pF = 534 uS with its source where the follower at VDD/2 puts it, M3 for an input floor of 1.30 V with VGS1 at the pair's real source voltage and the margin on M3, and the output devices for their VDSAT. The reduced-aspect diodes MB5 and MB7 are then sized for the greatest least margin of the two devices of their stacks over the five corners, from the tables with body effect. Widths are rounded up to whole fingers of 10 um, the width that the tables were swept at, because ngspice picks a different model bin for a narrower finger: near threshold a 4.55/0.5 um pfet carries 25 % more current per um than a 10/0.5 um one. A unit narrower than one finger keeps its own width.
+| Target | Value | Used for |
+|---|---|---|
+| slew_v_us, slew_margin_pct | 20 V/us, 15 % | I3 of at least 23 V/us x 3.4 pF |
+| gb_mhz, gb_margin_pct | 20 MHz, 15 % | gm1 of 2 pi x 23 MHz x 3.4 pF = 491 uS at the corner with the lowest gm/ID |
+| load_pf, own_pf | 3 pF, 0.4 pF | the load of every step and of the figures of merit |
+| supply_ua | 350 uA | the budget that `clue size` refuses to exceed |
+| ibias_ua | [10] | the reference currents allowed |
+| fold_ratio | 1.2 | the I4/I3 that the whole units come nearest, within 1.2 to 1.5 |
 
-The offset budget works out sigma of the input offset from the kit's matching coefficients (8.2 mV um for the nfet and 12 mV um for the pfet) and the gm of M1, M4 and M10 at tt. It would lengthen the pair that carries most of the variance at constant W/L until sigma is 2.2 mV or less. The corrected sizes already give 1.94 mV, so nothing is grown.
+The currents come first. I3 is the larger of two currents: the slew current SR x CL, and the current at which M1 reaches gm1 at 85 % of the tables' peak gm/ID at its length, with its source where the follower at VDD/2 puts it, at the corner where that peak is lowest. Above 85 % the pair sits in weak inversion, where gm/ID flattens and a few per cent of current cost much width. `clue size` says which of the two binds. For each reference current allowed it then takes the whole units of I3 (five or more, because four tail units flank the upper line of the quad and at least one the lower) and the even number of units of I4 that comes nearest the fold ratio within 1.2 to 1.5, after rounding, and keeps the choice with the least supply. It refuses a target whose least supply is over the budget before it writes anything, and the message names the figures and the targets to change. For the OTA the slew binds (78.2 uA, where gm1 needs 76.2 uA at 12.9 /V at ss and 125 C), so I3 is eight units (80 uA) and I4 ten (100 uA, a ratio of 1.25).
+
+The eight steps of Design of Folded-Cascode Operational Amplifier for High Frequency Application (Section IV, design equations 1 to 10) then run by the square law, with KN and KP fitted at tt and 27 C at each device's own length. The steps run at the lowest supply, 3.0 V, with the output between 0.5 V and 2.4 V, and the 50 mV margin of the saturation row comes off each device's share of the headroom, so M4 to M7 get a VDSAT of 0.25 V and M8 to M11 one of 0.20 V. The code departs from the printed text in five places, each marked in the sizing code. Step 1 takes I3 from the bandwidth as well as the slew, in whole units chosen as above. The square root of step 6 covers I3/(KN S1) alone. Step 7 uses Vin(max) where the paper prints Vin(min). Step 4 sizes S8 to S11, where the printed heading names S3 to S6. The margin is taken off each share. Like the paper, the code sizes M6 to M11 for the full I4 that they carry while slewing.
+
+The gm/ID correction keeps the procedure's currents and lengths and takes each width from the sweep tables at the device's estimated bias. Each width is worked out at the five corners of the sign-off (tt 27 C 3.3 V, ss 125 C 3.0 V, ff -40 C 3.6 V, ss -40 C 3.0 V, ff 125 C 3.0 V), and the widest is kept. M1 is sized for gm1 with its source where the follower at VDD/2 puts it, M3 for an input floor of 1.30 V with VGS1 at the pair's real source voltage and the margin on M3, and the output devices for their VDSAT. Widths are rounded up to whole fingers of 10 um, the width that the tables were swept at, because ngspice picks a different model bin for a narrower finger: near threshold a 4.55/0.5 um pfet carries 25 % more current per um than a 10/0.5 um one. A unit narrower than one finger keeps its own width.
+
+The offset budget works out sigma of the input offset from the kit's matching coefficients (8.2 mV um for the nfet and 12 mV um for the pfet) and the gm of M1, M4 and M10 at tt, and lengthens the pair that carries most of the variance at constant W/L until sigma is 2.2 mV or less. The mirror M10 and M11 starts at 1 um, the shortest length that the targets allow it, because its gate capacitance sets the pole of the mirror node. At 1 um the budget is 2.45 mV, with 1.74 mV from the mirror, so the mirror is lengthened to 2 um and the budget falls to 1.91 mV.
+
+The cascode bias branches come last. The sink of each branch is a unit of the device that it copies (MB4 of M3, MB6 of M4) at a longer length, with its gate on the reference's, so the branch carries less than a reference unit. `clue size` takes the longest sink, up to four times the unit's length, for which the diode of the branch keeps the saturation margin of both devices of its stack at every corner at a width of 4 um or more, and tries a shorter sink when none does. The diode starts at the length of the targets and grows until it is 4 um wide, because a narrower finger falls in another model bin. The VPB2 branch takes a sink of 8 um and 2.5 uA, with MB5 at 6.25/8 um, and the VNB2 branch a sink of 4 um and 4.9 uA, with MB7 at 4.55/8 um, because at 8 um MB7 would be narrower than 4 um.
 
 | Device | Square law | gm/ID, design/ota.toml | Bound at |
 |---|---|---|---|
-| M1, M2 | 4 x 5.8/1 um | 4 x 2 x 10/1 um | gm1 at ss 125 C |
-| M3 | 9 x 5.3/2 um | 9 x 4.75/2 um | the floor at ss -40 C |
-| M4, M5 | 12 x 2 x 10/2 um, from 180 um | 12 x 2 x 10/2 um | VDSAT at ss 125 C |
+| M1, M2 | 4 x 5.5/1 um | 4 x 2 x 10/1 um | gm1 at ss 125 C |
+| M3 | 8 x 5.05/2 um | 8 x 4.45/2 um | the floor at ss -40 C |
+| M4, M5 | 10 x 2 x 10/2 um | 10 x 2 x 10/2 um | VDSAT at ss 125 C |
 | M6, M7 | 4 x 10/0.5 um | 6 x 10/0.5 um | VDSAT at ss 125 C |
-| M8, M9 | 6 x 10/1 um | 8 x 10/1 um | VDSAT at ss 125 C |
-| M10, M11 | 12 x 10/2 um | 14 x 10/2 um | VDSAT at ss 125 C |
-| MB5 | 3.8/2 um | 5.2/2 um | least margin of M5 and M7 |
-| MB7 | 4.3/4 um | 4.6/4 um | least margin of M11 and M9 |
+| M8, M9 | 4 x 10/1 um | 6 x 10/1 um | VDSAT at ss 125 C |
+| M10, M11 | 4 x 10/1 um | 6 x 2 x 10/2 um | VDSAT at ss 125 C, then the offset |
+| MB4 | 5.05/2 um, a unit of M3 | 4.45/8 um | the least branch current |
+| MB5 | 3.85/2 um | 6.25/8 um | least margin of M5 and M7 |
+| MB6 | 2 x 10/2 um, a unit of M4 | 2 x 10/4 um | the least branch current |
+| MB7 | 4.4/4 um | 4.55/8 um | least margin of M11 and M9 |
 
-MB1, MB2 and MB4 are units of M3, MB3 and MB6 units of M4, and MB8 one unit of M6, so that it runs near the current density of M6 and MB3 sees the source-drain voltage of M4. Run: `clue size` on 2026-12-25, which printed the width that each corner needs. The input floor binds at ss and -40 C (42.9 um of M3 against 36.3 um at ss and 125 C), not at ss and 125 C as the plan expected, because the threshold of M1 is 0.2 V higher there while VDSAT3 shrinks less. gm1 needs 69.1 um of M1 at ss and 125 C against 30.1 um at tt, because hot devices reach a lower gm/ID.
+MB1 and MB2 are units of M3, MB3 a unit of M4, and MB8 one unit of M6, so that it runs near the current density of M6 and MB3 sees the source-drain voltage of M4. `clue size` ends by printing the final width of every device, the supply that the design takes at the most, 228.2 uA, and its guaranteed figures of merit, the UGB and slew that it is sized for into the 3 pF load over that supply: fom_s of 302.4 MHz pF/mA and fom_l of 309.4 V/us pF/mA. Run: `clue size` on 2026-12-25.
+
+### Sizing study
+
+`clue sizing-study` (`make sizing-study`) sizes twelve targets from 1 pF to 10 pF, 5 V/us to 50 V/us and 5 MHz to 60 MHz, each with its own supply budget, and simulates each sized schematic at tt_3v3_27c, ss_3v0_125c and ff_3v6_m40c with the ac, step and op benches at its own load. The targets are in tests/cases/targets, and the Sizing study page gives the whole table. Seven of the twelve meet every row at the three corners, two are refused by the sizing over their supply budgets (set tight on purpose), and three miss a row. Run: `clue sizing-study --jobs 6` on 2026-12-25.
+
+| Target | Row missed | Value at the worst corner | What was seen |
+|---|---|---|---|
+| 1 pF, 20 V/us, 30 MHz | UGB | 29.7 MHz at ss_3v0_125c | gm1 was sized for 34.5 MHz into 1.4 pF, so the 14 % shortfall would put the node's own capacitance near 0.63 pF rather than the 0.4 pF of own_pf, which weighs most at 1 pF; the output node's capacitance was not measured |
+| 5 pF, 40 V/us, 30 MHz | falling slew | 39.6 V/us at ff_3v6_m40c | the falling edge runs 14 % under I3/CL, where the rising edge holds 52.5 V/us; the cause was not traced |
+| 10 pF, 50 V/us, 20 MHz | DC gain, falling slew, saturation margin | 47.5 dB, 27.9 V/us, 0.7 mV | the least margin falls on M5 with the input at 3.0 V at ff_3v6_m40c; each tail unit is nine fingers of 10 um at 10 uA, so the reference MB1 runs far below the current density that the sizing expects of a diode; the cause was not traced further |
+
+No target misses the phase margin, but the two 1 pF targets keep only 61.7 deg and 66.4 deg at ff_3v6_m40c, because the load alone compensates the OTA and the fold and mirror poles lie close to the UGB at light loads. The next step of the sizing predicts the phase margin for them.
 
 ### Prediction check
 
-`clue check-prediction` (`make check-prediction`) simulates the operating point of both sizings at tt, 27 C and 3.3 V and compares each figure that the sizing claims with ngspice: gm1, I3, the slew rate I3/CL, and every device's drain current and VDSAT. A figure off by more than 30 % fails the check unless you list it with its reason in tests/cases/prediction_misses.txt, which may never hold gm1, I3, the slew rate or a device of M4 to M11. The corrected run must also hold I3, I4 and I6 within 10 %. doc/prediction.md is the generated side-by-side list. On this design no figure of either sizing is off by more than 30 %, so the list of misses is empty. Each square-law claim of VDSAT is carried to the width that rounding gives, and lies up to 20 % above ngspice's, because BSIM4 reaches saturation below the square law's overdrive. gm1 of the square-law pair falls 13 % short of its 534 uS. The corrected claims land within 7 %, except the drain current of MB6 and MB7, which is 11 % over the 10 uA that MB6 copies, because MB6 runs at about 2 V against the 0.3 V of MB3. Run: `make prediction-doc` on 2026-12-25.
+`clue check-prediction` (`make check-prediction`) simulates the operating point of both sizings at tt, 27 C and 3.3 V and compares each figure that the sizing claims with ngspice: gm1, I3, the slew rate I3/CL, and every device's drain current and VDSAT. A figure off by more than 30 % fails the check unless you list it with its reason in tests/cases/prediction_misses.txt, which may never hold gm1, I3, the slew rate or a device of M4 to M11. The corrected run must also hold I3, I4 and I6 within 10 %. doc/prediction.md is the generated side-by-side list. On this design no figure of either sizing is off by more than 30 %, so the list of misses is empty. Each square-law claim of VDSAT is carried to the width that rounding gives, and lies up to 25 % above ngspice's (272 mV against 218 mV for the units of M3), because BSIM4 reaches saturation below the square law's overdrive. gm1 of the square-law pair falls 14 % short of its 491 uS. The corrected claims land within 4.1 %, the currents of the cascode bias branches included (MB4 2.2 % under its 2.51 uA and MB6 1.8 % over its 4.94 uA), because the tables give each sink's current at its own length. Run: `make prediction-doc` on 2026-12-25.
 
 The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_swapped.patch) leaves the claims unchanged and makes the output devices 2.5 to 3.9 times too narrow or too wide, so M4 to M11 miss by 42 % to 61 % and the check fails.
 
 ### Slewing
 
-`clue check-slewing` steps the follower on the schematic from 1.4 V to 2.4 V and back, with 1 ns edges, at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V. It fails when I6 or I7 falls under 20 % of its quiescent current while the output slews, from 20 % to 80 % of the step. With I4 = 1.33 x I3 the cascode on the starved side keeps 30 uA to 35 uA, 39 % to 46 % of its quiescent 77 uA. The input edge itself, before the output moves, pulls the tail node up through the gate-source capacitance of the pair, and for about 2 ns the starved cascode falls to under 10 uA. That dip is printed by the check and not judged, because it is the 1 ns edge of the bench and not the slewing that step 2 of the procedure guards.
+`clue check-slewing` steps the follower on the schematic from 1.4 V to 2.4 V and back, with 1 ns edges, at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V. It fails when I6 or I7 falls under 20 % of its quiescent current while the output slews, from 20 % to 80 % of the step. With I4 = 1.25 x I3 the cascode on the starved side keeps 20.9 uA to 25.0 uA, 34 % to 40 % of its quiescent 62 uA (run: `make check-slewing` on 2026-12-25). The input edge itself, before the output moves, pulls the tail node up through the gate-source capacitance of the pair, and for about 2 ns the starved cascode falls to under 10 uA. That dip is printed by the check and not judged, because it is the 1 ns edge of the bench and not the slewing that step 2 of the procedure guards.
 
 ### Offset against Monte Carlo
 
-`clue check-offset` compares the budget of design/ota.toml with 200 mismatch samples of the schematic follower at tt, with fixed seeds, and fails when the two sigmas differ by more than 25 %. The budget of the rounded sizes is 1.83 mV (M1 1.30 mV, M4 1.00 mV and M10 0.81 mV) and the samples give 2.01 mV, a ratio of 1.10, with a mean of -0.33 mV and the worst sample at -7.3 mV. Run: `make check-offset` on 2026-12-25.
+`clue check-offset` compares the budget of design/ota.toml with 200 mismatch samples of the schematic follower at tt, with fixed seeds, and fails when the two sigmas differ by more than 25 %. The budget of the rounded sizes is 1.82 mV (M1 1.30 mV, M4 1.00 mV and M10 0.79 mV) and the samples give 1.90 mV, a ratio of 1.04, with a mean of -0.42 mV and the worst sample at -5.3 mV. Run: `make check-offset` on 2026-12-25.
 
 ## Netlist
 
