@@ -48,7 +48,7 @@ $(BUILD)/ota.tcl $(BUILD)/ota.layout.json &: $(VENV)/installed design/ota.toml c
 $(BUILD)/ota.gds: $(BUILD)/ota.tcl
 	rm -f $@
 	(cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) ota.tcl > magic.log 2>&1) || { tail -20 $(BUILD)/magic.log; exit 1; }
-	! grep -iE "cannot be parsed|unrecognized|unknown|no such|not found|error" $(BUILD)/magic.log
+	! grep -iE "cannot be parsed|unrecognized|unknown|no such|not found|error|problems occurred" $(BUILD)/magic.log
 	test -s $@
 
 # Device sweeps: 30 ngspice runs, one per device, process and temperature

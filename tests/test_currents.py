@@ -3,6 +3,7 @@
 import math
 from dataclasses import replace
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 import pytest
@@ -152,54 +153,47 @@ def test_the_design_file_gives_back_its_currents():
 
 # Cascode bias branches
 
-def branch_correction(widths):
-    """A correction whose diode search gives the width that widths holds for each sink and diode length."""
-    from types import SimpleNamespace
-
+def branch_correction(margins):
+    """A correction whose sinks carry 2.5, 5 and 10 uA, and whose diode search gives the margin that
+    margins holds for each sink current and diode length."""
     from clue.sizing import gmid
 
     correction = object.__new__(gmid.Correction)
     correction.targets = loaded(ibias=10e-6)
-    correction.devices = {"M3": SimpleNamespace(l=2.0, unit_width=4.45)}
-    correction.sink_currents = lambda device_type, unit, gate, length: {"sink": length}
+    correction.devices = {"M3": SimpleNamespace(l=2.0)}
+    correction.sinks = lambda device_type, unit, gate: [(1, 8.0, {"uA": 2.5}), (1, 4.0, {"uA": 5.0}),
+                                                        (1, 2.0, {"uA": 10.0})]
     correction.calls = []
 
-    def branch_diode(diode, length, branch, margins):
-        correction.calls.append((branch["sink"], length))
-        width = widths.get((branch["sink"], length))
-        if width is None:
+    def branch_diode(diode, length, branch, search):
+        correction.calls.append((branch["uA"], length))
+        margin = margins.get((branch["uA"], length))
+        if margin is None:
             raise SizingError(f"{diode}: the best width leaves 20 mV, under the 50 mV margin")
-        return width, 0.07
+        return 10.0, margin
 
     correction.branch_diode = branch_diode
     return correction
 
 
-def test_the_branch_takes_the_longest_sink_whose_diode_is_wide_enough():
-    # At L = 8 um the sink's quarter unit leaves every diode under 4 um; at 4 um the 4 um diode is 4.2 um wide
-    widths = {(8.0, 2.0): 1.5, (8.0, 4.0): 3.0, (8.0, 8.0): 3.9, (4.0, 2.0): 2.0, (4.0, 4.0): 4.2, (4.0, 8.0): 6.0}
-    correction = branch_correction(widths)
-    sink, branch, diode, width, margin = correction.bias_branch("MB4", "M3", None, "MB5", None)
+def test_the_branch_takes_the_least_current_that_keeps_the_margin():
+    # At 2.5 uA no diode keeps the margin; at 5 uA the 8 um diode keeps the most
+    margins = {(5.0, 2.0): 0.06, (5.0, 4.0): 0.07, (5.0, 8.0): 0.08, (10.0, 2.0): 0.1}
+    correction = branch_correction(margins)
+    fingers, sink, branch, diode, width, margin = correction.bias_branch("MB4", "M3", None, "MB5", None)
     print(correction.calls)
-    assert (sink, diode, width) == (4.0, 4.0, 4.2)
-    assert correction.calls == [(8.0, 2.0), (8.0, 4.0), (8.0, 8.0), (4.0, 2.0), (4.0, 4.0)]
+    assert (sink, branch["uA"], diode, margin) == (4.0, 5.0, 8.0, 0.08)
+    assert correction.calls[:3] == [(2.5, 2.0), (2.5, 4.0), (2.5, 8.0)]
 
 
-@pytest.mark.parametrize("width, sink", [(3.99, 2.0), (4.0, 8.0)])
-def test_a_diode_just_under_and_on_the_least_width(width, sink):
-    widths = {(8.0, length): width for length in (2.0, 4.0, 8.0)}
-    widths.update({(4.0, length): width for length in (2.0, 4.0, 8.0)})
-    widths[(2.0, 2.0)] = 5.0
-    assert branch_correction(widths).bias_branch("MB4", "M3", None, "MB5", None)[0] == sink
+@pytest.mark.parametrize("margins, diode", [({(2.5, 2.0): 0.07, (2.5, 4.0): 0.06}, 2.0),
+                                            ({(2.5, 2.0): 0.06, (2.5, 4.0): 0.07}, 4.0),
+                                            ({(2.5, 2.0): 0.07, (2.5, 4.0): 0.07}, 2.0)])
+def test_of_the_diodes_that_keep_the_margin_the_greatest_wins_in_either_order(margins, diode):
+    assert branch_correction(margins).bias_branch("MB4", "M3", None, "MB5", None)[3] == diode
 
 
-def test_a_branch_whose_diodes_are_all_narrow_takes_the_widest():
-    widths = {(8.0, 2.0): 1.5, (8.0, 8.0): 3.1, (4.0, 4.0): 3.6, (4.0, 8.0): 2.0, (2.0, 2.0): 3.5}
-    sink, _, diode, width, _ = branch_correction(widths).bias_branch("MB4", "M3", None, "MB5", None)
-    assert (sink, diode, width) == (4.0, 4.0, 3.6)
-
-
-def test_a_branch_that_no_length_can_bias_is_refused_naming_the_diode():
+def test_a_branch_that_no_sink_can_bias_is_refused_naming_the_diode():
     with pytest.raises(SizingError, match="no bias branch for MB5 keeps the margin"):
         branch_correction({}).bias_branch("MB4", "M3", None, "MB5", None)
 
@@ -225,8 +219,7 @@ def test_a_sink_four_times_as_long_carries_a_quarter_of_the_reference():
 
     correction = object.__new__(gmid.Correction)
     correction.table = lambda device, corner: SquareLaw()
-    unit = SimpleNamespace(l=2.0, unit_width=4.45)
-    found = correction.sink_currents("nfet", unit, lambda table: table.diode(2.0, 10e-6 / 4.45).vgs, 8.0)
+    found = correction.sink_currents("nfet", 10.0, lambda table: table.diode(2.0, 10e-6 / 10.0).vgs, 8.0)
     print({corner: round(value * 1e6, 4) for corner, value in found.items()})
     assert set(found) == set(currents.CORNERS)
     assert all(value == pytest.approx(2.5e-6) for value in found.values())

@@ -1,6 +1,7 @@
 """The guard-ring and dummy check."""
 
 import re
+import shutil
 import subprocess
 import sys
 from pathlib import Path
@@ -474,3 +475,64 @@ def test_block_with_the_mirror_gate_on_vss_names_the_short(tmp_path):
     units = 2 * design.load(DESIGN)["M10"].units
     assert re.match(rf"row 5 line 5a: {units} devices from .* have their gates on VSS and S/D on \$\d+,\$\d+, "
                     r"so their gate net is shorted to VSS$", result.problems[0])
+
+
+# The OTA block with a MIM at OUT
+
+MIM_DESIGN = ROOT / "tests" / "cases" / "design" / "ota_mim.toml"
+MAGICRC = Path("/opt/pdk/sky130A/libs.tech/magic/sky130A.magicrc")
+
+
+@pytest.fixture(scope="module")
+def mim_block(tmp_path_factory):
+    """The MIM design laid out by batch Magic, as `make layout` does it."""
+    folder = tmp_path_factory.mktemp("mim_block")
+    if shutil.which("magic") is None or not MAGICRC.is_file():
+        pytest.fail("magic or the kit's magicrc is missing, so the MIM block cannot be built")
+    ota.write(MIM_DESIGN, folder / "ota.tcl", folder / "ota.layout.json")
+    result = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(MAGICRC), "ota.tcl"], cwd=folder,
+                            capture_output=True, text=True)
+    print(result.stdout[-2000:], result.stderr[-2000:])
+    assert result.returncode == 0 and (folder / "ota.gds").is_file(), result.stderr
+    said = re.search(r"cannot be parsed|unrecognized|unknown|no such|not found|error", result.stdout + result.stderr,
+                     re.I)
+    assert said is None, said
+    return folder / "ota.gds"
+
+
+def test_block_with_a_mim_passes_with_its_planned_rings_and_dummies(mim_block):
+    result, lines = run(mim_block, MIM_DESIGN)
+    assert result.passed, result.problems
+    assert [ring.kind for ring in result.rings] == ["n-tap", "n-tap", "p-tap", "p-tap", "p-tap"]
+    assert len(result.dummies) == 8
+    assert not any("note: tap" in line for line in lines)
+
+
+def test_mim_units_lie_where_the_generator_puts_them(mim_block):
+    drawing, declaration = ota.build(design.load(MIM_DESIGN))
+    rings = min(ring["centre_line"][0] for ring in declaration["rings"])
+    layout = db.Layout()
+    layout.read(str(mim_block))
+    top = layout.cell("ota")
+
+    def boxes(spec):
+        region = db.Region(top.begin_shapes_rec(layout.layer(*spec))).merged()
+        found = [polygon.bbox().to_dtype(layout.dbu) for polygon in region.each()]
+        return sorted(tuple(round(value, 3) for value in (box.left, box.bottom, box.right, box.top))
+                      for box in found if box.left < rings)
+
+    caps = boxes((89, 44))
+    print(f"caps {caps}")
+    assert caps == sorted(tuple(round(value, 3) for value in (cap.x1, cap.y1, cap.x2, cap.y2))
+                          for cap in (mim.cap() for mim in drawing.mims))
+
+    # Each top plate runs into its strap to OUT, and each bottom plate's contact column stands apart
+    metal4 = boxes((71, 20))
+    print(f"metal4 {metal4}")
+    assert len(metal4) == 2 * len(drawing.mims)
+    for mim in drawing.mims:
+        plate = mim.top_plate()
+        assert any(box[:2] == (round(plate.x1, 3), round(plate.y1, 3)) and box[2] > 0 for box in metal4), mim.name
+        assert any(box[2] < plate.x1 and box[1] < plate.y1 and box[3] > plate.y2 for box in metal4), mim.name
+    names = sorted(instance.cell.name for instance in top.each_inst() if instance.cell.name.startswith("ota_mim"))
+    assert names == ["ota_mim_w20_l20"] * len(drawing.mims)

@@ -144,10 +144,11 @@ def test_the_steps_need_chosen_currents():
 @pytest.mark.parametrize("width, units, expected", [
     (80.0, 4, (10.0, 2)),
     (69.2, 4, (10.0, 2)),
-    (45.4, 9, (5.05, 1)),
+    (45.4, 9, (10.0, 1)),
     (240.1, 12, (10.0, 3)),
-    (9.97, 1, (9.95, 1)),
-    (0.1, 1, (0.42, 1)),
+    (9.97, 1, (10.0, 1)),
+    (10.0, 1, (10.0, 1)),
+    (0.1, 1, (10.0, 1)),
 ])
 def test_units_of_whole_fingers(width, units, expected):
     assert folded_cascode.unit_of(width, units) == pytest.approx(expected)
@@ -239,13 +240,19 @@ def test_missing_or_garbled_kit_parameters_fail(tmp_path):
     ({"M1": 3.0, "M4": 2.0, "M10": 0.5}, "M1"),
 ])
 def test_growth_takes_the_greatest_share(terms, expected):
-    assert offset.growth(terms, pairs(), 3e-3, 2.2e-3) == (expected, 2 * pairs()[expected].length)
+    assert offset.growth(terms, pairs(), 3e-3, 2.2e-3) == (expected, 2 * pairs()[expected].length, 2.0)
+
+
+@pytest.mark.parametrize("terms", [{"M1": 1.0, "M4": 0.5, "M10": 2.0}, {"M10": 2.0, "M4": 0.5, "M1": 1.0}])
+def test_a_widened_pair_keeps_its_length_and_doubles_its_width(terms):
+    assert offset.growth(terms, pairs(), 3e-3, 2.2e-3, widened=("M10",)) == ("M10", 2.0, 2.0)
+    assert offset.growth(terms, pairs(), 3e-3, 2.2e-3) == ("M10", 4.0, 2.0)
 
 
 def test_growth_skips_a_pair_at_the_longest_length_and_fails_when_all_are():
     devices = pairs()
     devices["M4"] = Sized("M4", 960.0, 8.0, 12, 120e-6)
-    assert offset.growth({"M1": 1.0, "M4": 2.0, "M10": 0.5}, devices, 3e-3, 2.2e-3) == ("M1", 2.0)
+    assert offset.growth({"M1": 1.0, "M4": 2.0, "M10": 0.5}, devices, 3e-3, 2.2e-3) == ("M1", 2.0, 2.0)
     longest = {name: Sized(name, 10.0, 8.0, 1, 1e-6) for name in ("M1", "M4", "M10")}
     with pytest.raises(SizingError, match="longest swept length"):
         offset.growth({"M1": 1.0, "M4": 2.0, "M10": 0.5}, longest, 3e-3, 2.2e-3)
@@ -436,7 +443,7 @@ def test_starved_cascode_carries_i4_less_i3_while_slewing(tmp_path):
 
     # While the output rises, M1 takes the whole tail and M6 is left with I4 - I3. The hand figure
     # leaves out how I3 and I4 move with their drain voltages, a few per cent at tt, so 10 % is
-    # allowed. The greatest current over the same window lies about 20 % over, and is rejected.
+    # allowed. The greatest current over the same window lies about 35 % over, and is rejected.
     assert least == pytest.approx(i4 - i3, rel=0.10)
     assert quiescent == pytest.approx(i4 - i3 / 2, rel=0.10)
 

@@ -25,6 +25,14 @@ VIA2_CUT = 0.28
 VIA2_PAD = 0.46
 STUB_WIDTH = 0.40
 GATE_PAD_HEIGHT = 0.23
+VIA3_CUT = 0.32
+METAL3_SPACING = 0.30
+
+# Rules of the kit's cap_mim_m3_1 generator, um: the bottom plate's margin round the cap, the top plate's
+# inset within it, and the column beside the cap that holds the bottom plate's contact
+MIM_BOTTOM_SURROUND = 0.20
+MIM_TOP_INSET = 0.195
+MIM_CONTACT_COLUMN = 1.46
 
 
 class LayoutError(ValueError):
@@ -120,6 +128,41 @@ class Slot:
 
     def outline(self):
         return Outline(self.type, self.w, self.l, self.fingers, self.lane == "top", self.lane == "bottom")
+
+
+@dataclass
+class Mim:
+    """One MIM unit where the layout places it, mirrored so that the contact column of its bottom plate
+    faces left, away from the block."""
+
+    name: str
+    w: float
+    l: float
+    x: float = 0.0
+    y: float = 0.0
+
+    @property
+    def half_width(self):
+        return self.w / 2 + MIM_BOTTOM_SURROUND + MIM_CONTACT_COLUMN / 2
+
+    @property
+    def half_height(self):
+        return self.l / 2 + MIM_BOTTOM_SURROUND
+
+    def cap(self):
+        # The generator centres the cap and its contact column on the origin, so the cap sits off it
+        # by half the column, to the right once mirrored
+        x = self.x + MIM_CONTACT_COLUMN / 2
+        return Rect("mimcap", snap(x - self.w / 2), snap(self.y - self.l / 2), snap(x + self.w / 2),
+                    snap(self.y + self.l / 2))
+
+    def top_plate(self):
+        cap = self.cap().grown(-MIM_TOP_INSET)
+        return Rect("metal4", snap(cap.x1), snap(cap.y1), snap(cap.x2), snap(cap.y2))
+
+    def bottom_plate(self):
+        """The bottom plate's metal3 with its contact column."""
+        return centred("metal3", self.x, self.y, 2 * self.half_width, 2 * self.half_height)
 
 
 @dataclass

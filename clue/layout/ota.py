@@ -5,11 +5,11 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 from clue import design as design_file
-from clue.design import CELL, PORTS, RAILS
+from clue.design import CELL, MIM_MODEL, PORTS, RAILS
 from clue.layout.geometry import (
-    GATE_PAD_HEIGHT, GRID, STUB_WIDTH, TRACK_GAP, TRACK_PITCH, TRACK_WIDTH, TRUNK_PITCH, TRUNK_WIDTH,
-    VIA1_CUT, VIA1_PAD, VIA2_CUT, VIA2_PAD, Channel, LayoutError, Rect, Slot, Span, assign_tracks,
-    centred, snap, units,
+    GATE_PAD_HEIGHT, GRID, METAL3_SPACING, MIM_BOTTOM_SURROUND, STUB_WIDTH, TRACK_GAP, TRACK_PITCH, TRACK_WIDTH,
+    TRUNK_PITCH, TRUNK_WIDTH, VIA1_CUT, VIA1_PAD, VIA2_CUT, VIA2_PAD, VIA3_CUT, Channel, LayoutError, Mim, Rect,
+    Slot, Span, assign_tracks, centred, snap, units,
 )
 
 # Floorplan clearances, um
@@ -26,6 +26,11 @@ WELL_ENCLOSURE = 0.60
 ROW_GAP_SAME = 1.00
 ROW_GAP_MIXED = 3.00
 PORT_REACH = 1.50
+MIM_CLEAR = 2.00
+MIM_STRAP = 1.00
+# Bottom plates stand well apart, since the kit keeps unrelated metal3 1.34 um from a cap and so 1.14 um from
+# its plate
+MIM_GAP = 2.00
 
 TAPS = {"n-tap": ("mvnsd", "mvnsc"), "p-tap": ("mvpsd", "mvpsc")}
 
@@ -306,7 +311,7 @@ def stack(rows):
     for row in rows:
         if previous is not None:
             y -= ROW_GAP_SAME if previous.type == row.type else ROW_GAP_MIXED + WELL_ENCLOSURE
-        ring_top = y - RING_WIDTH / 2
+        ring_top = snap(y - RING_WIDTH / 2)
         y -= RING_WIDTH + RING_CLEAR
         for index, line in enumerate(row.lines):
             if index and row.split:
@@ -332,6 +337,7 @@ class Drawing:
     devices: list = field(default_factory=list)
     labels: list = field(default_factory=list)
     points: dict = field(default_factory=dict)
+    mims: list = field(default_factory=list)
 
     def via1(self, x, y):
         self.paint.append(centred("metal1", x, y, VIA1_PAD, VIA1_PAD))
@@ -425,6 +431,53 @@ def draw_ring(drawing, row, x1, x2):
             "strips": [round(y, 3) for y in row.strips], "width": RING_WIDTH}
 
 
+def place_mims(drawing, output):
+    """Stack the MIM units in a column left of the block, from its bottom edge up."""
+    if not output.mim_units:
+        return
+
+    # Refuse a side whose half is off the grid, since the generator centres the unit
+    for key in ("mim_w", "mim_l"):
+        value = getattr(output, key)
+        if abs(value / (2 * GRID) - round(value / (2 * GRID))) > 1e-6:
+            raise LayoutError(f"output.{key} = {value:g} um is not a whole number of {2 * GRID:g} um, "
+                              f"so the centred MIM falls off the {GRID} um grid")
+
+    # Stack the units upwards from the block's lowest shape, clear of its leftmost one
+    left = min(rect.x1 for rect in drawing.paint)
+    bottom = min(rect.y1 for rect in drawing.paint)
+    for index in range(output.mim_units):
+        mim = Mim(f"CM_{index + 1}", output.mim_w, output.mim_l)
+        mim.x = snap(left - MIM_CLEAR - mim.half_width)
+        mim.y = snap(bottom + mim.half_height + index * (2 * mim.half_height + MIM_GAP))
+        drawing.mims.append(mim)
+
+
+def strap_mims(drawing, trunks):
+    """Tie each bottom plate to VSS on metal3 and each top plate to OUT on metal4, the straps along
+    opposite edges of the unit so that they do not overlap."""
+    straps = []
+    for mim in drawing.mims:
+        plate, top = mim.bottom_plate(), mim.top_plate()
+        ground = Rect("metal3", snap(plate.x2 - MIM_BOTTOM_SURROUND / 2), plate.y1,
+                      snap(trunks["VSS"] + TRUNK_WIDTH / 2), snap(plate.y1 + MIM_STRAP))
+        lead = Rect("metal4", snap(top.x2 - MIM_STRAP), snap(top.y2 - MIM_STRAP),
+                    snap(trunks["OUT"] + TRUNK_WIDTH / 2), top.y2)
+
+        # Refuse a ground strap that would cross or crowd another trunk, which shares its metal3
+        for net, x in trunks.items():
+            if net != "VSS" and x - TRUNK_WIDTH / 2 < ground.x2 + METAL3_SPACING:
+                raise LayoutError(f"{mim.name}: its metal3 strap to VSS would cross or crowd the {net} trunk")
+
+        # Bring the VSS and OUT trunks to the straps
+        for net, strap in (("VSS", ground), ("OUT", lead)):
+            y = snap((strap.y1 + strap.y2) / 2)
+            low, high = drawing.points.get(net, (y, y))
+            drawing.points[net] = (min(low, y), max(high, y))
+        straps.append((ground, lead))
+    return straps
+
+
 def build(design):
     rows = floorplan(design)
     trunks = trunk_positions()
@@ -465,6 +518,10 @@ def build(design):
         bottom = min(row.ring[3] for row in wells) - RING_WIDTH / 2 - WELL_ENCLOSURE
         drawing.paint.insert(0, Rect("nwell", snap(-outer), snap(top), snap(outer), snap(bottom)))
 
+    # Place the MIM units and bring both trunks to their straps
+    place_mims(drawing, design.output)
+    straps = strap_mims(drawing, trunks)
+
     # Run the trunks, each port to its edge of the block
     block_top = max(rect.y2 for rect in drawing.paint) + PORT_REACH
     block_bottom = min(rect.y1 for rect in drawing.paint) - PORT_REACH
@@ -485,6 +542,11 @@ def build(design):
                          snap(x + TRUNK_WIDTH / 2), snap(max(y, y - edge * 1.0)))
             drawing.labels.append((net, label))
 
+    # Draw the MIM straps, with a via3 onto the OUT trunk
+    for ground, lead in straps:
+        drawing.paint += [ground, lead]
+        drawing.contacts.append(centred("via3", trunks["OUT"], (lead.y1 + lead.y2) / 2, VIA3_CUT, VIA3_CUT))
+
     # Declare each dummy as extraction sees it, a finger each
     dummies = [
         {"name": f"{slot.name}.{finger + 1}", "row": row.number, "line": line.name, "type": slot.type,
@@ -500,6 +562,12 @@ def build(design):
         "dummies": dummies,
         "rows": [{"row": row.number, "type": row.type, "lines": [line.name for line in row.lines]} for row in rows],
     }
+    if drawing.mims:
+        declaration["mims"] = [
+            {"name": mim.name, "model": MIM_MODEL, "w": mim.w, "l": mim.l, "x": round(mim.x, 3),
+             "y": round(mim.y, 3), "top": "OUT", "bottom": "VSS"}
+            for mim in drawing.mims
+        ]
     return drawing, declaration
 
 
@@ -512,6 +580,10 @@ def _box(rect):
 def _device_cell(slot):
     top = int(slot.lane == "top")
     return f"ota_{slot.type}_w{slot.w:g}_l{slot.l:g}_nf{slot.fingers}_{'t' if top else 'b'}".replace(".", "p")
+
+
+def _mim_cell(mim):
+    return f"ota_mim_w{mim.w:g}_l{mim.l:g}".replace(".", "p")
 
 
 def script(drawing, source):
@@ -538,11 +610,24 @@ def script(drawing, source):
             f"sky130::{model}_draw [dict merge [sky130::{model}_defaults] "
             f"{{w {slot.w:g} l {slot.l:g} nf {slot.fingers} m 1 guard 0 topc {top} botc {1 - top}}}]",
         ]
+    for name, mim in {_mim_cell(mim): mim for mim in drawing.mims}.items():
+        lines += [
+            f"load {name} -silent",
+            "box values 0 0 0 0",
+            f"sky130::{MIM_MODEL}_draw [dict merge [sky130::{MIM_MODEL}_defaults] {{w {mim.w:g} l {mim.l:g}}}]",
+        ]
     lines += ["", f"# Place the devices in {CELL}", f"load {CELL} -silent", "box values 0 0 0 0"]
     for slot in drawing.devices:
         lines += [
             f"getcell {_device_cell(slot)} child 0 0 parent {slot.x:.3f}um {slot.y:.3f}um",
             f"identify {slot.name}",
+        ]
+    if drawing.mims:
+        lines += ["", "# Place the MIM units mirrored, each bottom plate's contact column away from the block"]
+    for mim in drawing.mims:
+        lines += [
+            f"getcell {_mim_cell(mim)} h child 0 0 parent {mim.x:.3f}um {mim.y:.3f}um",
+            f"identify {mim.name}",
         ]
     lines += ["", "# Wells, rings, tracks and trunks"]
     for rect in drawing.paint:
@@ -553,7 +638,7 @@ def script(drawing, source):
     lines += ["", "# Ports on metal3"]
     for index, (net, rect) in enumerate(drawing.labels, start=1):
         lines += [_box(rect), f"label {net} c metal3", f"port make {index}"]
-    names = " ".join(sorted(slot.name for slot in drawing.devices))
+    names = " ".join(sorted([slot.name for slot in drawing.devices] + [mim.name for mim in drawing.mims]))
     lines += [
         "",
         "# Check that every device was placed under its own name",

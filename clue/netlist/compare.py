@@ -1,4 +1,4 @@
-"""Two MOS netlists compared device by device."""
+"""Two netlists compared device by device and capacitor by capacitor."""
 
 import math
 import re
@@ -8,6 +8,8 @@ from clue.netlist import reader
 
 REQUIRED = ("w", "l", "nf")
 OPTIONAL = ("ad", "as", "pd", "ps")
+CAPACITOR_REQUIRED = ("w", "l")
+CAPACITOR_MODELS = "sky130_fd_pr__cap_"
 SUFFIXES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
@@ -23,6 +25,11 @@ def number(text):
     return float(match[1]) * SUFFIXES.get(match[2], 1)
 
 
+def is_capacitor(item):
+    """Two nets and a kit capacitor model on an X line."""
+    return item.name[0] in "xX" and len(item.nodes) == 2 and item.model.startswith(CAPACITOR_MODELS)
+
+
 def parse(path):
     path = Path(path)
     if not path.is_file():
@@ -32,15 +39,23 @@ def parse(path):
     except reader.NetlistError as error:
         raise CompareError(f"{path}: {error}") from error
     subcircuits = {name: subcircuit.ports for name, subcircuit in read.items() if name}
-    devices = {}
+    devices, capacitors = {}, {}
     for scope, subcircuit in read.items():
         for item in subcircuit.instances:
             if item.is_mos:
-                devices[scope, item.name] = {"nets": list(item.nodes), "model": item.model,
-                                             **{key: number(value) for key, value in item.params.items()}}
+                found = devices
+            elif is_capacitor(item):
+                found = capacitors
+            elif item.model in subcircuits:
+                continue
+            else:
+                raise CompareError(f"{path}: {scope}.{item.name} is neither a MOS device, a kit capacitor nor "
+                                   f"a subcircuit of the netlist, so it cannot be compared")
+            found[scope, item.name] = {"nets": list(item.nodes), "model": item.model,
+                                       **{key: number(value) for key, value in item.params.items()}}
     if not devices:
         raise CompareError(f"{path}: no MOS device")
-    return subcircuits, devices
+    return subcircuits, devices, capacitors
 
 
 def same(left, right):
@@ -50,10 +65,10 @@ def same(left, right):
 
 
 def compare(first, second):
-    """The number of devices in the first netlist and every difference between the two."""
+    """The number of devices and capacitors in the first netlist and every difference between the two."""
     problems = []
-    subcircuits_first, devices_first = parse(first)
-    subcircuits_second, devices_second = parse(second)
+    subcircuits_first, devices_first, capacitors_first = parse(first)
+    subcircuits_second, devices_second, capacitors_second = parse(second)
 
     # Compare subcircuit ports
     for name in sorted(set(subcircuits_first) | set(subcircuits_second)):
@@ -61,22 +76,34 @@ def compare(first, second):
         if ports[0] != ports[1]:
             problems.append(f"subckt {name}: ports {ports[0]} against {ports[1]}")
 
+    # Compare the MOS devices and then the capacitors, each with any other parameter such as m or nrd
+    for found_first, found_second, required, optional in (
+        (devices_first, devices_second, REQUIRED, OPTIONAL),
+        (capacitors_first, capacitors_second, CAPACITOR_REQUIRED, ()),
+    ):
+        problems += differences(first, second, found_first, found_second, required, optional)
+    return len(devices_first) + len(capacitors_first), problems
+
+
+def differences(first, second, found_first, found_second, required, optional):
+    problems = []
+
     # List instances in only one netlist
-    for key in sorted(set(devices_first) - set(devices_second)):
+    for key in sorted(set(found_first) - set(found_second)):
         problems.append(f"{key[0]}.{key[1]}: only in {first}")
-    for key in sorted(set(devices_second) - set(devices_first)):
+    for key in sorted(set(found_second) - set(found_first)):
         problems.append(f"{key[0]}.{key[1]}: only in {second}")
 
-    # Compare each device, including any other parameter such as m or nrd
-    for key in sorted(set(devices_first) & set(devices_second)):
-        left, right = devices_first[key], devices_second[key]
+    # Compare the instances in both
+    for key in sorted(set(found_first) & set(found_second)):
+        left, right = found_first[key], found_second[key]
         where = f"{key[0]}.{key[1]}"
-        others = sorted((set(left) | set(right)) - {"nets", "model", *REQUIRED, *OPTIONAL})
-        for field in ("nets", "model", *REQUIRED, *OPTIONAL, *others):
+        others = sorted((set(left) | set(right)) - {"nets", "model", *required, *optional})
+        for field in ("nets", "model", *required, *optional, *others):
             if field not in left and field not in right:
-                if field in REQUIRED:
+                if field in required:
                     problems.append(f"{where}: no {field} in either netlist")
                 continue
             if not same(left.get(field), right.get(field)):
                 problems.append(f"{where}: {field} {left.get(field)} against {right.get(field)}")
-    return len(devices_first), problems
+    return problems

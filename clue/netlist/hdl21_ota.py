@@ -11,7 +11,7 @@ from pathlib import Path
 
 import hdl21 as h
 import sky130_hdl21 as sky130
-from sky130_hdl21.primitives import NMOS_5p5V_D10_STD, PMOS_5p5V_D10_STD
+from sky130_hdl21.primitives import MIM_M3, NMOS_5p5V_D10_STD, PMOS_5p5V_D10_STD
 
 from clue import design as design_file
 from clue.design import PORTS
@@ -83,6 +83,12 @@ def build(design):
             instance = primitive(d=getattr(ota, drain), g=getattr(ota, gate), s=getattr(ota, source),
                                  b=getattr(ota, body))
             setattr(ota, f"{name}_{unit + 1}", instance)
+
+    # Place one MIM per unit at OUT, top plate first
+    output = design.output
+    for unit in range(output.mim_units):
+        mim = MIM_M3(sky130.Sky130MimParams(w=rounded(output.mim_w), l=rounded(output.mim_l)))
+        setattr(ota, f"CM_{unit + 1}", mim(p=ota.OUT, n=ota.VSS))
     return ota
 
 

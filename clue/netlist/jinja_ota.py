@@ -36,6 +36,8 @@ def render(design):
     template = environment.get_template("ota.spice.j2")
     return template.render(
         devices=design.devices,
+        output=design.output,
+        mim_model=design_file.MIM_MODEL,
         source=design.path.as_posix(),
         fmt=fmt,
         junctions=junctions,

@@ -18,6 +18,9 @@ PEAK_SHARE = 0.85
 # Four tail units flank the upper line of the quad and at least one the lower
 TAIL_UNITS_LEAST = 5
 
+# A choice whose I4/I3 lies this far or less from fold_ratio is taken before one with less supply
+RATIO_SLACK = 0.1
+
 # The cascode bias branches may run on a quarter of a reference unit, so the least supply counts them so
 BRANCH_SHARE_LEAST = 0.25
 
@@ -115,8 +118,10 @@ def choose(targets, tables, report=print):
         raise SizingError(f"{targets.path}: no reference current of ibias_ua = [{allowed}] gives an even I4 "
                           f"of {FOLD_RATIOS[0]} to {FOLD_RATIOS[1]} times I3; allow another in ibias_ua")
 
-    # Take the least supply, then the ratio nearest fold_ratio, then the larger reference
-    best = min(found, key=lambda item: (round(item.least_supply() * 1e9), abs(item.ratio - targets.fold_ratio),
+    # Take a ratio within RATIO_SLACK of fold_ratio, then the least supply, then the nearer ratio, then the
+    # larger reference
+    best = min(found, key=lambda item: (abs(item.ratio - targets.fold_ratio) > RATIO_SLACK,
+                                        round(item.least_supply() * 1e9), abs(item.ratio - targets.fold_ratio),
                                         -item.ibias))
     if best.least_supply() > targets.supply_budget * (1 + 1e-9):
         knob = "gb_mhz or gb_margin_pct" if bound == "gm1" else "slew_v_us, slew_margin_pct or load_pf"

@@ -1,7 +1,9 @@
 """design/ota.toml as `clue size` writes it."""
 
+import math
 from pathlib import Path
 
+from clue.design import MIM_SIDE, mim_capacitance
 from clue.layout import plan
 from clue.sizing.folded_cascode import to_devices
 
@@ -45,9 +47,29 @@ def text(result, targets, source):
                 "",
             ]
         lines.pop()
+    lines += ["", "# Grounded cap_mim_m3_1 at OUT, drawn inside the block, and the least load outside it at which",
+              "# the predicted phase margin holds 60 deg at every corner", "[output]"]
+    units, side = mim_units(targets.mim)
+    lines += [f"mim_units = {units}"] + ([f"mim_w = {side:g}", f"mim_l = {side:g}"] if units else [])
+    least = result.figures.get("least_load")
+    if least is not None:
+        lines.append(f"least_load_pf = {math.ceil(least * 1e14) / 100:g}")
     lines += ["", f"# Floorplan, as {source} gives it: rows from the top down, each in its own guard ring,",
               "# and the arrangement and end dummies of each matched line"]
     return "\n".join(lines) + "\n" + plan.text(targets.layout)
+
+
+def mim_units(capacitance):
+    """Square units of cap_mim_m3_1 that give at least the capacitance (F): as few as the largest side
+    allows, each the smallest side on a 0.05 um grid that makes up the total."""
+    if capacitance <= 0:
+        return 0, 0.0
+    largest = mim_capacitance(MIM_SIDE[1], MIM_SIDE[1])
+    units = math.ceil(capacitance / largest - 1e-9)
+    side = MIM_SIDE[0]
+    while units * mim_capacitance(side, side) < capacitance - 1e-18:
+        side = round(side + 0.05, 2)
+    return units, side
 
 
 def write(result, targets, path, source):

@@ -11,10 +11,8 @@ from dataclasses import dataclass, field
 from clue.design import Device
 from clue.sizing.targets import SizingError
 
-# Fingers are as wide as the swept device, so that the tables hold them; the grid of a narrower one
+# Every finger is as wide as the swept device, so that the tables hold it; a small W/L comes from length
 FINGER = 10.0
-WIDTH_GRID = 0.05
-MIN_WIDTH = 0.42
 
 TYPES = {
     "M1": "nfet", "M2": "nfet", "M3": "nfet", "M4": "pfet", "M5": "pfet", "M6": "pfet", "M7": "pfet",
@@ -70,12 +68,8 @@ def headroom(targets):
 
 
 def unit_of(width, units):
-    """Split a total width into units: a unit under one swept finger keeps its own width as one
-    finger, and a wider one is made of whole fingers of the swept width, rounded up."""
-    unit_width = width / units
-    if unit_width < FINGER:
-        return round(max(MIN_WIDTH, round(unit_width / WIDTH_GRID) * WIDTH_GRID), 2), 1
-    return FINGER, math.ceil(unit_width / FINGER - 1e-6)
+    """Split a total width into units of whole fingers of the swept width, rounded up, at least one."""
+    return FINGER, max(1, math.ceil(width / units / FINGER - 1e-6))
 
 
 def finger_units(width):
@@ -89,7 +83,7 @@ def finger_units(width):
 def to_devices(result):
     """Round every device to whole fingers; devices that share a unit get the same one."""
     sized = result.devices
-    shared = {"MB1": "M3", "MB2": "M3", "MB4": "M3", "MB3": "M4", "MB6": "M4", "MB8": "M6",
+    shared = {"MB1": "M3", "MB2": "M3", "MB3": "M4", "MB8": "M6",
               "M2": "M1", "M5": "M4", "M7": "M6", "M9": "M8", "M11": "M10"}
     devices = {}
     for name, device in sized.items():

@@ -9,16 +9,16 @@ from clue.devices.sweep import LENGTHS
 from clue.devices.tables import TableError
 from clue.sizing.currents import CORNERS, corner_name
 from clue.sizing.folded_cascode import (
-    Result, Sized, WIDTH_GRID, bias_units, currents, finger_units, headroom, order, to_devices,
+    FINGER, Result, Sized, bias_units, currents, finger_units, headroom, order, to_devices,
 )
 from clue.sizing.targets import SizingError
 
 TRIES = 60
 TYPICAL = ("tt", 27, 3.3)
 
-# A diode narrower than this falls in another model bin than the 10 um fingers of the tables,
-# so its length grows until its width reaches it
-DIODE_WIDTH_LEAST = 4.0
+# Diodes and bias sinks are whole fingers of the swept width, up to this many
+DIODE_FINGERS = 8
+SINK_FINGERS = 8
 
 
 def binding(widths):
@@ -57,7 +57,6 @@ class Correction:
     def __init__(self, tables, targets):
         self.tables = tables
         self.targets = targets
-        self.widths = {}
         tail_units, fold_units = currents(targets)
         self.i3 = tail_units * targets.ibias
         self.i4 = fold_units * targets.ibias
@@ -92,7 +91,7 @@ class Correction:
         settle(step, 0.4, f"the source of M1 at {corner_name(corner)}")
         return (self.i3 / 2) / found["point"].id_w
 
-    def tail_width(self, corner, pair_width):
+    def tail_width(self, corner, pair_width, tail_length=None):
         """M3 for the input floor: VGS1 at the floor plus VDSAT3 and the margin."""
         _, _, vdd = corner
         nfet = self.table("nfet", corner)
@@ -108,13 +107,27 @@ class Correction:
         if vdsat <= 0.05:
             raise SizingError(f"at {corner_name(corner)} VGS1 leaves {tail:.3f} V for M3 at the "
                               f"{self.targets.vin_min} V floor")
-        return self.i3 / nfet.at_vdsat(self.targets.length("M3"), vdsat, tail, 0.0).id_w
+        return self.i3 / nfet.at_vdsat(tail_length or self.targets.length("M3"), vdsat, tail, 0.0).id_w
 
     # Output branches
 
-    def saturation_width(self, name, device, corner, vdsat, vds, vsb, current):
-        point = self.table(device, corner).at_vdsat(self.targets.length(name), vdsat, vds, vsb)
+    def saturation_width(self, name, device, corner, vdsat, vds, vsb, current, length=None):
+        point = self.table(device, corner).at_vdsat(length or self.targets.length(name), vdsat, vds, vsb)
         return current / point.id_w
+
+    def unit_length(self, name, units, width_at):
+        """A unit device's length and width: at the target's length, or where a unit would be narrower
+        than one swept finger, at the longest swept length at which one finger still holds it."""
+        start = self.targets.length(name)
+        width = width_at(start)
+        if width / units >= FINGER - 1e-9:
+            return start, width
+        chosen = start, units * FINGER
+        for length in [value for value in LENGTHS if value > start + 1e-9]:
+            if width_at(length) / units > FINGER + 1e-9:
+                break
+            chosen = length, units * FINGER
+        return chosen
 
     def main_devices(self):
         """Every device but the cascode diodes, each from the corner that binds it."""
@@ -127,14 +140,21 @@ class Correction:
                 widths[corner] = width_at(corner)
             corner, width = binding(widths)
             chosen[name] = corner
-            self.widths[name] = widths
             return width
 
         pair = bind("M1", self.pair_width)
-        tail = bind("M3", lambda corner: self.tail_width(corner, pair))
+
+        # Keep the units of M3 and M4 whole swept fingers, reaching a small W/L by length
+        tail_length, tail = self.unit_length(
+            "M3", self.tail_units, lambda length: bind("M3", lambda corner: self.tail_width(corner, pair, length)))
         # Size the output devices for I4, the current they carry while slewing
-        fold = bind("M4", lambda corner: self.saturation_width("M4", "pfet", corner, self.vsd_top,
-                                                                self.top, 0.0, self.i4))
+        fold_length, fold = self.unit_length(
+            "M4", self.fold_units, lambda length: bind("M4", lambda corner: self.saturation_width(
+                "M4", "pfet", corner, self.vsd_top, self.top, 0.0, self.i4, length)))
+        bind("M3", lambda corner: self.tail_width(corner, pair, tail_length))
+        bind("M4", lambda corner: self.saturation_width("M4", "pfet", corner, self.vsd_top, self.top, 0.0, self.i4,
+                                                        fold_length))
+        self.targets = t = replace(t, lengths={**t.lengths, "M3": tail_length, "M4": fold_length})
         cascode_p = bind("M6", lambda corner: self.saturation_width("M6", "pfet", corner, self.vsd_top,
                                                                      self.top, self.top, self.i4))
         cascode_n = bind("M8", lambda corner: self.saturation_width("M8", "nfet", corner, self.vds_bottom,
@@ -150,9 +170,9 @@ class Correction:
         devices = {
             "M1": Sized("M1", pair, t.length("M1"), t.units["M1"], self.i3 / 2,
                         f"gm1 = {gm1 * 1e6:.0f} uS at {corner_name(chosen['M1'])}"),
-            "M3": Sized("M3", tail, t.length("M3"), self.tail_units, self.i3,
+            "M3": Sized("M3", tail, tail_length, self.tail_units, self.i3,
                         f"input floor {t.vin_min} V at {corner_name(chosen['M3'])}"),
-            "M4": Sized("M4", fold, t.length("M4"), self.fold_units, self.i4,
+            "M4": Sized("M4", fold, fold_length, self.fold_units, self.i4,
                         f"VDSAT {self.vsd_top:.3f} V at {corner_name(chosen['M4'])}"),
             "M6": Sized("M6", *fingers("M6", cascode_p), self.quiescent,
                         f"VDSAT {self.vsd_top:.3f} V at I4, {corner_name(chosen['M6'])}"),
@@ -197,65 +217,70 @@ class Correction:
                                   devices["M11"], self.quiescent, devices["M9"], 0.25, "VDS11")
 
     def diode_width(self, margins, what):
-        """The width whose least margin over the corners is greatest."""
+        """The whole swept fingers whose least margin over the corners is greatest."""
         def least(width):
             try:
                 return min(min(margins(corner, width)) for corner in CORNERS)
             except TableError:
                 return -1.0
 
-        coarse = np.geomspace(0.5, 40.0, 60)
-        scores = [least(width) for width in coarse]
-        best = int(np.argmax(scores))
-        low, high = coarse[max(best - 1, 0)], coarse[min(best + 1, len(coarse) - 1)]
-        fine = np.arange(math.floor(low / WIDTH_GRID), math.ceil(high / WIDTH_GRID) + 1) * WIDTH_GRID
-        fine = fine[fine >= 0.5]
-        scores = [least(width) for width in fine]
+        widths = [FINGER * count for count in range(1, DIODE_FINGERS + 1)]
+        scores = [least(width) for width in widths]
         best = int(np.argmax(scores))
         if scores[best] < self.targets.margin:
-            raise SizingError(f"{what}: the best width, {fine[best]:.2f} um, leaves {scores[best] * 1000:.0f} mV, "
+            raise SizingError(f"{what}: the best width, {widths[best]:g} um, leaves {scores[best] * 1000:.0f} mV, "
                               f"under the {self.targets.margin * 1000:.0f} mV margin")
-        return round(float(fine[best]), 2), scores[best]
+        return widths[best], scores[best]
 
     # Cascode bias branches
 
-    def sink_currents(self, device_type, unit, reference_gate, length):
-        """The current at each corner of a sink that is the reference's unit at a longer length, its gate
-        on the reference's."""
+    def sink_currents(self, device_type, width, reference_gate, length):
+        """The current at each corner of a sink of this width and length whose gate sits on the reference's."""
         found = {}
         for corner in CORNERS:
             table = self.table(device_type, corner)
             vgs = reference_gate(table)
-            found[corner] = table.point(length, vgs, corner[2] / 2)["id"] * unit.unit_width / table.width
+            found[corner] = table.point(length, vgs, corner[2] / 2)["id"] * width / table.width
         return found
 
     def branch_diode(self, diode, length, branch, margins):
         """The diode's width at a length, with the branch current of each corner."""
         return self.diode_width(lambda corner, width: margins(corner, (length, branch), width), diode)
 
+    def sinks(self, device_type, unit, reference_gate):
+        """Sinks of whole swept fingers at the unit's length or longer, each with its current at every
+        corner, the least first."""
+        # Keep the shortest of the sinks with one W/L, which is the smallest
+        shapes = {}
+        for length in [value for value in LENGTHS if value >= unit.l - 1e-9]:
+            for fingers in range(1, SINK_FINGERS + 1):
+                shapes.setdefault(round(fingers * FINGER / length, 6), (fingers, length))
+        found = []
+        for fingers, length in shapes.values():
+            branch = self.sink_currents(device_type, fingers * FINGER, reference_gate, length)
+            found.append((branch[TYPICAL], fingers, length, branch))
+        return [item[1:] for item in sorted(found, key=lambda item: item[0])]
+
     def bias_branch(self, sink, owner, reference_gate, diode, margins):
-        """The sink and diode of a cascode bias branch: the least current, from a quarter of a reference
-        unit up, whose diode keeps the margin at a width of DIODE_WIDTH_LEAST or more.  Where no diode
-        is that wide, the widest that keeps the margin is taken, and its width says so."""
+        """The sink and diode of a cascode bias branch: the least current for which a diode of whole swept
+        fingers keeps the margin, and of those diodes the one with the greatest margin."""
         unit = self.devices[owner]
         device_type = "nfet" if sink == "MB4" else "pfet"
-        sink_lengths = [value for value in LENGTHS if unit.l < value <= 4 * unit.l + 1e-9][::-1]
         diode_lengths = [value for value in LENGTHS if value >= self.targets.length(diode) - 1e-9]
-        tried, narrow = [], []
-        for sink_length in sink_lengths + [unit.l]:
-            branch = self.sink_currents(device_type, unit, reference_gate, sink_length)
+        tried = []
+        for fingers, sink_length, branch in self.sinks(device_type, unit, reference_gate):
+            found = []
             for diode_length in diode_lengths:
                 try:
                     width, margin = self.branch_diode(diode, diode_length, branch, margins)
                 except SizingError as error:
-                    tried.append(f"{sink} at L = {sink_length:g} um and {diode} at L = {diode_length:g} um: {error}")
+                    tried.append(f"{sink} of {fingers} x {FINGER:g}/{sink_length:g} um and {diode} at "
+                                 f"L = {diode_length:g} um: {error}")
                     continue
-                if width >= DIODE_WIDTH_LEAST - 1e-9:
-                    return sink_length, branch, diode_length, width, margin
-                narrow.append((width, sink_length, branch, diode_length, margin))
-        if narrow:
-            width, sink_length, branch, diode_length, margin = max(narrow, key=lambda item: item[0])
-            return sink_length, branch, diode_length, width, margin
+                found.append((margin, -diode_length, width))
+            if found:
+                margin, negative, width = max(found)
+                return fingers, sink_length, branch, -negative, width, margin
         raise SizingError(f"no bias branch for {diode} keeps the margin: " + "; ".join(tried[-3:]))
 
 
@@ -285,20 +310,15 @@ def correct(tables, targets, grow=None):
     for sink, owner, reference, diode, margins, node, pair in (
             ("MB4", "M3", reference_n, "MB5", correction.top_margins, "VPB2", "M5 and M7"),
             ("MB6", "M4", reference_p, "MB7", correction.bottom_margins, "VNB2", "M11 and M9")):
-        sink_length, branch, diode_length, width, margin = correction.bias_branch(
+        fingers, sink_length, branch, diode_length, width, margin = correction.bias_branch(
             sink, owner, reference, diode, lambda corner, diode, width, margins=margins: margins(corner, rounded,
                                                                                                 diode, width))
         typical = branch[TYPICAL]
         branches[node] = max(branch.values())
-        unit = devices[owner]
-        devices[sink] = Sized(sink, unit.width / unit.units, sink_length, 1, typical,
-                              f"sinks {typical * 1e6:.2f} uA for {node} at tt, a unit of {owner} at L = {sink_length:g} um")
-        basis = f"diode for {node}, least margin of {pair} {margin * 1000:.0f} mV"
-        if width < DIODE_WIDTH_LEAST - 1e-9:
-            basis += f", narrower than the {DIODE_WIDTH_LEAST:g} um that the tables hold"
-            notes.append(f"{diode} is {width:.2f} um wide at L = {diode_length:g} um, under the "
-                         f"{DIODE_WIDTH_LEAST:g} um that the tables hold, so its VGS may differ from theirs")
-        devices[diode] = Sized(diode, width, diode_length, 1, typical, basis)
+        devices[sink] = Sized(sink, fingers * FINGER, sink_length, 1, typical,
+                              f"sinks {typical * 1e6:.2f} uA for {node} at tt, its gate on {owner}'s")
+        devices[diode] = Sized(diode, width, diode_length, 1, typical,
+                               f"diode for {node}, least margin of {pair} {margin * 1000:.0f} mV")
 
     gm1 = 2 * math.pi * targets.gb * targets.load
     supply = correction.i3 + 2 * correction.quiescent + 2 * targets.ibias + sum(branches.values())

@@ -75,18 +75,24 @@ def next_length(length):
     return longer[0] if longer else None
 
 
-def growth(terms, devices, sigma, limit):
-    """The pair with the greatest share of the variance that can still be lengthened, and its next length."""
+def growth(terms, devices, sigma, limit, widened=()):
+    """The pair with the greatest share of the variance that can still grow, its next length and the
+    factor on its width: lengthened at constant W/L, or for the pairs named in widened, twice as wide
+    at its length, which costs its pole less."""
     for name in sorted(terms, key=terms.get, reverse=True):
-        longer = next_length(devices[name].length)
+        length = devices[name].length
+        if name in widened:
+            return name, length, 2.0
+        longer = next_length(length)
         if longer:
-            return name, longer
+            return name, longer, longer / length
     raise SizingError(f"the offset budget of {sigma * 1000:.2f} mV stays over {limit * 1000:.1f} mV "
                       "with every pair at the longest swept length")
 
 
-def grower(pdk_root=None, report=None):
-    """The offset step for gmid.correct: lengthen the pair that carries most variance at constant W/L."""
+def grower(pdk_root=None, report=None, widened=()):
+    """The offset step for gmid.correct: grow the pair that carries most variance, lengthened at constant
+    W/L or, for the pairs named in widened, widened at constant length."""
     matching = coefficients(pdk_root)
 
     def grow(correction, devices):
@@ -101,12 +107,21 @@ def grower(pdk_root=None, report=None):
             if sigma <= limit:
                 notes.append(f"offset budget {sigma * 1000:.2f} mV sigma against {limit * 1000:.1f} mV")
                 return devices, notes
-            name, longer = growth(terms, devices, sigma, limit)
+            name, length, scale = growth(terms, devices, sigma, limit, widened)
             device = devices[name]
-            scale = longer / device.length
-            devices[name] = replace(device, width=device.width * scale, length=longer,
-                                    basis=device.basis + f", grown to L = {longer:g} um for the offset")
-            notes.append(f"{name} grown from L = {device.length:g} um to {longer:g} um at constant W/L for the offset")
+            if length == device.length:
+                earlier = re.search(r", widened (\d+) times for the offset$", device.basis)
+                total = scale * (int(earlier.group(1)) if earlier else 1)
+                basis = device.basis[:earlier.start()] if earlier else device.basis
+                devices[name] = replace(device, width=device.width * scale,
+                                        basis=basis + f", widened {total:g} times for the offset")
+                notes.append(f"{name} widened from {device.width:.0f} um to {device.width * scale:.0f} um at "
+                             f"L = {length:g} um for the offset")
+            else:
+                devices[name] = replace(device, width=device.width * scale, length=length,
+                                        basis=device.basis + f", grown to L = {length:g} um for the offset")
+                notes.append(f"{name} grown from L = {device.length:g} um to {length:g} um at constant W/L "
+                             "for the offset")
             mb8_units = devices["MB8"].units
             devices.update(bias_units(devices, correction.targets, mb8_units))
         raise SizingError("the offset step did not end in 12 steps")

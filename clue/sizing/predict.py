@@ -212,3 +212,51 @@ def judge(method, items, misses):
     stale = [key for (listed, key) in misses if listed == label
              and not any(item.key == key for item in over)]
     return over, unlisted, branches, stale
+
+
+# Loop gain against the poles
+
+PM_LIMIT = 5.0
+UGB_LIMIT = 0.15
+
+
+@dataclass(frozen=True)
+class Loop:
+    """The predicted and simulated UGB (Hz) and phase margin (deg) at tt."""
+
+    ugb: float
+    pm: float
+    simulated_ugb: float
+    simulated_pm: float
+
+    @property
+    def ugb_error(self):
+        return self.simulated_ugb / self.ugb - 1
+
+    @property
+    def pm_error(self):
+        return self.simulated_pm - self.pm
+
+    def misses(self):
+        found = []
+        if abs(self.ugb_error) > UGB_LIMIT:
+            found.append(f"UGB {self.simulated_ugb / 1e6:.1f} MHz against {self.ugb / 1e6:.1f} MHz predicted, "
+                         f"{self.ugb_error:+.1%}, beyond {UGB_LIMIT:.0%}")
+        if abs(self.pm_error) > PM_LIMIT:
+            found.append(f"phase margin {self.simulated_pm:.1f} deg against {self.pm:.1f} deg predicted, "
+                         f"{self.pm_error:+.1f} deg, beyond {PM_LIMIT:g} deg")
+        return found
+
+
+def loop(design_path, folder, predicted, targets):
+    """The ac bench at tt on the design's schematic, at the targets' load and reference, against the poles."""
+    from clue.sizing.sizing_study import CORNERS as STUDY_CORNERS, deck_text
+
+    netlist = jinja_ota.write(design_path, Path(folder) / "ota.spice")
+    corner = next(item for item in STUDY_CORNERS if item[1] == "tt")
+    printed = spice.run(deck_text("ac", corner, netlist, f"{targets.bench_load * 1e12:g}p",
+                                  f"{targets.ibias * 1e6:g}u"), Path(folder) / "ac", "ac")
+    for name in ("ugb_mhz", "pm_deg"):
+        if name not in printed:
+            raise SizingError(f"{Path(folder) / 'ac' / 'ac.log'}: the ac bench printed no {name}")
+    return Loop(predicted.ugb, predicted.phase_margin, printed["ugb_mhz"] * 1e6, printed["pm_deg"])

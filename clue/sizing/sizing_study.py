@@ -1,8 +1,10 @@
 """The sizing study."""
 
 import datetime
+import json
 import math
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -11,12 +13,15 @@ from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from clue import spice
-from clue.design import DesignError
+from clue import design as design_reader, spice
+from clue.design import CELL, PORTS, DesignError
 from clue.devices.tables import TableError
+from clue.layout import check as layout_check, ota as layout_ota
+from clue.layout.geometry import LayoutError
+from clue.layout.plan import PlanError
 from clue.netlist import jinja_ota
 from clue.sizing import design_file, targets as targets_file
-from clue.sizing.run import both, summary
+from clue.sizing.run import PM_MARGIN, PM_TARGET, both, summary
 from clue.sizing.targets import SizingError
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -47,6 +52,19 @@ TARGET_LIMITS = {
     "margin_mv": lambda targets: targets.margin * 1e3,
 }
 
+# Layout columns: the project's own layout check, then signoff's DRC and LVS
+LAYOUT_CHECK = "layout check"
+SIGNOFF_CHECKS = ("drc", "lvs")
+LAYOUT_COLUMNS = (LAYOUT_CHECK, *SIGNOFF_CHECKS)
+AREA_FIGURE = f"{CELL}.area_um2"
+
+# The specification's kind, kit and corners, which every study configuration includes
+LIMITS = "signoff/ota.limits.toml"
+MAGIC_RC = "sky130A/libs.tech/magic/sky130A.magicrc"
+
+# Magic reports a bad command and goes on, so its log is searched for these as the Makefile does
+MAGIC_ERRORS = re.compile(r"cannot be parsed|unrecognized|unknown|no such|not found|error|problems occurred", re.I)
+
 
 @dataclass(frozen=True)
 class Row:
@@ -65,6 +83,13 @@ class Verdict:
     met: bool
 
 
+@dataclass(frozen=True)
+class Check:
+    passed: bool
+    text: str
+    ran: bool = True
+
+
 @dataclass
 class Case:
     name: str
@@ -74,9 +99,14 @@ class Case:
     sized: bool = False
     choice: tuple = ()
     fom_s: float | None = None
+    mim_pf: float = 0.0
+    least_load: float | None = None
+    predicted: tuple = (None, None)
     figures: dict = field(default_factory=dict)
     failures: list = field(default_factory=list)
     verdicts: list = field(default_factory=list)
+    layout: dict = field(default_factory=dict)
+    area: float | None = None
 
 
 @dataclass(frozen=True)
@@ -148,6 +178,91 @@ def reason(verdict):
             f"{side} the limit of {row.limit:g} {row.unit}")
 
 
+def corner_label(corner):
+    """A sizing corner such as ("ss", -40, 3.0), named as the study's corners are (ss_3v0_m40c)."""
+    process, temp, vdd = corner
+    return f"{process}_{vdd:.1f}".replace(".", "v") + (f"_m{-temp:g}c" if temp < 0 else f"_{temp:g}c")
+
+
+def least_margin(poles):
+    """The corner and the least phase margin that the sizing predicts, or the corner of a garbled one and None."""
+    if not poles:
+        return None, None
+    return worst({corner_label(corner): found.phase_margin for corner, found in poles.items()}, "min")
+
+
+def simulated_margin(verdicts):
+    """The corner and the ac bench's worst phase margin over the study's corners."""
+    for verdict in verdicts:
+        if verdict.row.name == "phase_margin":
+            return verdict.corner, verdict.value
+    return None, None
+
+
+def clean(case):
+    """Whether the layout passed the layout check, DRC and LVS; a column that is absent never passes."""
+    return case.sized and all(column in case.layout and case.layout[column].passed for column in LAYOUT_COLUMNS)
+
+
+def incomplete(case):
+    """The texts of a design's layout columns that could not run or have no result, each once."""
+    if not case.sized:
+        return []
+    texts = [case.layout[column].text if column in case.layout else f"{column}: no result"
+             for column in LAYOUT_COLUMNS if column not in case.layout or not case.layout[column].ran]
+    return list(dict.fromkeys(texts))
+
+
+# Signoff's report
+
+def read_report(path, name, checks=SIGNOFF_CHECKS, figure=AREA_FIGURE):
+    """Each check's verdict and the area from signoff's report.json; a missing or garbled report or section fails."""
+    path = Path(path)
+
+    def broken(text):
+        return {check: Check(False, text, ran=False) for check in checks}, None
+
+    if not path.is_file():
+        return broken(f"{path}: no report")
+    try:
+        report = json.loads(path.read_text())
+    except (json.JSONDecodeError, UnicodeDecodeError) as error:
+        return broken(f"{path}: not JSON: {error}")
+    if not isinstance(report, dict) or not isinstance(report.get("checks"), dict):
+        return broken(f"{path}: no checks")
+    if report.get("name") != name:
+        return broken(f"{path}: the report of {report.get('name')!r}, not {name!r}")
+
+    found = {}
+    for check in checks:
+        section = report["checks"].get(check)
+        if not isinstance(section, dict):
+            found[check] = Check(False, f"{path}: no {check} section", ran=False)
+            continue
+        found[check] = judge_section(section)
+    figures = report.get("figures")
+    area = figures.get(figure) if isinstance(figures, dict) else None
+    return found, float(area) if finite(area) else None
+
+
+def judge_section(section):
+    """A check passes when its status and every item's are pass; a failure gives its first failing item."""
+    status, items = section.get("status"), section.get("items")
+    if not isinstance(items, list) or not all(isinstance(item, dict) for item in items):
+        return Check(False, "no items in the report", ran=False)
+    failing = [item for item in items if item.get("status") != "pass"]
+    if status == "pass" and items and not failing:
+        return Check(True, "; ".join(str(item.get("text", "")) for item in items if item.get("name") == CELL))
+    if status not in ("pass", "fail"):
+        text = "; ".join(str(item.get("text", "")) for item in items)
+        return Check(False, f"status {status!r}" + (f": {text}" if text else ""), ran=False)
+    if not failing:
+        return Check(False, f"status {status!r} with no failing item" if items else "no items in the report",
+                     ran=False)
+    first = failing[0]
+    return Check(False, f"{first.get('name', '?')}: {first.get('text', 'no text')}")
+
+
 # Runs
 
 def deck_text(bench, corner, netlist, load, ibias, pdk_root=None):
@@ -192,6 +307,136 @@ def execute(job):
     return {f"{job.bench}.{name}": value for name, value in printed.items()}
 
 
+# Layout
+
+class BuildError(RuntimeError):
+    pass
+
+
+def magic_error(text):
+    """The first line of a Magic log that the Makefile would take for an error, or None."""
+    return next((line.strip() for line in text.splitlines() if MAGIC_ERRORS.search(line)), None)
+
+
+def draw(folder, pdk_root=None):
+    """Write the layout script of the design in folder and run batch Magic on it, as the Makefile does."""
+    script, _ = layout_ota.write(folder / "ota.toml", folder / "ota.tcl", folder / "ota.layout.json")
+    gds, log = folder / f"{CELL}.gds", folder / "magic.log"
+    gds.unlink(missing_ok=True)
+    rc = Path(pdk_root or os.environ.get("PDK_ROOT", "/opt/pdk")) / MAGIC_RC
+    program = shutil.which("magic")
+    if program is None:
+        raise BuildError("magic is not on PATH")
+    command = [program, "-dnull", "-noconsole", "-rcfile", str(rc), script.name]
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, errors="replace",
+                            stdin=subprocess.DEVNULL)
+    text = result.stdout + result.stderr
+    log.write_text(text)
+    if result.returncode != 0:
+        last = (text.strip().splitlines() or ["no message"])[-1]
+        raise BuildError(f"{log}: Magic exited with status {result.returncode}: {last}")
+    error = magic_error(text)
+    if error:
+        raise BuildError(f"{log}: {error}")
+    if not gds.is_file() or gds.stat().st_size == 0:
+        raise BuildError(f"{log}: Magic wrote no {gds.name}")
+    return gds
+
+
+def check_drawn(gds, design):
+    """The project's layout check of a GDS against its design file, with its log beside the GDS."""
+    lines = []
+    try:
+        result = layout_check.check(gds, design, say=lines.append)
+    except Exception as error:
+        # A crash is the column's failure, so that the other targets go on
+        return Check(False, f"the layout check could not run: {type(error).__name__}: {error}", ran=False)
+    finally:
+        (gds.parent / "check-layout.log").write_text("\n".join(lines) + "\n")
+    if result.passed:
+        return Check(True, f"{len(result.rings)} rings and {len(result.dummies)} dummies as planned")
+    return Check(False, result.problems[0])
+
+
+def project_path(path, root=ROOT):
+    """A path as signoff takes it, relative to the project's root where it lies inside."""
+    path = Path(path).resolve()
+    return path.relative_to(root).as_posix() if path.is_relative_to(root) else path.as_posix()
+
+
+def signoff_config(name, folder, root=ROOT):
+    """A signoff configuration that runs DRC and LVS on the layout and netlist in folder."""
+    where = project_path(folder, root)
+    return "\n".join([
+        "# Sizing study design: DRC and LVS of its layout",
+        f"include = {json.dumps(LIMITS)}",
+        f"name = {json.dumps(name)}",
+        "",
+        "[library]",
+        f"cells = [{json.dumps(CELL)}]",
+        f"layout = {json.dumps(f'{where}/{CELL}.gds')}",
+        f"schematic = {json.dumps(f'{where}/{CELL}.spice')}",
+        "",
+        "[[cell]]",
+        f"name = {json.dumps(CELL)}",
+        f"ports = {json.dumps(' '.join(PORTS))}",
+        "",
+    ])
+
+
+def sign_off(folder, name, root=ROOT):
+    """signoff's own DRC and LVS on the design in folder, and the area, from its report."""
+    def broken(text):
+        return {check: Check(False, text, ran=False) for check in SIGNOFF_CHECKS}, None
+
+    program = shutil.which("signoff")
+    if program is None:
+        return broken("signoff is not on PATH")
+    config = folder / "signoff.toml"
+    config.write_text(signoff_config(name, folder, root))
+    log = folder / "signoff.log"
+    log.write_text("")
+
+    def call(*arguments):
+        result = subprocess.run([program, *arguments], cwd=root, capture_output=True, text=True, errors="replace",
+                                stdin=subprocess.DEVNULL)
+        text = result.stdout + result.stderr
+        with log.open("a") as stream:
+            stream.write(f"$ signoff {' '.join(arguments)}\n{text}\n")
+        return result.returncode, (text.strip().splitlines() or ["no message"])[-1]
+
+    # Check the configuration before the run
+    status, last = call("validate", project_path(config, root))
+    if status != 0:
+        return broken(f"signoff validate exited with status {status}: {last}")
+
+    # Run DRC and LVS, with no report of an earlier run left to read
+    report = root / "build" / "signoff" / name / "report.json"
+    report.unlink(missing_ok=True)
+    status, last = call("run", project_path(config, root), "--only", ",".join(SIGNOFF_CHECKS))
+    found, area = read_report(report, name)
+
+    # Status 1 is a failed check, which the report must then hold
+    if (status == 1 and all(verdict.passed for verdict in found.values())) or status not in (0, 1):
+        found = {check: verdict if not verdict.passed else
+                 Check(False, f"signoff exited with status {status}: {last}", ran=False)
+                 for check, verdict in found.items()}
+    return found, area
+
+
+def lay_out(case, folder, root=ROOT):
+    """Build the layout of a sized design in its folder, then run the layout check and signoff's DRC and LVS."""
+    try:
+        gds = draw(folder)
+    except (BuildError, LayoutError, PlanError, DesignError, OSError) as error:
+        broken = Check(False, f"no layout: {error}", ran=False)
+        return dict.fromkeys(LAYOUT_COLUMNS, broken), None
+    checks = {LAYOUT_CHECK: check_drawn(gds, folder / "ota.toml")}
+    found, area = sign_off(folder, f"study-{case.name}", root)
+    checks.update(found)
+    return checks, area
+
+
 def size(case, tables_folder, folder, report):
     """Size one target; return the netlist, or None when the sizing refuses it or fails."""
     log = []
@@ -218,9 +463,12 @@ def size(case, tables_folder, folder, report):
     # Write the design file and its netlist
     case.choice = (targets.ibias, targets.tail_units * targets.ibias, targets.fold_units * targets.ibias,
                    corrected.figures["bound"], corrected.figures["supply"])
+    case.predicted = least_margin(corrected.figures.get("poles"))
+    case.least_load = corrected.figures.get("least_load")
     try:
         design = design_file.write(corrected, targets, folder / "ota.toml", case.path.as_posix())
         netlist = jinja_ota.write(design, folder / "ota.spice")
+        case.mim_pf = design_reader.load(design).output.mim_pf
     except DesignError as error:
         case.failures.append(f"the netlist failed: {error}")
         report(f"  {case.name}: FAILED, the netlist failed: {error}")
@@ -260,6 +508,18 @@ def run(cases_folder, tables_folder, out_folder, doc_path, jobs=None, report=pri
                 job.case.failures.append(f"{job.corner[0]} {job.bench}: {error}")
                 report(f"  {job.case.name} {job.corner[0]} {job.bench}: FAILED, {error}")
 
+    def laid_out(case, future):
+        error = future.exception()
+        with lock:
+            if error is None:
+                case.layout, case.area = future.result()
+            else:
+                crashed = Check(False, f"the layout build crashed: {type(error).__name__}: {error}", ran=False)
+                case.layout = dict.fromkeys(LAYOUT_COLUMNS, crashed)
+            verdicts = ", ".join(f"{column} {'pass' if case.layout[column].passed else 'FAIL'}"
+                                 for column in LAYOUT_COLUMNS)
+            report(f"  {case.name} layout: {verdicts}")
+
     # Size each target and queue its runs while the next is sized
     cases = []
     with ThreadPoolExecutor(max_workers=jobs) as pool:
@@ -272,6 +532,8 @@ def run(cases_folder, tables_folder, out_folder, doc_path, jobs=None, report=pri
             netlist = size(case, tables_folder, folder, say)
             if netlist is None:
                 continue
+            future = pool.submit(lay_out, case, folder)
+            future.add_done_callback(lambda future, case=case: laid_out(case, future))
             load = f"{case.targets.bench_load * 1e12:g}p"
             ibias = f"{case.targets.ibias * 1e6:g}u"
             for corner in CORNERS:
@@ -289,9 +551,11 @@ def run(cases_folder, tables_folder, out_folder, doc_path, jobs=None, report=pri
     doc_path.parent.mkdir(parents=True, exist_ok=True)
     doc_path.write_text(markdown(cases, command, datetime.date.today().isoformat()))
     meeting = sum(1 for case in cases if meets_every_row(case))
+    designs = [case for case in cases if case.sized]
     report(f"clue sizing-study: wrote {doc_path}, where {meeting} of {len(cases)} targets meet every row "
-           "at the three corners")
-    failed = [case.name for case in cases if case.failures]
+           f"at the three corners and {sum(1 for case in designs if clean(case))} of {len(designs)} designs build "
+           "a layout clean in DRC, LVS and the layout check")
+    failed = [case.name for case in cases if case.failures or incomplete(case)]
     if failed:
         report(f"clue sizing-study: FAIL, not every run of {', '.join(failed)} completed")
         return 1
@@ -305,7 +569,7 @@ def meets_every_row(case):
 
 
 def cell(text):
-    return str(text).replace("|", "\\|")
+    return " ".join(str(text).split()).replace("|", "\\|")
 
 
 def table(header, body):
@@ -325,6 +589,30 @@ def figure_cell(verdict):
     return f"{verdict.value:.1f} at {verdict.corner}, {state}"
 
 
+def margin_cell(corner, value):
+    if corner is None:
+        return "none"
+    if value is None:
+        return f"no figure at {corner}"
+    return f"{value:.1f} at {corner}"
+
+
+def check_cell(case, column):
+    found = case.layout.get(column)
+    if found is None:
+        return "fail: no result"
+    return "pass" if found.passed else f"fail: {found.text}"
+
+
+def layout_cells(case):
+    """The columns of a sized design: MIM, least load, both phase margins, the three checks and the area."""
+    least = "none" if case.least_load is None else f"{case.least_load * 1e12:.2f}"
+    area = "none" if case.area is None else f"{case.area:.0f}"
+    return (f"{round(case.mim_pf, 2):g}", least, margin_cell(*case.predicted),
+            margin_cell(*simulated_margin(case.verdicts)), *[check_cell(case, column) for column in LAYOUT_COLUMNS],
+            area)
+
+
 def markdown(cases, command, date):
     corners = ", ".join(corner[0] for corner in CORNERS)
     lines = [
@@ -339,8 +627,23 @@ def markdown(cases, command, date):
         "target's own load and the reference current that the sizing chose. Each row is judged at its worst corner, "
         "and a missing figure counts as a miss.",
         "",
+        "The study also builds each design's layout in the same folder, as `make layout` builds the OTA's: "
+        "`clue layout` writes the Magic script and batch Magic writes the GDS. `clue check-layout` then compares the "
+        "GDS with the design file's floorplan, and signoff runs its own DRC and LVS on the GDS and the netlist, from "
+        "a configuration (signoff.toml) that the study writes beside them and that includes "
+        f"{LIMITS}. Each configuration has a name of its own (study-TARGET), so its logs and report.json are in "
+        "build/signoff/study-TARGET. The area is signoff's figure "
+        f"{AREA_FIGURE}. A check that cannot run, such as a layout that Magic cannot build or a report without the "
+        "check's section, fails its column.",
+        "",
+        f"The sizing predicts the phase margin at five corners and sizes for {PM_TARGET:g} deg and {PM_MARGIN:g} deg "
+        "of margin at each. Where the load alone cannot hold it, a grounded MIM capacitor (cap_mim_m3_1) is placed "
+        "at OUT. The least load is the least capacitance outside the block at which the prediction still holds "
+        f"{PM_TARGET:g} deg.",
+        "",
         "You run the study with `make sizing-study`, which is not part of `make test`. It fails only when a run "
-        "does not complete, because a missed row or a refusal by the sizing is a result of the study.",
+        "or a layout check does not complete, because a missed row, a failed layout check or a refusal by the "
+        "sizing is a result of the study.",
         "",
         f"This page was written by `{command}` on {date}. Do not edit it by hand.",
         "",
@@ -383,25 +686,45 @@ def markdown(cases, command, date):
             body.append((case.name, *[figure_cell(verdict) for verdict in case.verdicts]))
     lines += table(("Target", *[f"{name} ({unit})" for name, _, _, _, unit in ROWS]), body)
 
+    # Phase margin and layout
+    lines += ["", "## Phase margin and layout", "",
+              "The predicted phase margin is the least over the sizing's five corners, and the simulated one the ac "
+              "bench's worst over the study's three. A failed check gives its first problem.", ""]
+    body = []
+    for case in cases:
+        if case.sized:
+            body.append((case.name, *layout_cells(case)))
+        else:
+            body.append((case.name, "refused" if case.refusal else "failed", *[""] * 7))
+    lines += table(("Target", "MIM at OUT (pF)", "Least load (pF)", "Predicted phase margin (deg)",
+                    "Simulated phase margin (deg)", "Layout check", "DRC", "LVS", "Area (um^2)"), body)
+
     # Count the targets and list the misses and failed runs
     meeting = [case for case in cases if meets_every_row(case)]
     refused = [case for case in cases if case.refusal]
     missing = [case for case in cases if case.sized and not meets_every_row(case)]
+    designs = [case for case in cases if case.sized]
+    unclean = [case for case in designs if not clean(case)]
     lines += ["", "## Result", "",
               f"{len(meeting)} of {len(cases)} targets meet every row at the three corners. Of the others, "
               f"{count(len(refused), 'is', 'are')} refused by the sizing and {count(len(missing), 'misses', 'miss')} "
-              "one row or more.", "", "## Misses", ""]
+              "one row or more.", "",
+              f"{len(designs) - len(unclean)} of {len(designs)} designs build a layout clean in DRC, LVS and the "
+              "layout check.", "", "## Misses", ""]
     for case in missing:
         lines.append(f"- {case.name}")
         lines += [f"  - {reason(verdict)}" for verdict in case.verdicts if not verdict.met]
     if not missing:
         lines.append("No sized target misses a row.")
-    if any(verdict.row.name == "phase_margin" and not verdict.met for case in missing for verdict in case.verdicts):
-        lines += ["", "The sizing has no phase-margin row. The phase margin falls as the UGB comes near the poles "
-                  "of the folding nodes and the mirror, which happens with a light load or a high UGB row, so such "
-                  "targets are expected to miss it."]
-    failed = [case for case in cases if case.failures]
+    lines += ["", "## Layout problems", ""]
+    for case in unclean:
+        lines.append(f"- {case.name}")
+        lines += [f"  - {column}: {check_cell(case, column)[len('fail: '):]}" for column in LAYOUT_COLUMNS
+                  if check_cell(case, column) != "pass"]
+    if not unclean:
+        lines.append("No design has a layout problem.")
+    failed = [case for case in cases if case.failures or incomplete(case)]
     if failed:
         lines += ["", "## Runs that did not complete", ""]
-        lines += [f"- {case.name}: {failure}" for case in failed for failure in case.failures]
+        lines += [f"- {case.name}: {failure}" for case in failed for failure in case.failures + incomplete(case)]
     return "\n".join(lines) + "\n"

@@ -26,6 +26,9 @@ def run(targets_path, tables_folder, out, misses_path, doc, report=print):
         simulated = predict.simulate(design, folder)
         items = predict.compare(predicted, figures, simulated, targets.load)
         runs[result.method] = (items, predict.judge(result.method, items, misses))
+        if result is corrected:
+            tt = next(corner for corner in corrected.figures["poles"] if corner[0] == "tt")
+            loop = predict.loop(design, folder, corrected.figures["poles"][tt], targets)
 
     failed = False
     for method, (items, (over, unlisted, branches, stale)) in runs.items():
@@ -46,8 +49,15 @@ def run(targets_path, tables_folder, out, misses_path, doc, report=print):
         if unlisted or branches:
             failed = True
 
+    report(f"\nloop gain at tt: UGB {loop.simulated_ugb / 1e6:.1f} MHz against {loop.ugb / 1e6:.1f} MHz predicted "
+           f"({loop.ugb_error:+.1%}), phase margin {loop.simulated_pm:.1f} deg against {loop.pm:.1f} deg "
+           f"({loop.pm_error:+.1f} deg)")
+    for text in loop.misses():
+        report(f"  MISS {text}")
+        failed = True
+
     Path(doc).parent.mkdir(parents=True, exist_ok=True)
-    Path(doc).write_text(markdown(runs, misses, targets_path))
+    Path(doc).write_text(markdown(runs, misses, targets_path, loop))
     report(f"\nclue check-prediction: wrote {doc}")
     if failed:
         report("clue check-prediction: FAIL, a prediction misses that is not on the list of known misses")
@@ -66,7 +76,7 @@ def show(item, value):
     return f"{value * 1000:.0f} mV"
 
 
-def markdown(runs, misses, targets_path):
+def markdown(runs, misses, targets_path, loop):
     square_items, _ = runs["square law"]
     corrected_items, _ = runs["gm/ID"]
     lines = [
@@ -94,6 +104,21 @@ def markdown(runs, misses, targets_path):
                 mark = " (known miss)" if (method, item.key) in misses else " (miss)"
             cells += [show(item, item.predicted), show(item, item.simulated), f"{item.error:+.1%}{mark}"]
         lines.append("| " + " | ".join(cells) + " |")
+    lines += [
+        "",
+        "## Loop gain",
+        "",
+        "The sizing predicts the UGB and the phase margin from the tables' gm and capacitances at each device's "
+        "bias: gm1 over the load, the folding node on the output side, the source of M9 and the gate node of the "
+        "bottom mirror, whose doublet has its zero at twice its pole. The ac bench runs at tt on the schematic of "
+        f"the corrected sizes. A UGB off by more than {predict.UGB_LIMIT:.0%} or a phase margin off by more than "
+        f"{predict.PM_LIMIT:g} deg is a miss that fails the check.",
+        "",
+        "| Item | Predicted | ngspice | Error |",
+        "|---|---|---|---|",
+        f"| UGB | {loop.ugb / 1e6:.1f} MHz | {loop.simulated_ugb / 1e6:.1f} MHz | {loop.ugb_error:+.1%} |",
+        f"| phase margin | {loop.pm:.1f} deg | {loop.simulated_pm:.1f} deg | {loop.pm_error:+.1f} deg |",
+    ]
     lines += ["", "## Known misses", ""]
     listed = sorted(misses.items())
     if listed:

@@ -50,6 +50,8 @@ class Targets:
     ibias: float = 0.0           # A
     tail_units: int = 0
     fold_units: int = 0
+    # Chosen by clue.sizing.run where the load alone cannot hold the phase margin
+    mim: float = 0.0             # F, a grounded MIM at OUT, counted in load
 
     def length(self, name):
         """The channel length of a device, from the device that sets it for its group."""

@@ -12,7 +12,10 @@ FOLDER = Path(__file__).resolve().parent
 
 # Load in pF, slew in V/us, UGB in MHz, and how many times the needed current the budget allows
 GRID = (
+    (0.5, 5, 5, 3),
+    (0.5, 10, 20, 3),
     (1, 5, 5, 3),
+    (1, 10, 10, 3),
     (1, 20, 30, 3),
     (1, 50, 60, 2),
     (2, 10, 20, 3),
@@ -23,6 +26,14 @@ GRID = (
     (10, 5, 5, 3),
     (10, 20, 10, 2),
     (10, 50, 20, 3),
+)
+
+# Targets on a fixed supply budget in uA, with the reference currents that they may choose from
+BUDGETS = (
+    (0.5, 2, 2, 30, [5.0, 2.5]),
+    (0.5, 5, 5, 40, [5.0, 2.5]),
+    (1, 5, 5, 50, [5.0, 2.5]),
+    (1, 5, 5, 60, [5.0, 2.5]),
 )
 
 # The OTA's own targets keep their own budget and reference
@@ -46,8 +57,12 @@ def references(load, slew):
     return [20.0, 10.0] if slew * load >= 100 else [10.0, 5.0, 2.5]
 
 
-def name(load, slew, gb):
-    return f"{load:02d}pf_{slew:02d}vus_{gb:02d}mhz"
+def name(load, slew, gb, supply=None):
+    """Such as 03pf_20vus_20mhz, or 00p5pf_02vus_02mhz_030ua for a target on a fixed budget."""
+    whole, part = divmod(load, 1)
+    text = f"{int(whole):02d}" + (f"p{str(part)[2:]}" if part else "")
+    text += f"pf_{slew:02d}vus_{gb:02d}mhz"
+    return text + (f"_{supply:03d}ua" if supply is not None else "")
 
 
 def text(source, load, slew, gb, supply, ibias):
@@ -73,17 +88,18 @@ def text(source, load, slew, gb, supply, ibias):
 def main():
     source = SOURCE.read_text()
     own = tomllib.loads(source)["specification"]
-    cases = [(load, slew, gb, budget(load, slew, gb, factor), references(load, slew))
+    cases = [(load, slew, gb, budget(load, slew, gb, factor), references(load, slew), False)
              for load, slew, gb, factor in GRID]
-    cases.append((*OWN, own["supply_ua"], own["ibias_ua"]))
+    cases += [(load, slew, gb, supply, ibias, True) for load, slew, gb, supply, ibias in BUDGETS]
+    cases.append((*OWN, own["supply_ua"], own["ibias_ua"], False))
 
     # Remove the files of an earlier grid
     for path in FOLDER.glob("*.toml"):
         path.unlink()
 
     # Write one file per target
-    for load, slew, gb, supply, ibias in sorted(cases):
-        path = FOLDER / f"{name(load, slew, gb)}.toml"
+    for load, slew, gb, supply, ibias, fixed in sorted(cases):
+        path = FOLDER / f"{name(load, slew, gb, supply if fixed else None)}.toml"
         path.write_text(text(source, load, slew, gb, supply, ibias))
         print(f"make_targets: wrote {path.relative_to(ROOT)}, supply_ua = {supply:g}, ibias_ua = {ibias}")
     return 0

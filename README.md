@@ -35,9 +35,9 @@ You can run each `clue` command as `.venv/bin/clue` once `make venv` has made th
 |---|---|
 | `clue sweep` (`make tables`) | build/tables/*.csv, the ngspice sweeps of both 5 V devices at five processes and three temperatures |
 | `clue devices-doc` (`make devices-doc`) | doc/devices.md, KN, KP and VTH at every process and temperature, with gm/ID plots |
-| `clue size` (`make size`) | design/ota.toml, from the rows, load and supply budget of design/ota_targets.toml and the sweeps: the tail and fold currents in whole reference units, the eight steps of the folded-cascode procedure, the gm/ID correction, the offset budget and the cascode bias branches; it refuses a target over its supply budget and prints the design's guaranteed figures of merit |
+| `clue size` (`make size`) | design/ota.toml, from the rows, load and supply budget of design/ota_targets.toml and the sweeps: the tail and fold currents in whole reference units, the eight steps of the folded-cascode procedure, the gm/ID correction, the offset budget, the cascode bias branches and the predicted phase margin, with a MIM at OUT where the load alone cannot hold it; it refuses a target over its supply budget and prints the design's guaranteed figures of merit and its least load |
 | `clue sizing-study` (`make sizing-study`) | doc/sizing-study.md, from a grid of targets in tests/cases/targets, each sized and simulated on its schematic at three corners with the ac, step and op benches at its own load; not part of `make test` |
-| `clue check-prediction` (`make check-prediction`) | both sizings against the ngspice operating point at tt, and doc/prediction.md (`make prediction-doc`) |
+| `clue check-prediction` (`make check-prediction`) | both sizings against the ngspice operating point at tt, and the predicted UGB and phase margin against the ac bench at tt, and doc/prediction.md (`make prediction-doc`) |
 | `clue check-slewing` (`make check-slewing`) | nothing; fails when a cascode of the output branches starves while the follower slews |
 | `clue check-offset` (`make check-offset`) | nothing; fails when the offset budget and 200 mismatch samples of the schematic disagree |
 | `clue netlist` (`make netlist`) | build/ota/ota.spice from design/ota.toml, written by Hdl21 in .venv-hdl21; when that venv is absent, `--writer auto` falls back to the Jinja2 template and says so |

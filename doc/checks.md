@@ -68,6 +68,6 @@ Three figures that signoff does not simulate are each compared once with a hand 
 
 | Figure | Hand figure | Test |
 |---|---|---|
-| the least current of M6 while the follower slews, at tt | I4 - I3, 30 uA, within 10 % (31.0 uA simulated) | tests/test_sizing.py |
+| the least current of M6 while the follower slews, at tt | I4 - I3, 20 uA, within 10 % (18.8 uA simulated; the greatest over the same window, 26.9 uA, falls outside) | tests/test_sizing.py |
 | gm1 of the prediction check | the table's gm times the width of M1 over the swept 10 um, and the sum over M1's units | tests/test_sizing.py |
 | input noise at 1 MHz | thermal noise of the pair, folding sources and mirror, with the simulated power 1 to 2 times the hand power | tests/test_noise.py |

@@ -6,7 +6,7 @@ A 10 uA reference enters IBIAS and is copied into three bias branches. VPB1 come
 
 ## Sizing
 
-You run `clue size` (`make size`) to write design/ota.toml from the sizing targets in design/ota_targets.toml and the device sweeps of the Device tables page. CI sizes the OTA again from fresh sweeps and fails when the result differs from the committed file. The sizing has four parts, and each of them works from the targets alone.
+You run `clue size` (`make size`) to write design/ota.toml from the sizing targets in design/ota_targets.toml and the device sweeps of the Device tables page. CI sizes the OTA again from fresh sweeps and fails when the result differs from the committed file. The sizing has five parts, and each of them works from the targets alone.
 
 The targets give the rows rather than the design's own figures: the slew and UGB rows (20 V/us and 20 MHz), the margin that the sizing aims for over each (15 %), the benches' load (3 pF) and the output node's own capacitance (0.4 pF), the supply row as a budget (350 uA), and the reference currents that IBIAS may carry. The OTA's port takes 10 uA, so its targets allow that current alone, and a second OTA may allow several.
 
@@ -23,26 +23,30 @@ The currents come first. I3 is the larger of two currents: the slew current SR x
 
 The eight steps of Design of Folded-Cascode Operational Amplifier for High Frequency Application (Section IV, design equations 1 to 10) then run by the square law, with KN and KP fitted at tt and 27 C at each device's own length. The steps run at the lowest supply, 3.0 V, with the output between 0.5 V and 2.4 V, and the 50 mV margin of the saturation row comes off each device's share of the headroom, so M4 to M7 get a VDSAT of 0.25 V and M8 to M11 one of 0.20 V. The code departs from the printed text in five places, each marked in the sizing code. Step 1 takes I3 from the bandwidth as well as the slew, in whole units chosen as above. The square root of step 6 covers I3/(KN S1) alone. Step 7 uses Vin(max) where the paper prints Vin(min). Step 4 sizes S8 to S11, where the printed heading names S3 to S6. The margin is taken off each share. Like the paper, the code sizes M6 to M11 for the full I4 that they carry while slewing.
 
-The gm/ID correction keeps the procedure's currents and lengths and takes each width from the sweep tables at the device's estimated bias. Each width is worked out at the five corners of the sign-off (tt 27 C 3.3 V, ss 125 C 3.0 V, ff -40 C 3.6 V, ss -40 C 3.0 V, ff 125 C 3.0 V), and the widest is kept. M1 is sized for gm1 with its source where the follower at VDD/2 puts it, M3 for an input floor of 1.30 V with VGS1 at the pair's real source voltage and the margin on M3, and the output devices for their VDSAT. Widths are rounded up to whole fingers of 10 um, the width that the tables were swept at, because ngspice picks a different model bin for a narrower finger: near threshold a 4.55/0.5 um pfet carries 25 % more current per um than a 10/0.5 um one. A unit narrower than one finger keeps its own width.
+The gm/ID correction keeps the procedure's currents and lengths and takes each width from the sweep tables at the device's estimated bias. Each width is worked out at the five corners of the sign-off (tt 27 C 3.3 V, ss 125 C 3.0 V, ff -40 C 3.6 V, ss -40 C 3.0 V, ff 125 C 3.0 V), and the widest is kept. M1 is sized for gm1 with its source where the follower at VDD/2 puts it, M3 for an input floor of 1.30 V with VGS1 at the pair's real source voltage and the margin on M3, and the output devices for their VDSAT.
+
+Every finger is drawn 10 um wide, the width that the tables were swept at, and a small W/L is reached by length. ngspice picks a different model bin for a narrower finger (near threshold a 4.55/0.5 um pfet carries 25 % more current per um than a 10/0.5 um one), so a narrower finger would not carry the current that the tables give it. The sweeps were not extended to narrow widths, because every narrow device would then also need its own routing in the layout, where tracks run over the devices. A unit of M3 or M4 that would be narrower than one finger at its target length takes the longest swept length at which one finger still holds its W/L, and otherwise stays at its length with the W/L that one finger gives, which only lowers its VDSAT. Widths are rounded up to whole fingers. The cost is area and current in the bias network at low currents, where a diode cannot be made narrow and its branch must carry more current instead.
 
 The offset budget works out sigma of the input offset from the kit's matching coefficients (8.2 mV um for the nfet and 12 mV um for the pfet) and the gm of M1, M4 and M10 at tt, and lengthens the pair that carries most of the variance at constant W/L until sigma is 2.2 mV or less. The mirror M10 and M11 starts at 1 um, the shortest length that the targets allow it, because its gate capacitance sets the pole of the mirror node. At 1 um the budget is 2.45 mV, with 1.74 mV from the mirror, so the mirror is lengthened to 2 um and the budget falls to 1.91 mV.
 
-The cascode bias branches come last. The sink of each branch is a unit of the device that it copies (MB4 of M3, MB6 of M4) at a longer length, with its gate on the reference's, so the branch carries less than a reference unit. `clue size` takes the longest sink, up to four times the unit's length, for which the diode of the branch keeps the saturation margin of both devices of its stack at every corner at a width of 4 um or more, and tries a shorter sink when none does. The diode starts at the length of the targets and grows until it is 4 um wide, because a narrower finger falls in another model bin. The VPB2 branch takes a sink of 8 um and 2.5 uA, with MB5 at 6.25/8 um, and the VNB2 branch a sink of 4 um and 4.9 uA, with MB7 at 4.55/8 um, because at 8 um MB7 would be narrower than 4 um.
+The cascode bias branches come next. The sink of each branch (MB4 for VPB2, MB6 for VNB2) is a device of whole fingers with its gate on the reference's (MB1's or MB3's), at the length of the unit that it copies or longer, so it can carry less or more than a reference unit. `clue size` tries the sinks from the least current up, and for each sink the diode of the branch (MB5 or MB7) in whole fingers at every swept length from the length of the targets up, and keeps the first sink for which a diode keeps the saturation margin of both devices of its stack at every corner, with the diode of the greatest margin. Of two sinks with one W/L the shorter is tried, because it is the smaller. The VPB2 branch takes a sink of 3 x 10/8 um and 7.6 uA, with MB5 at 2 x 10/8 um and 67 mV of margin, and the VNB2 branch a sink of 2 x 10/2 um and 10.9 uA, with MB7 at 10/8 um and 62 mV of margin.
+
+The phase margin comes last. The load alone compensates the OTA, so the sizing predicts the non-dominant poles from the tables' gm and gate capacitances at each device's bias at the five corners, with the overlap and junction capacitances of the kit's model cards: the folding node on the output side (gm of M7 over its node), the source of M9, and the gate node of the bottom mirror, whose doublet has its zero at twice its pole. The phase margin at each corner is 90 deg less the phase of each at the UGB, gm1 over the load. Where the worst corner falls under 65 deg (60 deg and a margin of 5 deg for the prediction), `clue size` sizes again with more cascode current (I4/I3 up to 1.5), then with the mirror kept at its shortest length and widened rather than lengthened for the offset, which costs its pole less, and then with a grounded cap_mim_m3_1 at OUT, drawn inside the block, in steps of a quarter of the load. It refuses a target that none of these holds. For the OTA the first attempt holds: 73.2 deg at ss and -40 C, where the UGB is highest (38.8 MHz), against the mirror's pole at 107 MHz and the folding node's at 753 MHz. With the sizes fixed, `clue size` also finds the least load outside the block at which every corner holds 60 deg and writes it into the [output] table of the design file with any MIM: 1.33 pF for the OTA, which needs no MIM. The datasheet takes the load range of the OTA from there.
 
 | Device | Square law | gm/ID, design/ota.toml | Bound at |
 |---|---|---|---|
-| M1, M2 | 4 x 5.5/1 um | 4 x 2 x 10/1 um | gm1 at ss 125 C |
-| M3 | 8 x 5.05/2 um | 8 x 4.45/2 um | the floor at ss -40 C |
+| M1, M2 | 4 x 10/1 um | 4 x 2 x 10/1 um | gm1 at ss 125 C |
+| M3 | 8 x 10/2 um | 8 x 10/2 um | the floor at ss -40 C, one finger |
 | M4, M5 | 10 x 2 x 10/2 um | 10 x 2 x 10/2 um | VDSAT at ss 125 C |
 | M6, M7 | 4 x 10/0.5 um | 6 x 10/0.5 um | VDSAT at ss 125 C |
 | M8, M9 | 4 x 10/1 um | 6 x 10/1 um | VDSAT at ss 125 C |
 | M10, M11 | 4 x 10/1 um | 6 x 2 x 10/2 um | VDSAT at ss 125 C, then the offset |
-| MB4 | 5.05/2 um, a unit of M3 | 4.45/8 um | the least branch current |
-| MB5 | 3.85/2 um | 6.25/8 um | least margin of M5 and M7 |
-| MB6 | 2 x 10/2 um, a unit of M4 | 2 x 10/4 um | the least branch current |
-| MB7 | 4.4/4 um | 4.55/8 um | least margin of M11 and M9 |
+| MB4 | 10/2 um, a unit of M3 | 3 x 10/8 um | the least branch current |
+| MB5 | 10/2 um | 2 x 10/8 um | least margin of M5 and M7 |
+| MB6 | 2 x 10/2 um, a unit of M4 | 2 x 10/2 um | the least branch current |
+| MB7 | 10/4 um | 10/8 um | least margin of M11 and M9 |
 
-MB1 and MB2 are units of M3, MB3 a unit of M4, and MB8 one unit of M6, so that it runs near the current density of M6 and MB3 sees the source-drain voltage of M4. `clue size` ends by printing the final width of every device, the supply that the design takes at the most, 228.2 uA, and its guaranteed figures of merit, the UGB and slew that it is sized for into the 3 pF load over that supply: fom_s of 302.4 MHz pF/mA and fom_l of 309.4 V/us pF/mA. Run: `clue size` on 2026-12-25.
+MB1 and MB2 are units of M3, MB3 a unit of M4, and MB8 one unit of M6, so that it runs near the current density of M6 and MB3 sees the source-drain voltage of M4. `clue size` ends by printing the final width of every device, the supply that the design takes at the most, 239.4 uA, its guaranteed figures of merit, the UGB and slew that it is sized for into the 3 pF load over that supply (fom_s of 288.2 MHz pF/mA and fom_l of 294.8 V/us pF/mA), the predicted phase margin and the least load. Run: `clue size` on 2026-12-25.
 
 ### Sizing study
 
@@ -58,13 +62,13 @@ No target misses the phase margin, but the two 1 pF targets keep only 61.7 deg a
 
 ### Prediction check
 
-`clue check-prediction` (`make check-prediction`) simulates the operating point of both sizings at tt, 27 C and 3.3 V and compares each figure that the sizing claims with ngspice: gm1, I3, the slew rate I3/CL, and every device's drain current and VDSAT. A figure off by more than 30 % fails the check unless you list it with its reason in tests/cases/prediction_misses.txt, which may never hold gm1, I3, the slew rate or a device of M4 to M11. The corrected run must also hold I3, I4 and I6 within 10 %. doc/prediction.md is the generated side-by-side list. On this design no figure of either sizing is off by more than 30 %, so the list of misses is empty. Each square-law claim of VDSAT is carried to the width that rounding gives, and lies up to 25 % above ngspice's (272 mV against 218 mV for the units of M3), because BSIM4 reaches saturation below the square law's overdrive. gm1 of the square-law pair falls 14 % short of its 491 uS. The corrected claims land within 4.1 %, the currents of the cascode bias branches included (MB4 2.2 % under its 2.51 uA and MB6 1.8 % over its 4.94 uA), because the tables give each sink's current at its own length. Run: `make prediction-doc` on 2026-12-25.
+`clue check-prediction` (`make check-prediction`) simulates the operating point of both sizings at tt, 27 C and 3.3 V and compares each figure that the sizing claims with ngspice: gm1, I3, the slew rate I3/CL, and every device's drain current and VDSAT. A figure off by more than 30 % fails the check unless you list it with its reason in tests/cases/prediction_misses.txt, which may never hold gm1, I3, the slew rate or a device of M4 to M11. The corrected run must also hold I3, I4 and I6 within 10 %. doc/prediction.md is the generated side-by-side list. On this design no figure of either sizing is off by more than 30 %, so the list of misses is empty. Each square-law claim of VDSAT is carried to the width that rounding gives, and lies up to 22 % above ngspice's (193 mV against 158 mV for the units of M3), because BSIM4 reaches saturation below the square law's overdrive. gm1 of the square-law pair falls 16 % short of its claim. The corrected claims land within 4 %, the currents of the cascode bias branches included (MB4 0.1 % over its 7.60 uA and MB6 2.6 % over its 10.86 uA), because the tables give each sink's current at its own length. The check also runs the ac bench at tt on the corrected schematic and holds the predicted UGB within 15 % and the predicted phase margin within 5 deg of it: 31.0 MHz against 31.4 MHz predicted and 73.8 deg against 73.3 deg. Run: `make prediction-doc` on 2026-12-25.
 
 The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_swapped.patch) leaves the claims unchanged and makes the output devices 2.5 to 3.9 times too narrow or too wide, so M4 to M11 miss by 42 % to 61 % and the check fails.
 
 ### Slewing
 
-`clue check-slewing` steps the follower on the schematic from 1.4 V to 2.4 V and back, with 1 ns edges, at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V. It fails when I6 or I7 falls under 20 % of its quiescent current while the output slews, from 20 % to 80 % of the step. With I4 = 1.25 x I3 the cascode on the starved side keeps 20.9 uA to 25.0 uA, 34 % to 40 % of its quiescent 62 uA (run: `make check-slewing` on 2026-12-25). The input edge itself, before the output moves, pulls the tail node up through the gate-source capacitance of the pair, and for about 2 ns the starved cascode falls to under 10 uA. That dip is printed by the check and not judged, because it is the 1 ns edge of the bench and not the slewing that step 2 of the procedure guards.
+`clue check-slewing` steps the follower on the schematic from 1.4 V to 2.4 V and back, with 1 ns edges, at tt 27 C 3.3 V, ss 125 C 3.0 V and ff -40 C 3.6 V. It fails when I6 or I7 falls under 20 % of its quiescent current while the output slews, from 20 % to 80 % of the step. With I4 = 1.25 x I3 the cascode on the starved side keeps 18.7 uA to 25.4 uA, 30 % to 41 % of its quiescent 62 uA (run: `make check-slewing` on 2026-12-25). The input edge itself, before the output moves, pulls the tail node up through the gate-source capacitance of the pair, and for about 2 ns the starved cascode falls to under 10 uA. That dip is printed by the check and not judged, because it is the 1 ns edge of the bench and not the slewing that step 2 of the procedure guards.
 
 ### Offset against Monte Carlo
 

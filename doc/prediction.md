@@ -6,47 +6,56 @@ Each sizing of the OTA is simulated as a unity-gain follower at VDD/2, at tt, 27
 
 | Item | Square law | ngspice | Error | gm/ID | ngspice | Error |
 |---|---|---|---|---|---|---|
-| gm1 | 490.6 uS | 422.4 uS | -13.9% | 670.1 uS | 666.3 uS | -0.6% |
-| I3 | 80.00 uA | 78.89 uA | -1.4% | 80.00 uA | 78.85 uA | -1.4% |
-| slew | 23.53 V/us | 23.20 V/us | -1.4% | 23.53 V/us | 23.19 V/us | -1.4% |
-| M1 id | 40.00 uA | 39.57 uA | -1.1% | 40.00 uA | 39.56 uA | -1.1% |
-| M1 vdsat | 163 mV | 149 mV | -8.6% | 91 mV | 94 mV | +3.2% |
-| M2 id | 40.00 uA | 39.32 uA | -1.7% | 40.00 uA | 39.29 uA | -1.8% |
-| M2 vdsat | 163 mV | 149 mV | -8.8% | 91 mV | 94 mV | +3.0% |
-| M3 id | 80.00 uA | 78.89 uA | -1.4% | 80.00 uA | 78.85 uA | -1.4% |
-| M3 vdsat | 272 mV | 218 mV | -19.6% | 228 mV | 231 mV | +1.4% |
-| M4 id | 100.00 uA | 100.75 uA | +0.7% | 100.00 uA | 101.45 uA | +1.4% |
-| M4 vdsat | 217 mV | 205 mV | -5.2% | 206 mV | 207 mV | +0.4% |
-| M5 id | 100.00 uA | 100.58 uA | +0.6% | 100.00 uA | 101.24 uA | +1.2% |
-| M5 vdsat | 217 mV | 205 mV | -5.2% | 206 mV | 207 mV | +0.4% |
-| M6 id | 60.00 uA | 61.17 uA | +2.0% | 60.00 uA | 61.89 uA | +3.2% |
-| M6 vdsat | 162 mV | 144 mV | -11.2% | 120 mV | 121 mV | +0.9% |
-| M7 id | 60.00 uA | 61.27 uA | +2.1% | 60.00 uA | 61.94 uA | +3.2% |
-| M7 vdsat | 162 mV | 150 mV | -7.4% | 126 mV | 127 mV | +0.8% |
-| M8 id | 60.00 uA | 61.17 uA | +2.0% | 60.00 uA | 61.89 uA | +3.2% |
-| M8 vdsat | 148 mV | 139 mV | -6.0% | 120 mV | 119 mV | -0.6% |
-| M9 id | 60.00 uA | 61.27 uA | +2.1% | 60.00 uA | 61.94 uA | +3.2% |
-| M9 vdsat | 148 mV | 137 mV | -7.2% | 118 mV | 117 mV | -0.5% |
-| M10 id | 60.00 uA | 61.17 uA | +2.0% | 60.00 uA | 61.89 uA | +3.2% |
-| M10 vdsat | 148 mV | 142 mV | -4.1% | 119 mV | 121 mV | +1.6% |
-| M11 id | 60.00 uA | 61.27 uA | +2.1% | 60.00 uA | 61.94 uA | +3.2% |
-| M11 vdsat | 148 mV | 142 mV | -4.1% | 119 mV | 121 mV | +1.6% |
+| gm1 | 661.6 uS | 558.7 uS | -15.5% | 670.1 uS | 669.7 uS | -0.1% |
+| I3 | 80.00 uA | 79.26 uA | -0.9% | 80.00 uA | 79.36 uA | -0.8% |
+| slew | 23.53 V/us | 23.31 V/us | -0.9% | 23.53 V/us | 23.34 V/us | -0.8% |
+| M1 id | 40.00 uA | 40.45 uA | +1.1% | 40.00 uA | 39.81 uA | -0.5% |
+| M1 vdsat | 121 mV | 117 mV | -2.9% | 91 mV | 94 mV | +3.4% |
+| M2 id | 40.00 uA | 38.82 uA | -3.0% | 40.00 uA | 39.54 uA | -1.1% |
+| M2 vdsat | 121 mV | 116 mV | -4.4% | 91 mV | 94 mV | +3.2% |
+| M3 id | 80.00 uA | 79.26 uA | -0.9% | 80.00 uA | 79.36 uA | -0.8% |
+| M3 vdsat | 193 mV | 158 mV | -18.3% | 158 mV | 158 mV | -0.4% |
+| M4 id | 100.00 uA | 100.46 uA | +0.5% | 100.00 uA | 101.30 uA | +1.3% |
+| M4 vdsat | 217 mV | 209 mV | -3.3% | 206 mV | 206 mV | +0.4% |
+| M5 id | 100.00 uA | 99.27 uA | -0.7% | 100.00 uA | 101.07 uA | +1.1% |
+| M5 vdsat | 217 mV | 209 mV | -3.3% | 206 mV | 206 mV | +0.4% |
+| M6 id | 60.00 uA | 60.02 uA | +0.0% | 60.00 uA | 61.48 uA | +2.5% |
+| M6 vdsat | 162 mV | 139 mV | -14.2% | 120 mV | 121 mV | +0.6% |
+| M7 id | 60.00 uA | 60.45 uA | +0.8% | 60.00 uA | 61.53 uA | +2.6% |
+| M7 vdsat | 162 mV | 145 mV | -10.7% | 126 mV | 126 mV | +0.4% |
+| M8 id | 60.00 uA | 60.02 uA | +0.0% | 60.00 uA | 61.48 uA | +2.5% |
+| M8 vdsat | 148 mV | 136 mV | -8.0% | 120 mV | 119 mV | -0.8% |
+| M9 id | 60.00 uA | 60.45 uA | +0.8% | 60.00 uA | 61.53 uA | +2.6% |
+| M9 vdsat | 148 mV | 135 mV | -8.8% | 118 mV | 117 mV | -0.7% |
+| M10 id | 60.00 uA | 60.02 uA | +0.0% | 60.00 uA | 61.48 uA | +2.5% |
+| M10 vdsat | 148 mV | 158 mV | +6.8% | 119 mV | 121 mV | +1.4% |
+| M11 id | 60.00 uA | 60.45 uA | +0.8% | 60.00 uA | 61.53 uA | +2.6% |
+| M11 vdsat | 148 mV | 158 mV | +6.8% | 119 mV | 121 mV | +1.4% |
 | MB1 id | 10.00 uA | 10.00 uA | +0.0% | 10.00 uA | 10.00 uA | +0.0% |
-| MB1 vdsat | 272 mV | 218 mV | -19.6% | 227 mV | 231 mV | +1.9% |
-| MB2 id | 10.00 uA | 10.08 uA | +0.8% | 10.00 uA | 10.11 uA | +1.1% |
-| MB2 vdsat | 272 mV | 218 mV | -19.6% | 226 mV | 231 mV | +2.1% |
-| MB3 id | 10.00 uA | 10.08 uA | +0.8% | 10.00 uA | 10.11 uA | +1.1% |
-| MB3 vdsat | 217 mV | 205 mV | -5.2% | 206 mV | 207 mV | +0.4% |
-| MB4 id | 10.00 uA | 10.06 uA | +0.6% | 2.51 uA | 2.46 uA | -2.2% |
-| MB4 vdsat | 272 mV | 218 mV | -19.6% | 248 mV | 250 mV | +1.0% |
-| MB5 id | 10.00 uA | 10.06 uA | +0.6% | 2.51 uA | 2.46 uA | -2.2% |
-| MB5 vdsat | 493 mV | 448 mV | -9.3% | 372 mV | 368 mV | -1.1% |
-| MB6 id | 10.00 uA | 10.99 uA | +9.9% | 4.94 uA | 5.03 uA | +1.8% |
-| MB6 vdsat | 217 mV | 205 mV | -5.2% | 209 mV | 209 mV | +0.3% |
-| MB7 id | 10.00 uA | 10.99 uA | +9.9% | 4.94 uA | 5.03 uA | +1.8% |
-| MB7 vdsat | 404 mV | 361 mV | -10.8% | 337 mV | 347 mV | +3.0% |
-| MB8 id | 10.00 uA | 10.08 uA | +0.8% | 10.00 uA | 10.11 uA | +1.1% |
-| MB8 vdsat | 133 mV | 131 mV | -0.9% | 124 mV | 130 mV | +4.1% |
+| MB1 vdsat | 193 mV | 158 mV | -18.3% | 158 mV | 158 mV | -0.0% |
+| MB2 id | 10.00 uA | 10.09 uA | +0.9% | 10.00 uA | 10.09 uA | +0.9% |
+| MB2 vdsat | 193 mV | 158 mV | -18.3% | 157 mV | 158 mV | +0.2% |
+| MB3 id | 10.00 uA | 10.09 uA | +0.9% | 10.00 uA | 10.09 uA | +0.9% |
+| MB3 vdsat | 217 mV | 209 mV | -3.3% | 206 mV | 206 mV | +0.4% |
+| MB4 id | 10.00 uA | 10.09 uA | +0.9% | 7.60 uA | 7.61 uA | +0.1% |
+| MB4 vdsat | 193 mV | 158 mV | -18.3% | 172 mV | 172 mV | -0.0% |
+| MB5 id | 10.00 uA | 10.09 uA | +0.9% | 7.60 uA | 7.61 uA | +0.1% |
+| MB5 vdsat | 306 mV | 277 mV | -9.5% | 362 mV | 362 mV | +0.0% |
+| MB6 id | 10.00 uA | 11.53 uA | +15.3% | 10.86 uA | 11.13 uA | +2.6% |
+| MB6 vdsat | 217 mV | 209 mV | -3.3% | 206 mV | 206 mV | +0.1% |
+| MB7 id | 10.00 uA | 11.53 uA | +15.3% | 10.86 uA | 11.13 uA | +2.6% |
+| MB7 vdsat | 268 mV | 249 mV | -7.1% | 337 mV | 341 mV | +1.2% |
+| MB8 id | 10.00 uA | 10.09 uA | +0.9% | 10.00 uA | 10.09 uA | +0.9% |
+| MB8 vdsat | 133 mV | 127 mV | -4.2% | 124 mV | 129 mV | +3.9% |
+
+## Loop gain
+
+The sizing predicts the UGB and the phase margin from the tables' gm and capacitances at each device's bias: gm1 over the load, the folding node on the output side, the source of M9 and the gate node of the bottom mirror, whose doublet has its zero at twice its pole. The ac bench runs at tt on the schematic of the corrected sizes. A UGB off by more than 15% or a phase margin off by more than 5 deg is a miss that fails the check.
+
+| Item | Predicted | ngspice | Error |
+|---|---|---|---|
+| UGB | 31.4 MHz | 31.0 MHz | -1.2% |
+| phase margin | 73.3 deg | 73.8 deg | +0.5 deg |
 
 ## Known misses
 
