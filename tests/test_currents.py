@@ -223,3 +223,10 @@ def test_a_sink_four_times_as_long_carries_a_quarter_of_the_reference():
     print({corner: round(value * 1e6, 4) for corner, value in found.items()})
     assert set(found) == set(currents.CORNERS)
     assert all(value == pytest.approx(2.5e-6) for value in found.values())
+
+
+def test_a_refusal_at_the_tails_floor_says_so():
+    # 2 uA of slew current, raised to five units of 2.5 uA, over a 30 uA budget
+    tiny = loaded(slew=2e-6 / 3.4e-12, gb=1e6, ibias_choices=(2.5e-6,), supply_budget=30e-6)
+    with pytest.raises(SizingError, match="raised to the 5 units of 2.5 uA that the quad's flanks take"):
+        said(currents.choose, tiny, PeakTables(15.0))

@@ -124,11 +124,13 @@ def choose(targets, tables, report=print):
                                         round(item.least_supply() * 1e9), abs(item.ratio - targets.fold_ratio),
                                         -item.ibias))
     if best.least_supply() > targets.supply_budget * (1 + 1e-9):
+        floor = (f", raised to the {TAIL_UNITS_LEAST} units of {best.ibias * 1e6:g} uA that the quad's flanks take"
+                 if best.tail_units == TAIL_UNITS_LEAST and least < best.i3 - 1e-12 else "")
         knob = "gb_mhz or gb_margin_pct" if bound == "gm1" else "slew_v_us, slew_margin_pct or load_pf"
         raise SizingError(
             f"{targets.path}: the least supply is {best.least_supply() * 1e6:.1f} uA, over the budget of "
             f"supply_ua = {targets.supply_budget * 1e6:g} uA: I3 of at least {least * 1e6:.1f} uA "
-            f"({bound}), I4 = {best.ratio:.2f} x I3 = {best.i4 * 1e6:g} uA in each fold, and "
+            f"({bound}){floor}, I4 = {best.ratio:.2f} x I3 = {best.i4 * 1e6:g} uA in each fold, and "
             f"{(best.least_supply() - 2 * best.i4) * 1e6:.1f} uA of bias; lower {knob}, or raise supply_ua")
     if not FOLD_RATIOS[0] - 1e-9 <= best.ratio <= FOLD_RATIOS[1] + 1e-9:
         raise SizingError(f"I4/I3 of {best.ratio:.3f} after rounding is outside {FOLD_RATIOS[0]} to {FOLD_RATIOS[1]}")

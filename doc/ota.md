@@ -50,15 +50,16 @@ MB1 and MB2 are units of M3, MB3 a unit of M4, and MB8 one unit of M6, so that i
 
 ### Sizing study
 
-`clue sizing-study` (`make sizing-study`) sizes twelve targets from 1 pF to 10 pF, 5 V/us to 50 V/us and 5 MHz to 60 MHz, each with its own supply budget, and simulates each sized schematic at tt_3v3_27c, ss_3v0_125c and ff_3v6_m40c with the ac, step and op benches at its own load. The targets are in tests/cases/targets, and the Sizing study page gives the whole table. Seven of the twelve meet every row at the three corners, two are refused by the sizing over their supply budgets (set tight on purpose), and three miss a row. Run: `clue sizing-study --jobs 6` on 2026-12-25.
+`clue sizing-study` (`make sizing-study`) sizes nineteen targets from 0.5 pF to 10 pF, 2 V/us to 50 V/us and 2 MHz to 60 MHz, each with its own supply budget (eight of them at 100 uA or less), and simulates each sized schematic at tt_3v3_27c, ss_3v0_125c and ff_3v6_m40c with the ac, step and op benches at its own load. It also lays out each sized design and runs the layout check and signoff's DRC and LVS on it. The targets are in tests/cases/targets, and the Sizing study page gives the whole table. Run: `clue sizing-study --jobs 6` on 2026-12-25.
+
+Eleven of the nineteen targets meet every row at the three corners, and every one of the thirteen designs that the sizing writes builds a layout clean in DRC, LVS and the layout check. Four designs carry a MIM at OUT (0.35 pF to 1.3 pF), and the phase margin predicted at the worst of five corners lies within 4.3 deg of the simulated one at the worst of three corners, but for the 1 pF target at 10 V/us, where the simulation is 5.4 deg lower. Six targets are refused: four for their supply budgets, among them the budgets of 30 uA and 50 uA that the tail's floor of five reference units and the MIM that the phase margin needs put out of reach, one (0.5 pF at 10 V/us and 20 MHz) because no attempt holds the phase margin, and one because every attempt to hold the phase margin goes over its budget of 40 uA.
 
 | Target | Row missed | Value at the worst corner | What was seen |
 |---|---|---|---|
-| 1 pF, 20 V/us, 30 MHz | UGB | 29.7 MHz at ss_3v0_125c | gm1 was sized for 34.5 MHz into 1.4 pF, so the 14 % shortfall would put the node's own capacitance near 0.63 pF rather than the 0.4 pF of own_pf, which weighs most at 1 pF; the output node's capacitance was not measured |
-| 5 pF, 40 V/us, 30 MHz | falling slew | 39.6 V/us at ff_3v6_m40c | the falling edge runs 14 % under I3/CL, where the rising edge holds 52.5 V/us; the cause was not traced |
-| 10 pF, 50 V/us, 20 MHz | DC gain, falling slew, saturation margin | 47.5 dB, 27.9 V/us, 0.7 mV | the least margin falls on M5 with the input at 3.0 V at ff_3v6_m40c; each tail unit is nine fingers of 10 um at 10 uA, so the reference MB1 runs far below the current density that the sizing expects of a diode; the cause was not traced further |
+| 5 pF, 40 V/us, 30 MHz | falling slew | 38.9 V/us at ff_3v6_m40c | the falling edge runs 16 % under I3/CL, where the rising edge holds 53.3 V/us; the cause was not traced |
+| 10 pF, 50 V/us, 20 MHz | falling slew | 28.4 V/us at ff_3v6_m40c | the falling edge runs about half of I3/CL, where the rising edge holds 67.7 V/us; the cause was not traced |
 
-No target misses the phase margin, but the two 1 pF targets keep only 61.7 deg and 66.4 deg at ff_3v6_m40c, because the load alone compensates the OTA and the fold and mirror poles lie close to the UGB at light loads. The next step of the sizing predicts the phase margin for them.
+Both misses are on the falling edge at ff and -40 C with tail currents of 250 uA and 600 uA, and the OTA's own falling edge also runs under its rising one (22.3 V/us against 26.1 V/us at the worst corner), so a design at high current should be checked on the falling edge before it is used.
 
 ### Prediction check
 

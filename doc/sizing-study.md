@@ -50,9 +50,9 @@ This page was written by `clue sizing-study --cases tests/cases/targets --tables
 
 | Target | dc_gain (dB) | ugb (MHz) | phase_margin (deg) | slew_rise (V/us) | slew_fall (V/us) | supply_current (uA) | saturation_margin (mV) |
 |---|---|---|---|---|---|---|---|
-| 00p5pf_02vus_02mhz_030ua | refused: the least supply is 36.2 uA, over the budget of supply_ua = 30 uA: I3 of at least 2.1 uA (slew), I4 = 1.20 x I3 = 15 uA in each fold, and 6.3 uA of bias; lower slew_v_us, slew_margin_pct or load_pf, or raise supply_ua |  |  |  |  |  |  |
+| 00p5pf_02vus_02mhz_030ua | refused: the least supply is 36.2 uA, over the budget of supply_ua = 30 uA: I3 of at least 2.1 uA (slew), raised to the 5 units of 2.5 uA that the quad's flanks take, I4 = 1.20 x I3 = 15 uA in each fold, and 6.3 uA of bias; lower slew_v_us, slew_margin_pct or load_pf, or raise supply_ua |  |  |  |  |  |  |
 | 00p5pf_05vus_05mhz | 62.1 at ss_3v0_125c, met | 5.5 at ss_3v0_125c, met | 65.6 at ff_3v6_m40c, met | 7.5 at ss_3v0_125c, met | 7.0 at ss_3v0_125c, met | 55.8 at ff_3v6_m40c, met | 87.8 at ss_3v0_125c, met |
-| 00p5pf_05vus_05mhz_040ua | refused: no attempt to hold the phase margin could be sized |  |  |  |  |  |  |
+| 00p5pf_05vus_05mhz_040ua | refused: no attempt to hold the phase margin could be sized, the last because tests/cases/targets/00p5pf_05vus_05mhz_040ua.toml: the least supply is 46.2 uA, over the budget of supply_ua = 40 uA: I3 of at least 12.6 uA (slew), I4 = 1.33 x I3 = 20 uA in each fold, and 6.3 uA of bias; lower slew_v_us, slew_margin_pct or load_pf, or raise supply_ua |  |  |  |  |  |  |
 | 00p5pf_10vus_20mhz | refused: the predicted phase margin reaches 55.9 deg at best, at ss -40 C, under the 60 deg and 5 deg of margin with I4/I3 up to 1.5 and up to 4.5 pF of MIM at OUT; lower gb_mhz or raise load_pf |  |  |  |  |  |  |
 | 01pf_05vus_05mhz | 62.1 at ss_3v0_125c, met | 5.5 at ss_3v0_125c, met | 65.5 at ff_3v6_m40c, met | 7.5 at ss_3v0_125c, met | 7.0 at ss_3v0_125c, met | 55.8 at ff_3v6_m40c, met | 87.8 at ss_3v0_125c, met |
 | 01pf_05vus_05mhz_050ua | refused: the design takes 55.4 uA, over the budget of supply_ua = 50 uA; lower the slew or the bandwidth, or raise supply_ua |  |  |  |  |  |  |
