@@ -42,9 +42,9 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - high
      - The offset budget of ``clue size`` works out sigma from the kit's
        matching coefficients and the gm ratios and would lengthen the pair
-       with the largest share at constant W/L; the corrected sizes give
-       1.94 mV against the 2.2 mV budget, and 200 mismatch samples of the
-       schematic give 2.01 mV. benches/offset.sp runs on 30 samples of the
+       with the largest share at constant W/L; it lengthens the mirror from
+       1 um to 2 um, the rounded sizes give 1.82 mV against the 2.2 mV
+       budget, and 200 mismatch samples of the schematic give 1.89 mV. benches/offset.sp runs on 30 samples of the
        extracted netlist in every sign-off, and ``make mc500`` on 500.
      - tests/test_sizing.py (``test_budget_against_a_hand_calculation``,
        ``test_growth_takes_the_greatest_share``); ``make check-offset``;
@@ -67,9 +67,9 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - The sweeps carry VSB from 0 V to 1.0 V. ``clue size`` sizes MB5 and
        MB7 from the tables, with the body effect of M7 and M9, for the
        greatest least margin of both devices of each stack over the five
-       corners (75 mV and 70 mV by the tables). Fingers are 10 um wide, the
-       swept width, because a narrower finger falls in another model bin
-       and the tables then misjudge VSG7 by about 15 mV.
+       corners (67 mV and 62 mV by the tables). Every finger is 10 um
+       wide, the swept width, because a narrower finger falls in another
+       model bin and the tables then misjudge VSG7 by about 15 mV.
      - the op row on the extracted netlist at all five corners;
        tests/test_tables.py (``test_tables_hold_the_body_axis``).
    * - R5
@@ -81,11 +81,11 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
        two units of the M6 size, so that MB3 runs near the VSD of M4. M3,
        MB1, M4, M5 and MB3 have L = 2 um, and I3 and I4 are whole units.
        ``clue check-prediction`` holds I3, I4 and I6 within 10 % on the
-       corrected sizes (1.2 %, 1.0 % and 2.2 %), and ``clue check-slewing``
-       finds the starved cascode at 39 % to 46 % of its quiescent current
+       corrected sizes (0.8 %, 1.3 % and 2.5 %), and ``clue check-slewing``
+       finds the starved cascode at 30 % to 41 % of its quiescent current
        while the output slews at three corners.
      - tests/test_netlist.py (``test_wide_swing_reference_sits_under_mb8``,
-       ``test_tail_current_is_nine_reference_units``),
+       ``test_tail_current_is_eight_reference_units``),
        tests/test_design.py (``test_long_devices_keep_two_microns``),
        ``make check-prediction`` and ``make check-slewing``.
    * - R6
@@ -94,12 +94,13 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - medium
      - The tail is its own table in design/ota.toml, with its own width.
      - tests/test_design.py
-       (``test_tail_is_nine_units_of_its_own_field_at_the_reference_size``);
+       (``test_tail_is_eight_units_of_its_own_field_at_the_reference_size``);
        tests/faults/tail_halved.patch halves that field alone, and the two
        fault entries tail_halved_rise and tail_halved_fall of the sign-off
        must fail spec:slew_rise and spec:slew_fall; tests/test_faults.py
        (``test_tail_halved_fault_halves_the_tail_current_alone``) holds the
-       patched tail near 45 uA with the reference still at 10 uA.
+       patched tail near half of its 80 uA with the reference still at
+       10 uA.
    * - R7
      - The gm/ID correction erases a swap of KN and KP, so the prediction
        check cannot see it after correction.
@@ -119,9 +120,9 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
      - The UGB at the slow corner was sized for 3 pF while the output node
        carries about 3.4 pF.
      - medium
-     - The gm/ID correction sizes M1 for 25 MHz into 3.4 pF at each corner
-       and keeps the widest, which is ss and 125 C (69 um, rounded to
-       80 um).
+     - The gm/ID correction sizes M1 for 23 MHz, the 20 MHz row and its
+       15 % margin, into 3.4 pF at each corner and keeps the widest, which is
+       ss and 125 C (70.7 um, rounded to 80 um).
      - the ugb row on the extracted netlist at ss_3v0_125c.
    * - R10
      - MB6, a pfet, was placed in an NMOS row.

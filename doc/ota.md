@@ -81,7 +81,7 @@ The planted swap of KN and KP in the output-voltage steps (tests/faults/kn_kp_sw
 
 ## Layout
 
-`clue layout` writes build/ota/ota.tcl, which batch Magic runs with the kit's magicrc to give build/ota/ota.gds. Every device comes from the kit's device generator, with its own guard ring turned off, and one cell of each shape is placed as often as the floorplan needs. The block is 146.0 um x 123.0 um (17,957 um^2).
+`clue layout` writes build/ota/ota.tcl, which batch Magic runs with the kit's magicrc to give build/ota/ota.gds. `make layout` fails when Magic's log reports an error or a problem, such as a via too small to hold a contact cut, which Magic writes into the GDS without its cut. Every device comes from the kit's device generator, with its own guard ring turned off, and one cell of each shape is placed as often as the floorplan needs. The block is 124.1 um x 128.3 um (15,918 um^2).
 
 | Row | Ring | Devices |
 |---|---|---|
@@ -99,97 +99,97 @@ The rows, the kind of each ring, and for each matched line (1a, 2, 3, 4a, 4b and
 
 DRC and LVS cannot see a missing guard ring or dummy, because the dummies are not in the schematic and a ring only ties the substrate or well to a rail that is already connected. `clue check-layout` (`make check-layout`) reads build/ota/ota.gds with KLayout's Python module and finds both from the geometry alone. A ring is a closed loop of tap diffusion, covered by li1 and metal1 along its whole length, with licon and mcon cuts within 1 um of every point, under the implant of its kind and, for an n-tap ring, inside the n-well. A dummy is a diffusion island whose every gate, source and drain lies on the rail of its row, as the nets that KLayout extracts from the layout say. The check holds both against the [layout] table and never reads build/ota/ota.layout.json. It fails on a ring that is missing, broken or of the wrong kind, and on a dummy that is missing, untied or extra. Dummies are counted on each side of x = 0, the centre of every matched array. An island whose gates lie on the rail while its source or drain shares a signal net with other devices is not taken for a dummy, and the check reports the gate net as shorted to the rail.
 
-The check also holds every matched line to its arrangement. Between the line's outer dummies, devices are told apart by their nets and drawn size, and the mirror image of each unit about the centre of the units must be a unit of the same size, of the same device on an interleaved line and of the other device on a mirrored one. Every gap between neighbours, end dummies included, must equal the others. Both hold within less than one step of the 0.005 um grid, so a unit moved by 0.005 um fails and one moved by 0.004 um passes. A unit moved on its own fails twice, once as off its mirror image and once as off the array's pitch, and an end unit of a line with dummies fails on the pitch alone. Run: `make check-layout` on 2026-12-25, 0.3 s.
+The check also holds every matched line to its arrangement. Between the line's outer dummies, devices are told apart by their nets and drawn size, and the mirror image of each unit about the centre of the units must be a unit of the same size, of the same device on an interleaved line and of the other device on a mirrored one. Every gap between neighbours, end dummies included, must equal the others. Both hold within less than one step of the 0.005 um grid, so a unit moved by 0.005 um fails and one moved by 0.004 um passes. A unit moved on its own fails twice, once as off its mirror image and once as off the array's pitch, and an end unit of a line with dummies fails on the pitch alone. Run: `make check-layout` within `.ci/run` on commit a58cc4e on 2026-12-25, 0.5 s.
 
 | Row | Ring found | Line | Dummies found, left and right | Arrangement found |
 |---|---|---|---|---|
-| 1 | n-tap on VDD, closed, two holes (the tap strip) | 1a | 1 and 1, pfet of 2 fingers | interleaved, 24 units of 2 devices |
+| 1 | n-tap on VDD, closed, two holes (the tap strip) | 1a | 1 and 1, pfet of 2 fingers | interleaved, 20 units of 2 devices |
 | 1 | | 1b | none | not matched |
 | 2 | n-tap on VDD, closed | 2 | none | mirrored, 12 units of 2 devices |
-| 3 | p-tap on VSS, closed | 3 | none | mirrored, 16 units of 2 devices |
+| 3 | p-tap on VSS, closed | 3 | none | mirrored, 12 units of 2 devices |
 | 4 | p-tap on VSS, closed | 4a, 4b | 1 and 1 on each line, nfet of 2 fingers | interleaved, 4 units of 2 devices on each line |
-| 5 | p-tap on VSS, closed | 5a | 1 and 1, nfet of 1 finger | interleaved, 28 units of 2 devices |
+| 5 | p-tap on VSS, closed | 5a | 1 and 1, nfet of 2 fingers | interleaved, 12 units of 2 devices |
 | 5 | | 5b | none | not matched |
 
-Three faults of the sign-off are planted in the generator for this check. tests/faults/unit_moved.patch places one unit of M11 (M11_3, line 5a) 0.2 um to the right of its slot while its vias stay put, and the check prints "row 5 line 5a: unit off its mirror image" for that unit and its image and "unit off the array's pitch" for the two gaps beside it. tests/faults/ring_deleted.patch leaves out the ring of row 3, and the check prints "row 3: no ring round the devices at x -17.140 to 17.140, y -61.485 to -51.485, plan has a p-tap ring". tests/faults/dummy_deleted.patch leaves the right-hand dummy of the M10/M11 line out of the Magic script and takes out the script's own placement check, and the check prints "row 5 line 5a: 0 dummies at the right end, plan has 1 (1 missing)". tests/test_layout_check.py runs the check on small GDS cases that tests/cases/layout/make_cases.py writes into a temporary folder (a ring with a 1 um gap, a missing ring, a ring of the wrong kind, a dummy with its gate on a signal net, one dummy fewer and one more, and others). No GDS is committed, so the script writes the cases afresh at each run. A ring open in two places is rejoined only when each gap is 4 um or less, and two neighbouring rows that have both lost their rings read as one row, so the check then fails on the row count rather than naming each missing ring.
+Three faults of the sign-off are planted in the generator for this check. tests/faults/unit_moved.patch places one unit of M11 (M11_3, line 5a) 0.2 um to the right of its slot while its vias stay put, and the check prints "row 5 line 5a: unit off its mirror image" for that unit and its image and "unit off the array's pitch" for the two gaps beside it. tests/faults/ring_deleted.patch leaves out the ring of row 3, and the check prints "row 3: no ring round the devices at" the extent of that row's devices, followed by "plan has a p-tap ring". tests/faults/dummy_deleted.patch leaves the right-hand dummy of the M10/M11 line out of the Magic script and takes out the script's own placement check, and the check prints "row 5 line 5a: 0 dummies at the right end, plan has 1 (1 missing)". tests/test_layout_check.py runs the check on small GDS cases that tests/cases/layout/make_cases.py writes into a temporary folder (a ring with a 1 um gap, a missing ring, a ring of the wrong kind, a dummy with its gate on a signal net, one dummy fewer and one more, and others). No GDS is committed, so the script writes the cases afresh at each run. A ring open in two places is rejoined only when each gap is 4 um or less, and two neighbouring rows that have both lost their rings read as one row, so the check then fails on the row count rather than naming each missing ring.
 
 ## Signed-off figures
 
-Every figure below is on the netlist that `signoff` extracts from the layout with resistance and capacitance. Run: `signoff run signoff/ota.toml`, signoff 1.6c, within `.ci/run` on a clean clone of commit d966da2 on 2026-12-25, with the sizes and layout of this page. Its last line was `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals`. The last two corners are the crossings of the ranges that the specification's three corners leave out.
+Every figure below is on the netlist that `signoff` extracts from the layout with resistance and capacitance. Run: `signoff run signoff/ota.toml`, signoff 1.6c, within `.ci/run` on a clean clone of commit a58cc4e on 2026-12-25, with the sizes and layout of this page. Its last line was `SIGNOFF PASS ota: 6 passed; not applicable: lef, rebuilt, goals`, and it recorded an area of 15,918 um^2. The last two corners are the crossings of the ranges that the specification's three corners leave out.
 
 | Row | Limit | tt_3v3_27c | ss_3v0_125c | ff_3v6_m40c | ss_3v0_m40c | ff_3v0_125c |
 |---|---|---|---|---|---|---|
-| ac.dc_gain_db | >= 55 dB | 63.6 | 60.0 | 65.8 | 63.7 | 60.3 |
-| ac.ugb_mhz | >= 20 MHz | 32.8 | 24.9 | 41.7 | 39.6 | 25.5 |
-| ac.pm_deg | >= 60 deg | 71.4 | 73.1 | 70.1 | 70.3 | 73.1 |
-| op.supply_ua | <= 350 uA | 281.0 | 280.9 | 281.6 | 279.6 | 281.2 |
-| op.sat_margin_mv | >= 50 mV | 82.0 | 71.5 | 89.6 | 69.4 | 77.3 |
-| step.slew_rise_v_us | >= 20 V/us | 28.42 | 27.96 | 28.52 | 28.29 | 28.08 |
-| step.slew_fall_v_us | >= 20 V/us | 25.68 | 25.42 | 25.80 | 25.50 | 25.68 |
-| step.settle_ns (stretch) | <= 150 ns | 47.8 | 52.8 | 45.1 | 45.8 | 51.8 |
+| ac.dc_gain_db | >= 55 dB | 64.0 | 61.8 | 65.1 | 64.1 | 61.3 |
+| ac.ugb_mhz | >= 20 MHz | 30.2 | 23.0 | 38.4 | 36.6 | 23.5 |
+| ac.pm_deg | >= 60 deg | 72.2 | 73.7 | 71.3 | 71.1 | 73.9 |
+| op.supply_ua | <= 350 uA | 240.5 | 241.0 | 240.3 | 239.7 | 240.5 |
+| op.sat_margin_mv | >= 50 mV | 77.8 | 79.3 | 68.8 | 65.9 | 88.4 |
+| step.slew_rise_v_us | >= 20 V/us | 26.52 | 26.06 | 26.66 | 26.51 | 26.10 |
+| step.slew_fall_v_us | >= 20 V/us | 22.49 | 22.44 | 22.48 | 22.30 | 22.59 |
+| step.settle_ns (stretch) | <= 150 ns | 54.4 | 59.3 | 51.8 | 52.1 | 59.0 |
 | offset.vos_mv, sigma of 30 samples | <= 3 mV | 1.97 | | | | |
-| cmrr.cmrr_db (stretch) | >= 70 dB | 93.0 | 92.1 | 92.6 | 77.2 | 102.1 |
-| psrr.psrr_vdd_db (stretch) | >= 60 dB | 77.0 | 71.9 | 80.2 | 78.6 | 72.5 |
-| psrr.psrr_vss_db (stretch) | >= 60 dB | 66.1 | 62.9 | 68.2 | 63.5 | 62.9 |
-| swing.vout_low_v (stretch) | <= 0.5 V | 0.365 | 0.444 | 0.312 | 0.313 | 0.444 |
-| swing.vout_high_v (stretch) | >= 2.8 V | 2.850 | **2.463** | 3.214 | **2.606** | **2.470** |
-| noise.vn_1mhz_nv (stretch) | <= 30 nV/rtHz | 15.2 | 19.8 | 12.3 | 12.5 | 19.6 |
+| cmrr.cmrr_db (stretch) | >= 70 dB | 91.0 | 88.5 | 91.9 | 89.0 | 89.8 |
+| psrr.psrr_vdd_db (stretch) | >= 60 dB | 77.7 | 74.3 | 79.0 | 79.2 | 74.0 |
+| psrr.psrr_vss_db (stretch) | >= 60 dB | 66.5 | 64.7 | 67.6 | 66.3 | 64.1 |
+| swing.vout_low_v (stretch) | <= 0.5 V | 0.357 | 0.433 | 0.303 | 0.306 | 0.433 |
+| swing.vout_high_v (stretch) | >= 2.8 V | 2.871 | **2.482** | 3.231 | **2.625** | **2.489** |
+| noise.vn_1mhz_nv (stretch) | <= 30 nV/rtHz | 15.2 | 19.7 | 12.3 | 12.4 | 19.7 |
 
-The least saturation margin falls on one unit of M5 at four corners and on one unit of M7 at ff and 125 C, each with the input at its highest. The schematic of the same sizes keeps 72 mV on M5 at ss and -40 C and 82 mV on M7 at ff and 125 C, so extraction costs 3 mV to 5 mV there. The offset row is taken at tt alone, on 30 mismatch samples, as the specification asks.
+The least saturation margin falls on a pfet at every corner, with the input at 2.4 V to 3.0 V, at the top of its sweep. Extraction renumbers the devices, so the bench names them by their extracted instances (x46 and x70) and not as M5 or M7. The offset row is taken at tt alone, on 30 mismatch samples, as the specification asks.
 
-The stretch row swing_high misses at the three corners of 3.0 V, where the highest output within the 1 % band is 2.46 V to 2.61 V against the row's 2.8 V. The output can rise only to VDD less the saturation voltages of M5 and M7 and their margins, and the eight steps sized that stack for an output of 2.4 V at 3.0 V, the extreme that the procedure takes from the saturation row, so the row cannot be met at 3.0 V without a different output stage. The row is a stretch row and gates nothing. The CMRR at ss and -40 C is 15 dB lower than at the other corners. A schematic operating point there puts M3 at a VDS of 0.39 V against 0.58 V at tt, with 2.6 times the output conductance per unit, which raises the common-mode gain, and the rest of that drop has not been traced.
+The stretch row swing_high misses at the three corners of 3.0 V, where the highest output within the 1 % band is 2.48 V to 2.63 V against the row's 2.8 V. The output can rise only to VDD less the saturation voltages of M5 and M7 and their margins, and the eight steps sized that stack for an output of 2.4 V at 3.0 V, the extreme that the procedure takes from the saturation row, so the row cannot be met at 3.0 V without a different output stage. The row is a stretch row and gates nothing.
 
 ## Offset
 
 benches/offset.sp holds the follower at VDD/2 with 3 pF on OUT and prints OUT minus INP. The offset row runs it on 30 mismatch samples with fixed seeds at tt, and the sigma of those samples must be 3 mV or less. In the sign-off run of this page the 30 samples give 1.97 mV.
 
-You can run the same bench on 500 samples of the extracted netlist at tt through `signoff sim` with `make mc500`, and `clue mc-summary` prints their sigma, their mean, the sample farthest from zero and the share of samples within 3 mV. It also holds its sigma against the one that signoff printed for the same samples. The target takes about 5 minutes on 8 cores and is not part of `make test`. Run: `make mc500` on 2026-12-25.
+You can run the same bench on 500 samples of the extracted netlist at tt through `signoff sim` with `make mc500`, and `clue mc-summary` prints their sigma, their mean, the sample farthest from zero and the share of samples within 3 mV. It also holds its sigma against the one that signoff printed for the same samples. The target takes about 5 minutes on 8 cores and is not part of `make test`.
 
 | Figure | 500 samples |
 |---|---|
-| sigma | 1.987 mV |
-| mean | -0.449 mV |
-| worst sample | -7.836 mV |
-| within 3 mV | 84.4 % |
+| sigma | 1.822 mV |
+| mean | -0.366 mV |
+| worst sample | -5.924 mV |
+| within 3 mV | 89.8 % |
 
-The 200 schematic samples of `clue check-offset` give 2.01 mV, within the spread of a sigma estimated from 200 or 500 samples (5 % and 3 %). The mean of -0.45 mV is the systematic offset of the follower, a little larger than the -0.33 mV of the schematic samples.
+The 200 schematic samples of `clue check-offset` give 1.89 mV, within the spread of a sigma estimated from 200 or 500 samples (5 % and 3 %). The mean of -0.37 mV is the systematic offset of the follower, close to the -0.42 mV of the schematic samples. Run: `make mc500` on the build of commit a58cc4e on 2026-12-25.
 
 ## Step response
 
 benches/step.sp drives the follower's INP from 1.4 V to 2.4 V and back with 1 ns edges, holding each level for 1 us, and then steps it by 10 mV at VDD/2. The slew rate of each edge is taken from 20 % to 80 % of the output step, and the settling time is the later of the two edges to come within 1 mV of the level's end. A level whose output still moves by more than 0.5 mV in its last 100 ns has not settled, and the run is voided. The small step gives the loop's time constant as the area between the normalised response and its final value, which is 1/(2 pi UGB) for a loop with one dominant pole. The figures are in the table above.
 
-The rising edge is about 10 % faster than the falling one at every corner, while the two slewing currents of the schematic differ by less than 1 % (see below). The cause of that difference has not been studied.
+The rising edge is about 17 % faster than the falling one at every corner, while the two slewing currents of the schematic differ by less than 1 % (see below). The difference grew from about 10 % with the sizes of commit d966da2 (I4/I3 of 1.33 and a tail unit of 4.75/2 um), and the sizing study finds the falling edge short at higher currents too. Its cause has not been traced.
 
 ## Cross-checks
 
-Once you have a sign-off run in build/signoff/ota, `clue crosscheck` (`make crosscheck`) holds its figures against two simple models. Each slew edge at tt must lie within 20 % of its slewing current over the load. The output can source I5 - I4 + I3 and sink I3 + I4 - I5, both taken from the schematic operating point at tt, 27 C and 3.3 V, and the load is the bench's 3 pF plus the 0.40 pF that the sizing targets give the output node itself. The ac UGB at each corner must lie within 15 % of the small-step figure of the step bench. A halved tail current moves a slew ratio by far more than 20 %, and a UGB off by a factor of 2 moves its ratio by far more than 15 %. The two edges swapped are caught only where their currents differ by more than the tolerance, as in the check's unit test (30 V/us against 20 V/us). On this design the source and sink currents are within 1 % of each other, so a swap of the two edges would pass the check unseen. Run: `make crosscheck` on 2026-12-25, after `signoff run signoff/ota.toml` on the same day.
+Once you have a sign-off run in build/signoff/ota, `clue crosscheck` (`make crosscheck`) holds its figures against two simple models. Each slew edge at tt must lie within 20 % of its slewing current over the load. The output can source I5 - I4 + I3 and sink I3 + I4 - I5, both taken from the schematic operating point at tt, 27 C and 3.3 V, and the load is the bench's 3 pF plus the 0.40 pF that the sizing targets give the output node itself. The ac UGB at each corner must lie within 15 % of the small-step figure of the step bench. A halved tail current moves a slew ratio by far more than 20 %, and a UGB off by a factor of 2 moves its ratio by far more than 15 %. The two edges swapped are caught only where their currents differ by more than the tolerance, as in the check's unit test (30 V/us against 20 V/us). On this design the source and sink currents are within 1 % of each other, so a swap of the two edges would pass the check unseen. Run: `make crosscheck` within `.ci/run` on commit a58cc4e on 2026-12-25, after the sign-off of the same run.
 
 | Figure | Measured | Model | Ratio |
 |---|---|---|---|
-| slew_rise at tt | 28.42 V/us | 88.6 uA / 3.4 pF = 26.06 V/us | 1.090 |
-| slew_fall at tt | 25.68 V/us | 89.1 uA / 3.4 pF = 26.22 V/us | 0.979 |
-| ugb at tt_3v3_27c | 32.81 MHz | 35.40 MHz | 0.927 |
-| ugb at ss_3v0_125c | 24.93 MHz | 26.56 MHz | 0.939 |
-| ugb at ff_3v6_m40c | 41.73 MHz | 45.55 MHz | 0.916 |
-| ugb at ss_3v0_m40c | 39.59 MHz | 43.00 MHz | 0.921 |
-| ugb at ff_3v0_125c | 25.50 MHz | 27.30 MHz | 0.934 |
+| slew_rise at tt | 26.52 V/us | 79.1 uA / 3.4 pF = 23.28 V/us | 1.140 |
+| slew_fall at tt | 22.49 V/us | 79.6 uA / 3.4 pF = 23.41 V/us | 0.961 |
+| ugb at tt_3v3_27c | 30.19 MHz | 32.64 MHz | 0.925 |
+| ugb at ss_3v0_125c | 23.04 MHz | 24.62 MHz | 0.936 |
+| ugb at ff_3v6_m40c | 38.39 MHz | 42.16 MHz | 0.911 |
+| ugb at ss_3v0_m40c | 36.60 MHz | 39.93 MHz | 0.917 |
+| ugb at ff_3v0_125c | 23.49 MHz | 25.12 MHz | 0.935 |
 
-The small-step figure lies 6 % to 9 % above the ac UGB at every corner, because the non-dominant poles near the phase margin of 70 deg shorten the area of the step response a little.
+The small-step figure lies 7 % to 10 % above the ac UGB at every corner, because the non-dominant poles near the phase margin of 71 deg to 74 deg shorten the area of the step response a little.
 
-The sign-off also plants tests/faults/tail_halved.patch, which halves the width of M3 in its own table of design/ota.toml and leaves the reference unit of MB1 alone. In the same run both slew rows failed at every corner, slew_rise at 12.75 V/us to 13.87 V/us and slew_fall at 12.83 V/us to 13.74 V/us.
+The sign-off also plants tests/faults/tail_halved.patch, which halves the width of M3 in its own table of design/ota.toml and leaves the reference unit of MB1 alone. In the same run both slew rows failed at every corner, slew_rise at 11.35 V/us to 12.03 V/us and slew_fall at 11.30 V/us to 11.94 V/us.
 
 
 ## Rejection and noise
 
 benches/cmrr.sp and benches/psrr.sp close the follower at DC only, through a 1 GH inductor from OUT to INN and a 1 F capacitor from INN to a common-mode source. The two resonate at 5 uHz, so the operating point is that of the follower at VDD/2 while the loop is open at 100 Hz. A resistor in place of the inductor would carry the common-mode drive into OUT and hide part of the OTA's own common-mode gain. Each rejection is the differential gain at 100 Hz over the gain from the disturbance to OUT at 100 Hz. The VSS ripple drives the OTA's own VSS pin alone, and every other part of the bench stays on ground. tests/test_rejection.py runs both decks on a linear stand-in of known transconductances and holds the three figures to a hand calculation within 0.01 dB.
 
-benches/noise.sp runs ngspice's noise analysis on the follower and prints the input-referred density at 1 MHz. It runs without `.options klu`, because ngspice refuses a noise analysis under KLU. tests/test_noise.py compares the figure at tt on the schematic with the thermal noise of M1, M2, M4, M5, M10 and M11 referred to the input through their gm, taken from the schematic operating point: vn^2 = 2 x 4kT gamma / gm1 x (1 + gm4/gm1 + gm10/gm1). With gamma = 1 the hand figure is 12.63 nV/rtHz against 15.26 nV/rtHz simulated, a ratio of 1.21 in density and 1.46 in power. The test compares power, which must lie from 1 to 2 times the hand figure, because the hand figure leaves out flicker noise and so sits below the simulation. Half or twice the simulated power falls outside. The value of gamma was chosen after looking at the kit's thermal-noise model and the per-device noise of that same run, which gives an effective gamma of about 1.3 for M1 and M2 and about 0.6 for M4 and M5, so the comparison is not independent of the simulation in gamma. The hand figure leaves out flicker noise, which is about 31 % of the simulated noise power at 1 MHz. Run: `pytest tests/test_noise.py` on 2026-12-25.
+benches/noise.sp runs ngspice's noise analysis on the follower and prints the input-referred density at 1 MHz. It runs without `.options klu`, because ngspice refuses a noise analysis under KLU. tests/test_noise.py compares the figure at tt on the schematic with the thermal noise of M1, M2, M4, M5, M10 and M11 referred to the input through their gm, taken from the schematic operating point: vn^2 = 2 x 4kT gamma / gm1 x (1 + gm4/gm1 + gm10/gm1). With gamma = 1 the hand figure is 12.73 nV/rtHz against 15.23 nV/rtHz simulated, a ratio of 1.20 in density and 1.43 in power. The test compares power, which must lie from 1 to 2 times the hand figure, because the hand figure leaves out flicker noise and so sits below the simulation. Half or twice the simulated power falls outside. The value of gamma was chosen after looking at the kit's thermal-noise model and the per-device noise of a run on the sizes of commit d966da2, which gave an effective gamma of about 1.3 for M1 and M2 and about 0.6 for M4 and M5, so the comparison is not independent of the simulation in gamma. In that run flicker noise was about 31 % of the simulated noise power at 1 MHz, and the split was not taken again on the present sizes. Run: `pytest tests/test_noise.py` on 2026-12-25, on the sizes of this page.
 
 ## Output swing
 
 benches/swing.sp is the inverting unity-gain stage of the specification, with 10 Mohm input and feedback resistors about VDD/2 and 3 pF on OUT. Its input ramps from 0 V to VDD in 4 ms, and ngspice resamples the result onto even steps of VIN (about 4 mV). benches/swing.py then finds the slope dOUT/dVIN at mid-supply and walks outward from it until the slope leaves a band of 1 %, and prints the lowest and highest output inside the band. A side on which the slope never leaves the band prints the end of the sweep, a bound that errs toward failing its row, and says so in a note. The ramp replaces a dc sweep, because a dc sweep of the extracted netlist under signoff's simulator settings fell back to gmin stepping at nearly every point and took 13 to 25 minutes a corner. On the schematic at tt the ramp and a dc sweep in 5 mV steps give limits within 2 mV of each other (0.365 V and 2.850 V against 0.367 V and 2.851 V), which tests/test_swing.py holds within 10 mV, and the same slope at mid-supply within 1e-4. A ramp of 1 ms put the upper limit 10 mV above the dc sweep's, because OUT lags as it leaves the rail at the start of the ramp.
 
-The dc sweep was also run once on the extracted netlist at every corner, with `signoff sim signoff/ota.toml swing --corner C` on 2026-12-25 and the deck of that time, and gave the limits below. The ramp of the sign-off run lies within 8 mV of them at every corner.
+The dc sweep was also run once on the extracted netlist at every corner, with `signoff sim signoff/ota.toml swing --corner C` on 2026-12-25, with the deck and the sizes of commit d966da2, and gave the limits below. The ramp of that commit's sign-off lay within 8 mV of them at every corner. The dc sweep was not run again on the present sizes, whose ramp gives limits within 26 mV of these.
 
 | Corner | vout_low_v, dc sweep | vout_high_v, dc sweep |
 |---|---|---|
@@ -201,28 +201,30 @@ The dc sweep was also run once on the extracted netlist at every corner, with `s
 
 ## Figure of merit
 
-Every sign-off run records the small-signal figure of merit fom_s = UGB x CL / supply current and the large-signal figure of merit fom_l = SR x CL / supply current in report.json, with CL = 3 pF, the load of the benches, and SR the slower of the two slew edges. signoff takes each figure at its own worst corner, so fom_s and fom_l are the figures that the block guarantees, not ones that any single corner reaches. The figure gates nothing. Run: `signoff run signoff/ota.toml`, signoff 1.6c, on 2026-12-25, with the sizes and layout of this page.
+Every sign-off run records the small-signal figure of merit fom_s = UGB x CL / supply current and the large-signal figure of merit fom_l = SR x CL / supply current in report.json, with CL = 3 pF, the load of the benches, and SR the slower of the two slew edges. signoff takes each figure at its own worst corner, so fom_s and fom_l are the figures that the block guarantees, not ones that any single corner reaches. The figure gates nothing. Run: `signoff run signoff/ota.toml`, signoff 1.6c, within `.ci/run` on commit a58cc4e on 2026-12-25, with the sizes and layout of this page.
 
 | Figure | UGB | Supply current | Value |
 |---|---|---|---|
-| fom_s, worst corners | 24.93 MHz (ss_3v0_125c) | 281.6 uA (ff_3v6_m40c) | 265.7 MHz pF/mA |
-| FoM_S at tt_3v3_27c alone | 32.81 MHz | 281.0 uA | 350.3 MHz pF/mA |
+| fom_s, worst corners | 23.04 MHz (ss_3v0_125c) | 241.0 uA (ss_3v0_125c) | 286.8 MHz pF/mA |
+| FoM_S at tt_3v3_27c alone | 30.19 MHz | 240.5 uA | 376.6 MHz pF/mA |
 
 | Figure | Slower slew edge | Supply current | Value |
 |---|---|---|---|
-| fom_l, worst corners | 25.42 V/us (slew_fall, ss_3v0_125c) | 281.6 uA (ff_3v6_m40c) | 270.9 V/us pF/mA |
-| FoM_L at tt_3v3_27c alone | 25.68 V/us (slew_fall) | 281.0 uA | 274.1 V/us pF/mA |
+| fom_l, worst corners | 22.30 V/us (slew_fall, ss_3v0_m40c) | 241.0 uA (ss_3v0_125c) | 277.6 V/us pF/mA |
+| FoM_L at tt_3v3_27c alone | 22.49 V/us (slew_fall) | 240.5 uA | 280.5 V/us pF/mA |
+
+The sizes of commit d966da2 gave 265.7 MHz pF/mA and 270.9 V/us pF/mA, with I3 = 90 uA, I4 = 120 uA and every bias branch on one 10 uA unit, and those of commit 9f5e484, whose bias diodes were narrower than one finger, 296.1 MHz pF/mA and 300.6 V/us pF/mA. The present sizes keep every finger 10 um wide, which costs the two cascode bias branches about 11 uA more current and the falling edge about 3 %, so both figures fall back part of the way. `clue size` gives 288.2 MHz pF/mA and 294.8 V/us pF/mA as the figures that it guarantees, from the UGB and slew that it sizes for.
 
 The tt figures are worked out by hand from that corner's figures in the same run's spec/values.csv, and are not recorded by signoff.
 
 ## Light loads
 
-Only the load compensates this OTA, so its phase margin falls as the load shrinks. Run: `signoff sim signoff/ota.toml ac --corner tt_3v3_27c --at cload=0.65p,1.5p,3p`, on the extracted netlist, 2026-12-25.
+Only the load compensates this OTA, so its phase margin falls as the load shrinks. `clue size` predicts that every corner holds 60 deg with 1.33 pF or more on OUT and writes that least load into design/ota.toml. Run: `signoff sim signoff/ota.toml ac --corner tt_3v3_27c --at cload=0.65p,1.5p,3p`, on the extracted netlist of commit a58cc4e, 2026-12-25.
 
 | Load on OUT | UGB | Phase margin |
 |---|---|---|
-| 0.65 pF | 84.8 MHz | 49.8 deg |
-| 1.5 pF | 54.3 MHz | 60.6 deg |
-| 3 pF | 32.8 MHz | 71.4 deg |
+| 0.65 pF | 80.8 MHz | 51.1 deg |
+| 1.5 pF | 50.6 MHz | 62.0 deg |
+| 3 pF | 30.2 MHz | 72.2 deg |
 
-If your circuit drives less than 3 pF, as the neuron's integrator does, you must add a grounded capacitor at OUT.
+If your circuit drives less than the least load, as the neuron's integrator does, you must add a grounded capacitor at OUT, or size the OTA for your own load with `clue size`, which then draws a MIM at OUT where the load alone cannot hold the margin.
