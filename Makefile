@@ -34,7 +34,7 @@ venv-hdl21: $(HDL21_VENV)/installed
 
 netlist: $(BUILD)/ota.spice
 
-layout: $(BUILD)/ota.gds
+layout: $(BUILD)/ota.gds $(BUILD)/ota.lef
 
 $(BUILD)/ota.spice: $(VENV)/installed $(HDL21_VENV)/installed design/ota.toml clue/design.py clue/netlist/hdl21_ota.py \
 		clue/netlist/jinja_ota.py clue/netlist/templates/ota.spice.j2
@@ -45,11 +45,18 @@ $(BUILD)/ota.tcl $(BUILD)/ota.layout.json &: $(VENV)/installed design/ota.toml c
 	$(CLUE) layout --design design/ota.toml --out $(BUILD)/ota.tcl --declared $(BUILD)/ota.layout.json
 
 # Magic reports a bad command and goes on, so the script ends by checking its own cell
-$(BUILD)/ota.gds: $(BUILD)/ota.tcl
-	rm -f $@
+$(BUILD)/ota.gds $(BUILD)/ota.lef &: $(BUILD)/ota.tcl
+	rm -f $(BUILD)/ota.gds $(BUILD)/ota.lef
 	(cd $(BUILD) && magic -dnull -noconsole -rcfile $(MAGICRC) ota.tcl > magic.log 2>&1) || { tail -20 $(BUILD)/magic.log; exit 1; }
 	! grep -iE "cannot be parsed|unrecognized|unknown|no such|not found|error|problems occurred" $(BUILD)/magic.log
-	test -s $@
+	test -s $(BUILD)/ota.gds
+	test -s $(BUILD)/ota.lef
+
+# Renew the committed LEF from the layout
+.PHONY: lef
+lef: $(BUILD)/ota.lef
+	mkdir -p views
+	cp $(BUILD)/ota.lef views/ota.lef
 
 # Device sweeps: 30 ngspice runs, one per device, process and temperature
 tables: $(TABLES)/done
@@ -91,6 +98,17 @@ sizing-study: $(TABLES)/done
 	@echo "== sizing-study at $$(date +%T)"
 	$(CLUE) sizing-study --cases tests/cases/targets --tables $(TABLES) --out build/sizing-study --doc doc/sizing-study.md
 
+# The OTA's xschem symbol, from the ports of the design
+.PHONY: symbol check-symbol
+symbol: $(VENV)/installed
+	$(CLUE) symbol --out views/ota.sym
+
+# The committed symbol must be the writer's own
+check-symbol: $(VENV)/installed
+	@echo "== check-symbol at $$(date +%T)"
+	$(CLUE) symbol --out build/views/ota.sym
+	diff -u views/ota.sym build/views/ota.sym
+
 check-slewing: $(VENV)/installed
 	@echo "== check-slewing at $$(date +%T)"
 	$(CLUE) check-slewing --design design/ota.toml --out build/slewing
@@ -117,13 +135,34 @@ check-layout: $(BUILD)/ota.gds $(VENV)/installed
 mc500: netlist layout
 	@echo "== mc500 at $$(date +%T)"
 	signoff sim signoff/ota.toml offset --corner tt_3v3_27c --samples 500
-	$(CLUE) mc-summary --folder build/signoff/ota.sim.offset/spec --corner tt_3v3_27c --samples 500
+	$(CLUE) mc-summary --folder build/signoff/ota.sim.offset/spec --corner tt_3v3_27c --samples 500 \
+		--csv doc/datasheet/offset_500.csv
+
+# The ac bench at tt on the extracted netlist with light loads, for the datasheet; not part of make test.
+# signoff sim exits with 1 when a row misses, as the phase margin must at the lightest loads, so only a
+# greater status stops here, and clue light-loads then needs both figures at every load.
+.PHONY: light-loads datasheet check-datasheet
+light-loads: netlist layout
+	@echo "== light-loads at $$(date +%T)"
+	status=0; signoff sim signoff/ota.toml ac --corner tt_3v3_27c --at cload=0.65p,1p,1.5p,2p,3p \
+		--out build/light-loads || status=$$?; test $$status -le 1
+	$(CLUE) light-loads --values build/light-loads/spec/values.csv --out doc/datasheet/light_loads.csv
+
+# The datasheet from the last whole sign-off run, with plots from reruns of its ac and step decks
+datasheet: $(VENV)/installed
+	$(CLUE) datasheet --run build/signoff/ota --out doc/datasheet.md --plots doc/datasheet
+
+# Every section and figure of the datasheet from this run. The numbers are not held against the committed
+# page, because another machine may differ from it in the last digit.
+check-datasheet: $(VENV)/installed
+	@echo "== check-datasheet at $$(date +%T)"
+	$(CLUE) datasheet --run build/signoff/ota --out build/datasheet/datasheet.md --plots build/datasheet/datasheet
 
 unit: netlist layout $(HDL21_VENV)/installed
 	@echo "== unit tests at $$(date +%T)"
 	$(PYTHON) -m pytest -q
 
-test: unit check-layout check-devices-doc check-sizing check-prediction check-slewing check-offset signoff crosscheck
+test: unit check-layout check-devices-doc check-sizing check-symbol check-prediction check-slewing check-offset signoff crosscheck check-datasheet
 
 clean:
 	rm -rf build

@@ -16,6 +16,7 @@ from clue.layout.plan import PlanError
 from clue.montecarlo import MonteCarloError
 from clue.sizing.targets import SizingError
 from clue.spice import SpiceError
+from clue.views.datasheet import DatasheetError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -125,7 +126,28 @@ def check_layout(args):
 def mc_summary(args):
     from clue import montecarlo
 
-    return montecarlo.run(args.folder, args.corner, args.samples)
+    return montecarlo.run(args.folder, args.corner, args.samples, samples=args.csv)
+
+
+def symbol(args):
+    from clue.views import symbol as ota_symbol
+
+    path = ota_symbol.write(args.out)
+    print(f"clue symbol: wrote {path}")
+
+
+def datasheet(args):
+    from clue.views import datasheet as sheet
+
+    command = " ".join(["clue", "datasheet"] + args.words)
+    return sheet.write(args.folder, args.design, args.config, args.out, args.plots, args.samples, args.light,
+                       args.runs, args.jobs or len(os.sched_getaffinity(0)), command)
+
+
+def light_loads(args):
+    from clue.views import datasheet as sheet
+
+    print(f"clue light-loads: wrote {sheet.write_light(args.values, args.out)}")
 
 
 def build_parser():
@@ -227,7 +249,35 @@ def build_parser():
     command.add_argument("--folder", default="build/signoff/ota.sim.offset/spec", help="the spec folder of the run")
     command.add_argument("--corner", default="tt_3v3_27c", help="corner of the run")
     command.add_argument("--samples", type=int, default=500, help="samples that the run must hold")
+    command.add_argument("--csv", help="CSV file to write the offset of each sample to, once the run holds")
     command.set_defaults(run=mc_summary)
+
+    command = commands.add_parser("symbol", help="write the OTA's xschem symbol from the ports of the design")
+    command.add_argument("--out", default="views/ota.sym", help="symbol file to write")
+    command.set_defaults(run=symbol)
+
+    command = commands.add_parser("datasheet", help="write the OTA's datasheet and its plots from a sign-off run")
+    command.add_argument("--run", dest="folder", default="build/signoff/ota",
+                         help="folder of the last whole sign-off run, with report.json and spec/")
+    command.add_argument("--design", default="design/ota.toml", help="design file, for the least load and IBIAS")
+    command.add_argument("--config", default="signoff/ota.toml",
+                         help="sign-off configuration, whose included limits file gives the rows and corners")
+    command.add_argument("--out", default="doc/datasheet.md", help="Markdown page to write")
+    command.add_argument("--plots", default="doc/datasheet", help="folder for the plots")
+    command.add_argument("--samples", default="doc/datasheet/offset_500.csv",
+                         help="offset of each Monte Carlo sample, as `make mc500` writes it")
+    command.add_argument("--light", default="doc/datasheet/light_loads.csv",
+                         help="UGB and phase margin at light loads, as `make light-loads` writes it")
+    command.add_argument("--runs", default="build/datasheet/runs", help="folder for the ac and step runs")
+    command.add_argument("--jobs", type=int,
+                         help="ngspice runs at once (default: one per core that this process may run on)")
+    command.set_defaults(run=datasheet)
+
+    command = commands.add_parser("light-loads", help="the light-load CSV from a `signoff sim` run of the ac bench")
+    command.add_argument("--values", default="build/light-loads/spec/values.csv",
+                         help="spec/values.csv of the run, swept over cload")
+    command.add_argument("--out", default="doc/datasheet/light_loads.csv", help="CSV file to write")
+    command.set_defaults(run=light_loads)
 
     return parser
 
@@ -238,7 +288,7 @@ def main(argv=None):
     try:
         status = args.run(args)
     except (DesignError, SweepError, TableError, SizingError, SpiceError, CrosscheckError,
-            MonteCarloError, PlanError, LayoutCheckError, LayoutError) as error:
+            MonteCarloError, PlanError, LayoutCheckError, LayoutError, DatasheetError) as error:
         print(f"clue {args.command}: {error}", file=sys.stderr)
         return 2
     return status or 0

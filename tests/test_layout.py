@@ -171,6 +171,28 @@ def test_script_places_and_checks_every_device(tmp_path):
     assert json.loads(declared.read_text())["cell"] == "ota"
 
 
+def test_script_writes_the_lef_with_every_port_and_its_direction(tmp_path):
+    wanted = {
+        "VDD": ("inout", "power"),
+        "VSS": ("inout", "ground"),
+        "INP": ("input", "signal"),
+        "INN": ("input", "signal"),
+        "OUT": ("output", "signal"),
+        "IBIAS": ("input", "signal"),
+    }
+    assert sorted(wanted) == sorted(design.PORTS)
+    script, _ = ota.write(DESIGN, tmp_path / "ota.tcl", tmp_path / "ota.layout.json")
+    lines = script.read_text().splitlines()
+    for net, (direction, use) in wanted.items():
+        at = lines.index(f"label {net} c metal3")
+        print(net, lines[at - 1], lines[at + 1:at + 4])
+        assert lines[at - 1].startswith("box values ")
+        assert lines[at + 1].startswith("port make ")
+        assert lines[at + 2:at + 4] == [f"port class {direction}", f"port use {use}"], net
+    assert lines.count("lef write ota -pinonly") == 1
+    assert lines.index("gds write ota.gds") < lines.index("lef write ota -pinonly") < lines.index("quit -noprompt")
+
+
 # MIM units at OUT
 
 MIM_DESIGN = ROOT / "tests" / "cases" / "design" / "ota_mim.toml"

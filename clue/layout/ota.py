@@ -586,6 +586,17 @@ def _mim_cell(mim):
     return f"ota_mim_w{mim.w:g}_l{mim.l:g}".replace(".", "p")
 
 
+# Port class and use in the LEF
+PORT_CLASSES = {
+    "VDD": ("inout", "power"),
+    "VSS": ("inout", "ground"),
+    "INP": ("input", "signal"),
+    "INN": ("input", "signal"),
+    "OUT": ("output", "signal"),
+    "IBIAS": ("input", "signal"),
+}
+
+
 def script(drawing, source):
     for rect in [*drawing.paint, *drawing.contacts]:
         for value in (rect.x1, rect.y1, rect.x2, rect.y2):
@@ -637,7 +648,9 @@ def script(drawing, source):
         lines += [_box(rect), f"paint {rect.layer}"]
     lines += ["", "# Ports on metal3"]
     for index, (net, rect) in enumerate(drawing.labels, start=1):
-        lines += [_box(rect), f"label {net} c metal3", f"port make {index}"]
+        direction, use = PORT_CLASSES[net]
+        lines += [_box(rect), f"label {net} c metal3", f"port make {index}", f"port class {direction}",
+                  f"port use {use}"]
     names = " ".join(sorted([slot.name for slot in drawing.devices] + [mim.name for mim in drawing.mims]))
     lines += [
         "",
@@ -654,6 +667,10 @@ def script(drawing, source):
         "select top cell",
         "box values 0 0 0 0",
         f"gds write {CELL}.gds",
+        "",
+        "# Write the abstract",
+        "# Each pin is only its labelled metal3 (-pinonly), and the rest of every net goes under OBS.",
+        f"lef write {CELL} -pinonly",
         "quit -noprompt",
         "",
     ]

@@ -47,7 +47,11 @@ You can run each `clue` command as `.venv/bin/clue` once `make venv` has made th
 | `clue check-layout` (`make check-layout`) | nothing; finds every guard ring and dummy of build/ota/ota.gds from its shapes and nets with KLayout, and fails when they, or the arrangement of a matched line, differ from the [layout] table of design/ota.toml |
 | `make signoff` | the sign-off report in build/signoff/ota/ |
 | `make mc500` | 500 mismatch samples of the offset bench on the extracted netlist at tt, through `signoff sim`, in build/signoff/ota.sim.offset/; not part of `make test` |
-| `clue mc-summary` | nothing; prints the sigma, the worst sample and the share within 3 mV of that run, and fails when its sigma is not the one that signoff printed |
+| `clue mc-summary` | nothing, or with --csv the 500 sample values (doc/datasheet/offset_500.csv, which `make mc500` writes); prints the sigma, the worst sample and the share within 3 mV of that run, and fails when its sigma is not the one that signoff printed |
+| `make light-loads` | doc/datasheet/light_loads.csv, the ac bench at tt on the extracted netlist at 0.65 pF to 3 pF, through `signoff sim` and `clue light-loads`; not part of `make test` |
+| `clue datasheet` (`make datasheet`) | doc/datasheet.md and its plots in doc/datasheet, from the last whole sign-off run, the Monte Carlo samples and the light-load table; `make check-datasheet` writes it into build/datasheet in `make test` |
+| `clue symbol` (`make symbol`) | views/ota.sym, the xschem symbol; `make check-symbol` holds the committed one to it in `make test` |
+| `make lef` | views/ota.lef, copied from the build/ota/ota.lef that `make layout` writes |
 
 ## The OTA
 
@@ -61,3 +65,14 @@ The OTA is an NMOS-input, single-ended folded cascode with a wide-swing bottom m
 | INN | input | inverting input |
 | OUT | output | needs a load of 3 pF or more to ground, because the load compensates the amplifier |
 | IBIAS | input | 10 uA sunk from an external reference; with IBIAS open, no branch carries current and OUT is undefined |
+
+## Views
+
+You place and abut the OTA from the views below, each made from the block's own sources and results. CI makes each of them again into build/ and checks it against the block.
+
+| View | What it is | Made by | Checked by |
+|---|---|---|---|
+| views/ota.sym | xschem symbol, pins in the subcircuit's port order | `clue symbol` (`make symbol`) from the port table | `make check-symbol`, and tests/test_views.py, which netlists views/ota_follower.sch in batch xschem and runs it to an operating point with OUT within 10 mV of INP |
+| views/ota_follower.sch | xschem testbench: the symbol as a unity-gain follower with 3 pF on OUT and the 10 uA reference | by hand | tests/test_views.py |
+| views/ota.lef | LEF of the block, each pin on the metal3 shape of its label and the rest of the metal under OBS | Magic's `lef write` in `make layout`, copied by `make lef` | signoff's lef check and its rebuilt check against build/ota/ota.lef |
+| doc/datasheet.md and doc/datasheet/*.png | datasheet: ports, every row at every corner with its margin, figures of merit, area, load range, Bode and step plots and the offset histogram | `clue datasheet` (`make datasheet`) from the last whole sign-off run | `make check-datasheet`, which writes it into build/datasheet and fails on a missing section or figure |

@@ -1,25 +1,25 @@
 # CI time
 
-CI must finish within 60 minutes on a machine with 2 cores. When you run `.ci/run`, it prints the time at the start of each stage, the check targets of `make test` print the clock as each starts, and `signoff` prints the time of each of its checks. The table below is the whole of `.ci/run` on a fresh clone of main with an empty HOME, once on all 8 cores of this machine and once held to 2 cores with `taskset -c 0,1`, which you can use to repeat the 2-core column. Both runs were made on 2026-12-25 at commit d966da2, which added the offset, rejection, swing and noise benches and the layout check.
+CI must finish within 60 minutes on a machine with 2 cores. When you run `.ci/run`, it prints the time at the start of each stage, the check targets of `make test` print the clock as each starts, and `signoff` prints the time of each of its checks. The table below is the whole of `.ci/run` on a fresh clone of main with an empty HOME, once on all 8 cores of this machine and once held to 2 cores with `taskset -c 0,1`, which you can use to repeat the 2-core column. Both runs were made on 2026-12-25 at commit a58cc4e, which added 34 faults of the project's own checks and the sizing's phase-margin step. While the 2-core run went, other simulations ran on the machine's other six cores, so its figures may be a little long. The column of commit d966da2 is the first slice with every bench, for comparison.
 
-| Stage | 8 cores | 2 cores |
-|---|---|---|
-| venv and Python packages (`make venv`) | 18 s | 18 s |
-| Hdl21 venv (`make venv-hdl21`) | 23 s | 21 s |
-| device sweeps, 30 ngspice runs (`make tables`) | 71 s | 154 s |
-| netlist and layout from source | 2 s | 3 s |
-| layout check (`make check-layout`) | 1 s | under 1 s |
-| unit tests | 66 s | 67 s |
-| check-devices-doc, check-sizing, check-prediction, check-slewing, check-offset | 102 s | 142 s |
-| signoff: lvs | 3 s | 2 s |
-| signoff: drc (KLayout deck and Magic) | 8 s | 5 s |
-| signoff: pex | 16 s | 12 s |
-| signoff: spec, eight benches at five corners and 30 offset samples | 185 s | 506 s |
-| signoff: eight faults | 293 s | 337 s |
-| crosscheck | about 7 s | about 4 s |
-| whole run | 12 min 48 s | 20 min 54 s |
+| Stage | 8 cores | 2 cores | 2 cores at d966da2 |
+|---|---|---|---|
+| venv and Python packages (`make venv`) | 15 s | 14 s | 18 s |
+| Hdl21 venv (`make venv-hdl21`) | 18 s | 18 s | 21 s |
+| device sweeps, 30 ngspice runs (`make tables`) | 61 s | 136 s | 154 s |
+| netlist and layout from source | 2 s | 2 s | 3 s |
+| layout check (`make check-layout`) | 1 s | 1 s | under 1 s |
+| unit tests | 67 s | 75 s | 67 s |
+| check-devices-doc, check-sizing, check-prediction, check-slewing, check-offset | 80 s | 116 s | 142 s |
+| signoff: lvs | 2 s | 2 s | 2 s |
+| signoff: drc (KLayout deck and Magic) | 5 s | 7 s | 5 s |
+| signoff: pex | 7 s | 10 s | 12 s |
+| signoff: spec, eight benches at five corners and 30 offset samples | 127 s | 443 s | 506 s |
+| signoff: faults (43 at a58cc4e, 8 at d966da2) | 236 s | 370 s | 337 s |
+| crosscheck | about 5 s | about 5 s | about 4 s |
+| whole run | 10 min 12 s | 19 min 41 s | 20 min 54 s |
 
-The crosscheck time is read from the clock printed at its start and the time of the next stage, so it is rounded. At d966da2 the sweeps and `clue check-offset` started one ngspice run per core of the machine even when held to 2 cores, eight runs on two cores; they now start one run per core that the process may run on. signoff runs lvs and drc side by side, so their times overlap. The sweeps and the spec stage spread over the cores, one ngspice run per core. The spec stage runs 30 offset samples at tt and every other bench at each of the five corners on the extracted netlist. The benches run with `.options klu`, because KLU solves the extracted resistor network about three times faster than ngspice's default sparse solver (12 s against 33 s for the op sweep). The noise bench runs without it, because ngspice refuses a noise analysis under KLU. The fault stage replays the two slew rows for the tail-halved fault, reruns LVS or DRC for the three layout faults, and runs `make check-prediction` and `make check-layout` in copies of the project for the other three.
+The crosscheck time is read from the clock printed at its start and the time of the next stage, so it is rounded. signoff runs lvs and drc side by side, so their times overlap. The sweeps and the spec stage spread over the cores, one ngspice run per core that the process may run on. The spec stage runs 30 offset samples at tt and every other bench at each of the five corners on the extracted netlist. The benches run with `.options klu`, because KLU solves the extracted resistor network about three times faster than ngspice's default sparse solver (12 s against 33 s for the op sweep). The noise bench runs without it, because ngspice refuses a noise analysis under KLU. The fault stage replays the two slew rows for the tail-halved fault, reruns LVS or DRC for the three layout faults, and runs a command in a copy of the project for each of the others: `make check-prediction`, `make check-layout` or the unit tests of the check that the fault plants into, each of which takes a few seconds once the copy is made.
 
 The time of one run of each bench on the extracted netlist, on one core each, is taken from the run folders of the spec stage in the two runs above (the time from a run's deck to the last line of its log). On 8 cores eight runs went at once, and each took longer than with two at a time; the cause was not studied.
 
