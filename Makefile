@@ -158,11 +158,21 @@ check-datasheet: $(VENV)/installed
 	@echo "== check-datasheet at $$(date +%T)"
 	$(CLUE) datasheet --run build/signoff/ota --out build/datasheet/datasheet.md --plots build/datasheet/datasheet
 
+# The Verilog-A model from the last sign-off run at tt, the schematic operating point and the poles of the tables
+.PHONY: model check-model
+model: $(TABLES)/done
+	$(CLUE) model --run build/signoff/ota --out views/ota.va
+
+# The committed model, compiled with OpenVAF, against the extracted netlist at tt with three loads
+check-model: $(TABLES)/done
+	@echo "== check-model at $$(date +%T)"
+	$(CLUE) check-model --run build/signoff/ota --model views/ota.va --osdi build/views/ota.osdi --out build/model-check
+
 unit: netlist layout $(HDL21_VENV)/installed
 	@echo "== unit tests at $$(date +%T)"
 	$(PYTHON) -m pytest -q
 
-test: unit check-layout check-devices-doc check-sizing check-symbol check-prediction check-slewing check-offset signoff crosscheck check-datasheet
+test: unit check-layout check-devices-doc check-sizing check-symbol check-prediction check-slewing check-offset signoff crosscheck check-datasheet check-model
 
 clean:
 	rm -rf build

@@ -17,6 +17,7 @@ from clue.montecarlo import MonteCarloError
 from clue.sizing.targets import SizingError
 from clue.spice import SpiceError
 from clue.views.datasheet import DatasheetError
+from clue.views.model import ModelError
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -150,6 +151,19 @@ def light_loads(args):
     print(f"clue light-loads: wrote {sheet.write_light(args.values, args.out)}")
 
 
+def model(args):
+    from clue.views import model as behavioural
+
+    behavioural.write(args.folder, args.design, args.targets, args.tables, args.samples, args.out, args.op)
+
+
+def check_model(args):
+    from clue.views import model_check
+
+    return model_check.run(args.folder, args.model, args.osdi, args.out, args.design, args.targets, args.tables,
+                           args.samples, args.jobs or len(os.sched_getaffinity(0)), args.study)
+
+
 def build_parser():
     parser = argparse.ArgumentParser(prog="clue", description="Size, netlist and lay out analog cells on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -279,6 +293,35 @@ def build_parser():
     command.add_argument("--out", default="doc/datasheet/light_loads.csv", help="CSV file to write")
     command.set_defaults(run=light_loads)
 
+    command = commands.add_parser("model", help="write the OTA's Verilog-A model from a sign-off run and the schematic")
+    command.add_argument("--run", dest="folder", default="build/signoff/ota",
+                         help="folder of the sign-off run, with report.json and spec/values.csv")
+    command.add_argument("--design", default="design/ota.toml", help="design file, for the operating point")
+    command.add_argument("--targets", default="design/ota_targets.toml", help="sizing targets, for the poles")
+    command.add_argument("--tables", default="build/tables", help="folder of the sweep tables, for the poles")
+    command.add_argument("--samples", default="doc/datasheet/offset_500.csv",
+                         help="offset of each Monte Carlo sample of the extracted netlist, for the mean offset")
+    command.add_argument("--out", default="views/ota.va", help="Verilog-A file to write")
+    command.add_argument("--op", default="build/model/op", help="folder for the operating point")
+    command.set_defaults(run=model)
+
+    command = commands.add_parser("check-model", help="the Verilog-A model against the extracted netlist at tt")
+    command.add_argument("--run", dest="folder", default="build/signoff/ota",
+                         help="folder of the sign-off run, whose ac and step decks are run again")
+    command.add_argument("--model", default="views/ota.va", help="Verilog-A model to check")
+    command.add_argument("--osdi", default="build/views/ota.osdi", help="where OpenVAF writes the compiled model")
+    command.add_argument("--out", default="build/model-check", help="folder for the runs")
+    command.add_argument("--design", default="design/ota.toml", help="design file, for the operating point")
+    command.add_argument("--targets", default="design/ota_targets.toml", help="sizing targets, for the poles")
+    command.add_argument("--tables", default="build/tables", help="folder of the sweep tables, for the poles")
+    command.add_argument("--samples", default="doc/datasheet/offset_500.csv",
+                         help="offset of each Monte Carlo sample of the extracted netlist, for the mean offset")
+    command.add_argument("--study", nargs="+", default=[], metavar="CORNER",
+                         help="corners of the sign-off run to print the same table at, not judged")
+    command.add_argument("--jobs", type=int,
+                         help="ngspice runs at once (default: one per core that this process may run on)")
+    command.set_defaults(run=check_model)
+
     return parser
 
 
@@ -288,7 +331,7 @@ def main(argv=None):
     try:
         status = args.run(args)
     except (DesignError, SweepError, TableError, SizingError, SpiceError, CrosscheckError,
-            MonteCarloError, PlanError, LayoutCheckError, LayoutError, DatasheetError) as error:
+            MonteCarloError, PlanError, LayoutCheckError, LayoutError, DatasheetError, ModelError) as error:
         print(f"clue {args.command}: {error}", file=sys.stderr)
         return 2
     return status or 0

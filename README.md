@@ -23,6 +23,8 @@ make test    # run the unit tests and the sign-off
 | Magic with the sky130A kit | the layout, from its device generators, in batch mode |
 | netgen | LVS, run by `signoff` |
 | KLayout | the kit's DRC deck, run by `signoff` |
+| xschem | the symbol views/ota.sym and the testbench views/ota_follower.sch |
+| OpenVAF | compiles the Verilog-A model views/ota.va for ngspice in `make check-model` |
 | `signoff` | the machine's tested sign-off command: DRC, LVS, extraction and every row of the specification at every corner |
 
 The kit is read from `$PDK_ROOT` (default /opt/pdk), which you set when your kit is installed elsewhere.
@@ -52,6 +54,7 @@ You can run each `clue` command as `.venv/bin/clue` once `make venv` has made th
 | `clue datasheet` (`make datasheet`) | doc/datasheet.md and its plots in doc/datasheet, from the last whole sign-off run, the Monte Carlo samples and the light-load table; `make check-datasheet` writes it into build/datasheet in `make test` |
 | `clue symbol` (`make symbol`) | views/ota.sym, the xschem symbol; `make check-symbol` holds the committed one to it in `make test` |
 | `make lef` | views/ota.lef, copied from the build/ota/ota.lef that `make layout` writes |
+| `clue model` (`make model`) and `clue check-model` (`make check-model`) | views/ota.va, the Verilog-A model, from the last sign-off run at tt and the schematic operating point; `clue check-model` writes build/views/ota.osdi and its runs in build/model-check, and fails when the committed model is not the writer's or misses the extracted netlist's DC gain, UGB, phase margin or a slew edge at tt with 3 pF, 1.5 pF or 3 pF and 100 kohm, and with `--study CORNER` it prints the same table at other corners |
 
 ## The OTA
 
@@ -76,3 +79,4 @@ You place and abut the OTA from the views below, each made from the block's own 
 | views/ota_follower.sch | xschem testbench: the symbol as a unity-gain follower with 3 pF on OUT and the 10 uA reference | by hand | tests/test_views.py |
 | views/ota.lef | LEF of the block, each pin on the metal3 shape of its label and the rest of the metal under OBS | Magic's `lef write` in `make layout`, copied by `make lef` | signoff's lef check and its rebuilt check against build/ota/ota.lef |
 | doc/datasheet.md and doc/datasheet/*.png | datasheet: ports, every row at every corner with its margin, figures of merit, area, load range, Bode and step plots and the offset histogram | `clue datasheet` (`make datasheet`) from the last whole sign-off run | `make check-datasheet`, which writes it into build/datasheet and fails on a missing section or figure |
+| views/ota.va | Verilog-A model, compiled with OpenVAF and loaded in ngspice with `pre_osdi`: the non-dominant poles, the offset, a transconductance limited to each edge's slewing current into the OTA's own capacitance, the input range, the swing limits and the supply current, at tt | `clue model` (`make model`) from the last sign-off run and the schematic operating point | `make check-model`, which compiles it into build/views/ota.osdi and holds it to the extracted netlist at tt with three loads |

@@ -18,6 +18,7 @@ These are caught by signoff's own checks or by the layout check.
 | ring_deleted | the guard ring of row 3 left out | `make check-layout` |
 | dummy_deleted | the right-hand end dummy of line 5a left out | `make check-layout` |
 | unit_moved | one unit of M11 placed 0.2 um off its slot, its vias left in place | `make check-layout`, on the mirror image and the pitch |
+| lef_stale | the OUT pin of the committed LEF 1 um further up its metal3 trunk than the layout build writes it | signoff's rebuilt check |
 
 ## Faults in the own checks
 
@@ -59,8 +60,11 @@ Each of these turns off or bends one part of a check, and the unit tests of that
 | op bench | a netlist that ends inside a .subckt accepted | op_unclosed_subckt |
 | op bench | VDD of zero or less accepted | op_vdd_not_positive |
 | op bench | MOS devices inside a child subcircuit skipped | op_child_subckt_skipped |
+| symbol | the INP and INN pin boxes of views/ota.sym swapped | symbol_pins_swapped |
+| model writer | the model slews an internal node of 3 pF plus cout at a fixed rate and copies it to OUT | model_fixed_slew |
+| model writer | the rising and falling slewing currents swapped | model_edges_swapped |
 
-Every one of these 34 planted changes is caught, as are the 9 faults in the design and its layout. No case of the own checks is a listed miss.
+Every one of these 37 planted changes is caught, as are the 10 faults in the design, its layout and its views, in the faults-only sign-off run of 2026-12-25 on the model's commit. No case of the own checks is a listed miss.
 
 ## Hand figures
 
