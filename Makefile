@@ -10,9 +10,9 @@ PYTHON := $(VENV)/bin/python
 CLUE := $(PYTHON) -m clue.cli
 
 .PHONY: all venv venv-hdl21 netlist layout tables devices-doc check-devices-doc size check-sizing check-prediction \
-	prediction-doc sizing-study check-slewing check-offset check-layout signoff crosscheck mc500 test unit clean
+	prediction-doc sizing-study check-slewing check-offset check-layout signoff signoff-neuron crosscheck mc500 test unit clean
 
-all: signoff
+all: signoff signoff-neuron
 
 # The project's own venv, made once and remade when pyproject.toml changes
 $(VENV)/installed: pyproject.toml
@@ -32,13 +32,20 @@ $(HDL21_VENV)/installed: requirements-hdl21.txt
 
 venv-hdl21: $(HDL21_VENV)/installed
 
-netlist: $(BUILD)/ota.spice
+netlist: $(BUILD)/ota.spice build/neuron/neuron.spice
 
 layout: $(BUILD)/ota.gds $(BUILD)/ota.lef
 
 $(BUILD)/ota.spice: $(VENV)/installed $(HDL21_VENV)/installed design/ota.toml clue/design.py clue/netlist/hdl21_ota.py \
 		clue/netlist/jinja_ota.py clue/netlist/templates/ota.spice.j2
 	$(CLUE) netlist --design design/ota.toml --out $@ --writer hdl21
+
+# The neuron's OTA is written by the OTA's own writers, so they are prerequisites too
+build/neuron/neuron.spice: $(VENV)/installed $(HDL21_VENV)/installed design/neuron.toml design/ota_neuron.toml \
+		clue/design.py clue/neuron_design.py clue/netlist/hdl21_ota.py clue/netlist/hdl21_neuron.py \
+		clue/netlist/jinja_ota.py clue/netlist/jinja_neuron.py clue/netlist/templates/ota.spice.j2 \
+		clue/netlist/templates/neuron.spice.j2
+	$(CLUE) netlist --neuron design/neuron.toml --out $@ --writer hdl21
 
 $(BUILD)/ota.tcl $(BUILD)/ota.layout.json &: $(VENV)/installed design/ota.toml clue/design.py clue/layout/ota.py clue/layout/geometry.py \
 		clue/layout/plan.py
@@ -79,11 +86,23 @@ check-devices-doc: $(TABLES)/done
 size: $(TABLES)/done
 	$(CLUE) size --out design/ota.toml --square-law build/sizing/square_law.toml
 
-# The committed sizes must be the tool's own
+# The neuron's OTA and the neuron's design file, from one run
+.PHONY: size-neuron
+size-neuron: $(TABLES)/done
+	$(CLUE) size --targets design/neuron_targets.toml --out design/ota_neuron.toml \
+		--square-law build/sizing/square_law_neuron.toml --neuron design/neuron.toml
+
+# The committed sizes must be the tool's own. The neuron's rerun names its own OTA file in [ota],
+# so that line is compared as the committed file gives it.
 check-sizing: $(TABLES)/done
 	@echo "== check-sizing at $$(date +%T)"
 	$(CLUE) size --out build/sizing/ota.toml --square-law build/sizing/square_law.toml
 	diff -u design/ota.toml build/sizing/ota.toml
+	$(CLUE) size --targets design/neuron_targets.toml --out build/sizing/ota_neuron.toml \
+		--square-law build/sizing/square_law_neuron.toml --neuron build/sizing/neuron.toml
+	diff -u design/ota_neuron.toml build/sizing/ota_neuron.toml
+	sed 's#^design = "build/sizing/ota_neuron.toml"$$#design = "design/ota_neuron.toml"#' build/sizing/neuron.toml \
+		| diff -u design/neuron.toml -
 
 check-prediction: $(TABLES)/done
 	@echo "== check-prediction at $$(date +%T)"
@@ -120,6 +139,11 @@ check-offset: $(TABLES)/done
 signoff: netlist layout
 	@echo "== signoff run signoff/ota.toml at $$(date +%T)"
 	signoff run signoff/ota.toml
+
+# The neuron on its schematic, after the OTA's run
+signoff-neuron: netlist
+	@echo "== signoff run signoff/neuron.toml at $$(date +%T)"
+	signoff run signoff/neuron.toml
 
 # The extracted step figures against I3/CL and the ac UGB, from the last sign-off run
 crosscheck: $(VENV)/installed
@@ -172,7 +196,7 @@ unit: netlist layout $(HDL21_VENV)/installed
 	@echo "== unit tests at $$(date +%T)"
 	$(PYTHON) -m pytest -q
 
-test: unit check-layout check-devices-doc check-sizing check-symbol check-prediction check-slewing check-offset signoff crosscheck check-datasheet check-model
+test: unit check-layout check-devices-doc check-sizing check-symbol check-prediction check-slewing check-offset signoff crosscheck check-datasheet check-model signoff-neuron
 
 clean:
 	rm -rf build

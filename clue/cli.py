@@ -23,25 +23,30 @@ ROOT = Path(__file__).resolve().parents[1]
 
 
 def netlist(args):
-    from clue.netlist import jinja_ota
+    from clue.netlist import jinja_neuron, jinja_ota
 
+    if args.neuron:
+        block, option, source, template = "neuron", "--neuron", args.neuron, jinja_neuron
+    else:
+        block, option, source, template = "ota", "--design", args.design, jinja_ota
+    out = args.out or f"build/{block}/{block}.spice"
     python = ROOT / ".venv-hdl21" / "bin" / "python"
     if args.writer == "jinja" or (args.writer == "auto" and not python.exists()):
         if args.writer == "auto":
             print("clue netlist: .venv-hdl21 is absent, so the netlist comes from the Jinja2 template, "
                   "the fallback; `make venv-hdl21` makes the venv")
-        path = jinja_ota.write(args.design, args.out)
+        path = template.write(source, out)
         print(f"clue netlist: wrote {path} from the Jinja2 template")
         return 0
     if not python.exists():
         raise DesignError(f"{python} is missing; `make venv-hdl21` makes it")
     # Hdl21 pins its own pydantic, so it runs in its own venv
-    result = subprocess.run([str(python), "-m", "clue.netlist.hdl21_ota", "--design", args.design, "--out", args.out],
+    result = subprocess.run([str(python), "-m", f"clue.netlist.hdl21_{block}", option, source, "--out", out],
                             env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
     print(result.stdout.strip(), file=sys.stdout)
     if result.returncode != 0:
         raise DesignError(f"the Hdl21 netlist failed: {result.stderr.strip()}")
-    print(f"clue netlist: wrote {args.out} with Hdl21")
+    print(f"clue netlist: wrote {out} with Hdl21")
     return 0
 
 
@@ -84,8 +89,8 @@ def devices_doc(args):
 def size(args):
     from clue.sizing import run as sizing
 
-    written = sizing.size(args.targets, args.tables, args.out, args.square_law)
-    print(f"clue size: wrote {' and '.join(str(path) for path in written)}")
+    written = sizing.size(args.targets, args.tables, args.out, args.square_law, args.neuron)
+    print(f"clue size: wrote {', '.join(str(path) for path in written[:-1])} and {written[-1]}")
 
 
 def check_prediction(args):
@@ -168,9 +173,11 @@ def build_parser():
     parser = argparse.ArgumentParser(prog="clue", description="Size, netlist and lay out analog cells on SKY130.")
     commands = parser.add_subparsers(dest="command", required=True)
 
-    command = commands.add_parser("netlist", help="write the OTA netlist from its design file")
-    command.add_argument("--design", default="design/ota.toml", help="design file to read")
-    command.add_argument("--out", default="build/ota/ota.spice", help="netlist to write")
+    command = commands.add_parser("netlist", help="write the OTA or the neuron netlist from its design file")
+    sources = command.add_mutually_exclusive_group()
+    sources.add_argument("--design", default="design/ota.toml", help="OTA design file to read")
+    sources.add_argument("--neuron", help="neuron design file to read, such as design/neuron.toml")
+    command.add_argument("--out", help="netlist to write (default: build/ota/ota.spice or build/neuron/neuron.spice)")
     command.add_argument("--writer", choices=("auto", "hdl21", "jinja"), default="auto",
                          help="Hdl21 when .venv-hdl21 is there, else the Jinja2 template (auto)")
     command.set_defaults(run=netlist)
@@ -213,6 +220,7 @@ def build_parser():
     command.add_argument("--out", default="design/ota.toml", help="design file to write")
     command.add_argument("--square-law", default="build/sizing/square_law.toml",
                          help="where to write the square-law sizes, before the gm/ID correction")
+    command.add_argument("--neuron", help="with targets that hold [neuron], the neuron's design file to write")
     command.set_defaults(run=size)
 
     command = commands.add_parser("check-prediction", help="both sizings against the ngspice operating point at tt")

@@ -27,7 +27,9 @@ def test_fault_says_it_is_deliberate_and_applies(patch):
 
 @pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
 def test_fault_is_listed_in_the_signoff_configuration(patch):
-    assert f'patch = "tests/faults/{patch.name}"' in (ROOT / "signoff" / "ota.toml").read_text()
+    listed = [path for path in sorted((ROOT / "signoff").glob("*.toml"))
+              if f'patch = "tests/faults/{patch.name}"' in path.read_text()]
+    assert len(listed) == 1, f"{patch.name} is listed in {[path.name for path in listed]}"
 
 
 def test_tail_halved_fault_halves_the_tail_current_alone(tmp_path):

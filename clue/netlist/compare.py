@@ -30,7 +30,8 @@ def is_capacitor(item):
     return item.name[0] in "xX" and len(item.nodes) == 2 and item.model.startswith(CAPACITOR_MODELS)
 
 
-def parse(path):
+def parse_all(path):
+    """Subcircuit ports, then the MOS devices, kit capacitors and subcircuit instances by scope and name."""
     path = Path(path)
     if not path.is_file():
         raise CompareError(f"{path}: no such netlist")
@@ -39,15 +40,16 @@ def parse(path):
     except reader.NetlistError as error:
         raise CompareError(f"{path}: {error}") from error
     subcircuits = {name: subcircuit.ports for name, subcircuit in read.items() if name}
-    devices, capacitors = {}, {}
+    devices, capacitors, calls = {}, {}, {}
     for scope, subcircuit in read.items():
         for item in subcircuit.instances:
-            if item.is_mos:
+            # Take a subcircuit first, because one of four ports looks like a MOS device
+            if item.name[0] in "xX" and item.model in subcircuits:
+                found = calls
+            elif item.is_mos:
                 found = devices
             elif is_capacitor(item):
                 found = capacitors
-            elif item.model in subcircuits:
-                continue
             else:
                 raise CompareError(f"{path}: {scope}.{item.name} is neither a MOS device, a kit capacitor nor "
                                    f"a subcircuit of the netlist, so it cannot be compared")
@@ -55,7 +57,12 @@ def parse(path):
                                        **{key: number(value) for key, value in item.params.items()}}
     if not devices:
         raise CompareError(f"{path}: no MOS device")
-    return subcircuits, devices, capacitors
+    return subcircuits, devices, capacitors, calls
+
+
+def parse(path):
+    """Subcircuit ports, MOS devices and kit capacitors."""
+    return parse_all(path)[:3]
 
 
 def same(left, right):
@@ -67,8 +74,8 @@ def same(left, right):
 def compare(first, second):
     """The number of devices and capacitors in the first netlist and every difference between the two."""
     problems = []
-    subcircuits_first, devices_first, capacitors_first = parse(first)
-    subcircuits_second, devices_second, capacitors_second = parse(second)
+    subcircuits_first, devices_first, capacitors_first, calls_first = parse_all(first)
+    subcircuits_second, devices_second, capacitors_second, calls_second = parse_all(second)
 
     # Compare subcircuit ports
     for name in sorted(set(subcircuits_first) | set(subcircuits_second)):
@@ -76,10 +83,12 @@ def compare(first, second):
         if ports[0] != ports[1]:
             problems.append(f"subckt {name}: ports {ports[0]} against {ports[1]}")
 
-    # Compare the MOS devices and then the capacitors, each with any other parameter such as m or nrd
+    # Compare the MOS devices, the capacitors and the subcircuit instances, each with any other parameter
+    # such as m or nrd
     for found_first, found_second, required, optional in (
         (devices_first, devices_second, REQUIRED, OPTIONAL),
         (capacitors_first, capacitors_second, CAPACITOR_REQUIRED, ()),
+        (calls_first, calls_second, (), ()),
     ):
         problems += differences(first, second, found_first, found_second, required, optional)
     return len(devices_first) + len(capacitors_first), problems

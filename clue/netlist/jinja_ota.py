@@ -27,7 +27,7 @@ def junctions(device):
     )
 
 
-def render(design):
+def render(design, cell=design_file.CELL):
     environment = jinja2.Environment(
         loader=jinja2.FileSystemLoader(TEMPLATES),
         undefined=jinja2.StrictUndefined,
@@ -35,6 +35,7 @@ def render(design):
     )
     template = environment.get_template("ota.spice.j2")
     return template.render(
+        cell=cell,
         devices=design.devices,
         output=design.output,
         mim_model=design_file.MIM_MODEL,
@@ -44,9 +45,9 @@ def render(design):
     )
 
 
-def write(design_path, out_path):
+def write(design_path, out_path, cell=design_file.CELL):
     design = design_file.load(design_path)
     out_path = Path(out_path)
     out_path.parent.mkdir(parents=True, exist_ok=True)
-    out_path.write_text(render(design))
+    out_path.write_text(render(design, cell))
     return out_path

@@ -67,6 +67,8 @@ class Correction:
         # Give each output device its saturation voltage plus the margin
         self.top = self.vsd_top + targets.margin
         self.bottom = self.vds_bottom + targets.margin
+        # Corners at which M1 is at its least width, more than gm1 needs
+        self.least_pair = set()
 
     def table(self, device, corner):
         process, temp, _ = corner
@@ -88,7 +90,22 @@ class Correction:
             found["point"] = table.at_gm_id(length, gm_id, fold - source, source)
             return vdd / 2 - found["point"].vgs
 
-        settle(step, 0.4, f"the source of M1 at {corner_name(corner)}")
+        try:
+            settle(step, 0.4, f"the source of M1 at {corner_name(corner)}")
+        except TableError:
+            # A gm/ID this low lies beyond the tables, but so far under one finger a unit that
+            # rounding takes M1 to its least width anyway
+            least = self.targets.units["M1"] * FINGER
+
+            def at_least(source):
+                found["point"] = table.at_current(length, (self.i3 / 2) / least, fold - source, source)
+                return vdd / 2 - found["point"].vgs
+
+            settle(at_least, 0.4, f"the source of M1 at {corner_name(corner)}")
+            if found["point"].gm_id < gm_id:
+                raise
+            self.least_pair.add(corner)
+            return least
         return (self.i3 / 2) / found["point"].id_w
 
     def tail_width(self, corner, pair_width, tail_length=None):
@@ -169,7 +186,8 @@ class Correction:
         gm1 = 2 * math.pi * t.gb * t.load
         devices = {
             "M1": Sized("M1", pair, t.length("M1"), t.units["M1"], self.i3 / 2,
-                        f"gm1 = {gm1 * 1e6:.0f} uS at {corner_name(chosen['M1'])}"),
+                        f"one finger a unit, more than gm1 = {gm1 * 1e6:.0f} uS" if chosen["M1"] in self.least_pair
+                        else f"gm1 = {gm1 * 1e6:.0f} uS at {corner_name(chosen['M1'])}"),
             "M3": Sized("M3", tail, tail_length, self.tail_units, self.i3,
                         f"input floor {t.vin_min} V at {corner_name(chosen['M3'])}"),
             "M4": Sized("M4", fold, fold_length, self.fold_units, self.i4,

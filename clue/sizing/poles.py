@@ -22,12 +22,14 @@ class Poles:
     fold: float      # Hz, the folding node on the output side
     mirror: float    # Hz, the gate node of the bottom mirror
     source: float    # Hz, the source of the output cascode M9
+    feedback: float = math.inf   # Hz, a pole in the feedback path, such as a closed switch into the input
 
     @property
     def phase_margin(self):
         """90 deg less each pole's phase at the UGB, with the mirror's doublet, whose zero lies at twice its pole."""
         lag = (math.atan(self.ugb / self.fold) + math.atan(self.ugb / self.source)
-               + math.atan(self.ugb / self.mirror) - math.atan(self.ugb / (2 * self.mirror)))
+               + math.atan(self.ugb / self.mirror) - math.atan(self.ugb / (2 * self.mirror))
+               + math.atan(self.ugb / self.feedback))
         return 90 - math.degrees(lag)
 
 
@@ -101,8 +103,8 @@ def points(correction, devices, currents, corner):
     }
 
 
-def predict(correction, devices, currents, corner, load, kit):
-    """The UGB into load (F) and the non-dominant poles at a corner."""
+def predict(correction, devices, currents, corner, load, kit, feedback=math.inf):
+    """The UGB into load (F) and the non-dominant poles at a corner, with a pole of the feedback path (Hz)."""
     bias = points(correction, devices, currents, corner)
 
     def small_signal(name):
@@ -125,7 +127,7 @@ def predict(correction, devices, currents, corner, load, kit):
               + junction(devices["M8"], kit))
     source = gate["M9"] + junction(devices["M9"], kit, drain=False) + cgd["M11"] + junction(devices["M11"], kit)
     return Poles(ugb=gm1 / (2 * math.pi * load), fold=gm7 / (2 * math.pi * fold),
-                 mirror=gm10 / (2 * math.pi * mirror), source=gm9 / (2 * math.pi * source))
+                 mirror=gm10 / (2 * math.pi * mirror), source=gm9 / (2 * math.pi * source), feedback=feedback)
 
 
 def device_currents(result):
@@ -137,9 +139,11 @@ def device_currents(result):
     return found
 
 
-def margins(correction, devices, currents, load, kit, corners):
-    """The poles at each corner into a load (F)."""
-    return {corner: predict(correction, devices, currents, corner, load, kit) for corner in corners}
+def margins(correction, devices, currents, load, kit, corners, feedback=()):
+    """The poles at each corner into a load (F), with the feedback pole that pairs of (corner, Hz) give."""
+    found = dict(feedback)
+    return {corner: predict(correction, devices, currents, corner, load, kit, found.get(corner, math.inf))
+            for corner in corners}
 
 
 def least_load(correction, devices, currents, own, kit, corners, limit, most):

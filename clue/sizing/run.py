@@ -71,7 +71,7 @@ def stable(targets, tables, kit, report=print):
         devices = folded_cascode.to_devices(corrected)
         correction = gmid.Correction(tables, chosen)
         found = poles.margins(correction, devices, poles.device_currents(corrected), chosen.load, kit,
-                              currents.CORNERS)
+                              currents.CORNERS, chosen.feedback)
         corner = min(found, key=lambda key: found[key].phase_margin)
         margin = found[corner].phase_margin
         mirror = f", mirror at L = {devices['M10'].l:g} um"
@@ -92,9 +92,11 @@ def stable(targets, tables, kit, report=print):
 
 
 def both(targets_path, tables_folder, report=print):
-    targets = load(targets_path)
-    tables = Tables(tables_folder)
-    kit = poles.kit_capacitances()
+    return sized(load(targets_path), Tables(tables_folder), poles.kit_capacitances(), report)
+
+
+def sized(targets, tables, kit, report=print):
+    """Both sizings of loaded targets, the gm/ID one with its poles and least load."""
     report("clue size: the phase margin predicted at each attempt")
     targets, bound, fixed, corrected, found = stable(targets, tables, kit, report=report)
     report("clue size: the tail and fold currents")
@@ -146,7 +148,11 @@ def summary(result, targets, report=print):
     return fom_s, fom_l
 
 
-def size(targets_path, tables_folder, out, square_law_out):
+def size(targets_path, tables_folder, out, square_law_out, neuron_out=None):
+    if neuron_out is not None:
+        from clue.sizing import neuron
+
+        return neuron.size(targets_path, tables_folder, out, square_law_out, neuron_out)
     targets, square, corrected = both(targets_path, tables_folder)
     report = print
     report("clue size: the design as written")

@@ -17,6 +17,8 @@ SPECIFICATION = (
     "slew_v_us", "slew_margin_pct", "gb_mhz", "gb_margin_pct", "load_pf", "own_pf", "supply_ua",
     "vdd", "vss", "vout_min", "vout_max", "vin_min", "vin_max", "margin_mv", "fold_ratio", "ibias_ua", "offset_mv",
 )
+# Keys that a neuron's targets work out from their [neuron] table instead
+NEURON_KEYS = ("slew_v_us", "gb_mhz", "load_pf", "supply_ua")
 LENGTH_KEYS = ("M1", "M3", "M4", "M6", "M8", "M10", "MB5", "MB7")
 UNIT_KEYS = ("M1",)
 # I4 = I5 over I3, the range of step 2
@@ -52,6 +54,8 @@ class Targets:
     fold_units: int = 0
     # Chosen by clue.sizing.run where the load alone cannot hold the phase margin
     mim: float = 0.0             # F, a grounded MIM at OUT, counted in load
+    # Set by clue.sizing.neuron: the pole of the closed reset switch into the inverting input, (corner, Hz)
+    feedback: tuple = ()
 
     def length(self, name):
         """The channel length of a device, from the device that sets it for its group."""
@@ -71,14 +75,21 @@ def _number(path, key, value):
     return float(value)
 
 
-def load(path):
+def read(path):
+    """The parsed targets file."""
     path = Path(path)
     if not path.is_file():
         raise SizingError(f"{path}: no such targets file")
     try:
-        data = tomllib.loads(path.read_text())
+        return tomllib.loads(path.read_text())
     except tomllib.TOMLDecodeError as error:
         raise SizingError(f"{path}: {error}") from error
+
+
+def load(path, derived=None):
+    """The targets; a file with a [neuron] table needs derived, its values of NEURON_KEYS."""
+    path = Path(path)
+    data = read(path)
 
     # Read the specification
     table = data.get("specification", {})
@@ -87,6 +98,17 @@ def load(path):
     unknown = set(table) - set(SPECIFICATION)
     if unknown:
         raise SizingError(f"{path}: unknown key specification.{sorted(unknown)[0]}")
+    if "neuron" in data:
+        if derived is None:
+            raise SizingError(f"{path}: holds a [neuron] table, so it sizes a neuron; give `clue size` the "
+                              "--neuron file to write")
+        given = [key for key in NEURON_KEYS if key in table]
+        if given:
+            raise SizingError(f"{path}: specification.{given[0]} is given as well as [neuron], which works it "
+                              f"out; leave {', '.join(given)} out of [specification]")
+        table = {**table, **derived}
+    elif derived is not None:
+        raise SizingError(f"{path}: no [neuron] table, so --neuron has nothing to size")
     numbers = {}
     for key in SPECIFICATION:
         if key not in table:
