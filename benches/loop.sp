@@ -16,8 +16,8 @@ xcmp VDD 0 VTH OUT IBCMP CMP HOLD comparator
 icmp VDD IBCMP {icmp}
 vhold HOLD 0 0
 
-* Hold OUT half way down the ramp while the switch is open. 10 Mohm is 10^4 times the membrane
-* capacitor's impedance at 1 MHz, so it leaves the loop near its unity gain alone.
+* Hold OUT half way down the ramp while the switch is open. 10 Mohm is some 2,500 times the membrane
+* capacitor's impedance at the unity gain (about 40 MHz), so it leaves the loop there alone.
 rdc OUT MEM 10meg
 idc 0 MEM {(v_reset - v_threshold)/2/10meg}
 

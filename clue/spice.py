@@ -47,7 +47,9 @@ def execute(deck, folder, name="run"):
 
 
 def errors(output):
-    return [line.strip() for line in output.splitlines() if ERROR_LINE.search(line)]
+    # Skip the title that ngspice echoes, which may name an error that the deck measures
+    return [line.strip() for line in output.splitlines()
+            if ERROR_LINE.search(line) and not line.startswith("Circuit: ")]
 
 
 def batch(deck, folder, name="run"):

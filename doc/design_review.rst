@@ -161,3 +161,109 @@ The sign-off figures named below come from ``signoff run signoff/ota.toml``
        OTA's own capacitance, compared at a second load and with a resistive
        load.
      - open (clue:view:veriloga)
+
+Design review of the neuron plan
+================================
+
+Findings N1 to N5 were raised against the neuron's plan and its
+specification table before the neuron was built, from cases worked with the
+kit's models on a schematic probe. No limit of the neuron's table was eased
+for them. The table below keeps each finding, the fix as built, and the test
+or sign-off run that covers it.
+
+The sign-off figures named below are those of the runs recorded in
+Leaky integrate-and-fire neuron (Sign-off), on the neuron's schematic, and
+you can repeat them with the commands named there.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - N1
+     - With 10 uA bias units and I3 = 30 uA, the OTA's folds take 80 uA and
+       its bias network and reference 40 uA, so the 120 uA supply row is
+       spent before the comparator and the timer add about 10 uA.
+     - high
+     - The neuron's targets set a 5 uA reference unit. ``clue size`` hands
+       the OTA only what the comparator, timer and leak leave of the row,
+       each branch counted by its aspect ratio, then adds the OTA's supply
+       at its most to those branches (118.9 uA of the row in this design)
+       and refuses a neuron over its row before it writes anything, with one
+       line that names the current of each part.
+     - tests/test_sizing_neuron.py
+       (``test_the_neuron_just_over_its_row_is_refused``,
+       ``test_the_run_refuses_a_neuron_over_its_row_before_writing``,
+       ``test_every_branch_copies_by_aspect``); the fault
+       neuron_supply_never_refused of signoff/neuron.toml; the
+       supply_current row at all seven corners, 114.0 uA to 115.1 uA.
+   * - N2
+     - A leak sized at the lowest current that the study counts stops the
+       neuron there. With 1 nA in and 1 nA of leak at threshold, OUT stalls
+       short of the threshold and no spike comes.
+     - high
+     - The leak at threshold is leak_share (0.3) of the study's lowest
+       current (0.3 nA) at three sigma of the spread of MLK over its
+       replica MLR. ``clue size`` works out that spread from the kit's
+       mismatch coefficient and the gm/ID of the tables at the leak's own
+       current and body voltage (17.4 %) and writes ILEAK as 0.0591 nA.
+     - tests/test_sizing_neuron.py (``test_the_leak_by_hand``,
+       ``test_a_longer_replica_draws_less_sigma``,
+       ``test_the_leak_at_threshold_takes_the_tables_at_its_own_bias``,
+       ``test_a_threshold_over_the_swept_body_takes_the_top_of_the_sweep``);
+       the fault neuron_leak_mismatch_dropped of signoff/neuron.toml; the
+       rate_1n row at all seven corners, 0.880 kHz to 1.138 kHz. The spread
+       of the 1 nA rate over mismatch samples belongs to the neuron study,
+       which is not built yet (clue:neuron-study).
+   * - N3
+     - The reset error read at the reset's edge depends on the time step.
+       At ss_3v0_125c with a starved OTA it read 37.6, 37.6 and 14.4 mV on
+       three resets at the default step, and 21.7 mV to 21.9 mV with a 1 ns
+       step.
+     - medium
+     - benches/lif.sp reads OUT less MEM 5 ns after each reset has ended,
+       once the switch is fully open, on the resets of the second to fifth
+       spikes, and averages them. The 100 nA and 1 uA runs hold the step to
+       1 ns. The run starts in a reset, through .ic on Q and CT, and uses
+       Gear's method, because the trapezoidal rule rang on the logic's
+       edges with long steps and miscounted the 1 nA rate.
+     - tests/test_lif_bench.py; the reset_error row at all seven corners,
+       5.36 mV to 7.78 mV.
+   * - N4
+     - In a neuron of one cell the membrane and the OTA's inverting input
+       are one net and the timer drives the switch, so no bench can insert
+       Tian's probe or hold the switch closed.
+     - medium
+     - The integrator is a cell of its own (the OTA with its grounded MIM,
+       the membrane capacitor, the switch and the leak), with INN, MEM, SW
+       and SWB as ports. The neuron joins INN to MEM, and benches/loop.sp
+       puts the probe between them and holds the gates open and then
+       closed. ``clue size`` predicts both states, with the closed switch's
+       resistance into the capacitance on MEM as a pole of the feedback
+       path, and MSP is 8 um wide for that pole.
+     - tests/test_netlist_neuron.py
+       (``test_subcircuits_come_in_order_with_their_ports_in_order``,
+       ``test_every_instance_joins_the_nets_of_the_circuit``);
+       tests/test_sizing_neuron.py
+       (``test_the_phase_margin_with_a_feedback_pole_by_hand``,
+       ``test_the_feedback_poles_by_hand``,
+       ``test_a_switch_pole_that_takes_the_closed_loop_under_60_deg_is_refused``);
+       the fault neuron_feedback_pole_dropped of signoff/neuron.toml; the
+       loop bench's pm_integrate and pm_reset rows at all seven corners,
+       70.7 deg to 75.1 deg and 66.8 deg to 71.9 deg.
+   * - N5
+     - The study would compare the neuron with the Verilog-A model of the
+       3 pF OTA, whose tail carries 80 uA against the neuron OTA's 30 uA.
+       The rate curves can still agree, because the timer and not the OTA
+       sets the reset time, and would seem to confirm the wrong model.
+     - medium
+     - Not built yet. The model's writer is to give a parameter set for the
+       neuron's OTA from its schematic results at tt, and
+       ``clue check-model`` is to hold that set at the neuron's load before
+       the study uses it.
+     - open; the neuron study is listed in signoff/pending as
+       clue:neuron-study.

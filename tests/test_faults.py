@@ -1,5 +1,6 @@
 """The planted faults still apply to the sources they damage."""
 
+import ast
 import re
 import subprocess
 from pathlib import Path
@@ -25,11 +26,69 @@ def test_fault_says_it_is_deliberate_and_applies(patch):
     assert not re.search(r"\(offset -?\d+ lines?\)|with fuzz \d", result.stdout)
 
 
+def strict_xfail(function):
+    for decorator in function.decorator_list:
+        if isinstance(decorator, ast.Call) and ast.unparse(decorator.func) == "pytest.mark.xfail":
+            strict = [keyword.value for keyword in decorator.keywords if keyword.arg == "strict"]
+            if strict and getattr(strict[0], "value", None) is True:
+                return True
+    return False
+
+
+def listings(name, configurations, tests):
+    """The configurations that list a patch, and the tests marked xfail(strict=True) that name it in their body."""
+    listed = [file for file, text in configurations.items() if f'patch = "tests/faults/{name}"' in text]
+    misses = []
+    for file, source in tests.items():
+        if name not in source:
+            continue
+        for node in ast.walk(ast.parse(source)):
+            if (isinstance(node, ast.FunctionDef) and node.name.startswith("test_") and strict_xfail(node)
+                    and f'"{name}"' in ast.get_source_segment(source, node)):
+                misses.append(f"{file}::{node.name}")
+    return listed, misses
+
+
+def accepted(listed, misses):
+    """A caught fault is listed in exactly one configuration, and a listed miss is applied by xfail tests alone."""
+    return (len(listed) == 1 and not misses) or (not listed and bool(misses))
+
+
 @pytest.mark.parametrize("patch", PATCHES, ids=[path.stem for path in PATCHES])
-def test_fault_is_listed_in_the_signoff_configuration(patch):
-    listed = [path for path in sorted((ROOT / "signoff").glob("*.toml"))
-              if f'patch = "tests/faults/{patch.name}"' in path.read_text()]
-    assert len(listed) == 1, f"{patch.name} is listed in {[path.name for path in listed]}"
+def test_fault_is_listed_in_the_signoff_configuration_or_as_a_miss(patch):
+    configurations = {path.name: path.read_text() for path in sorted((ROOT / "signoff").glob("*.toml"))}
+    tests = {path.name: path.read_text() for path in sorted((ROOT / "tests").glob("test_*.py"))}
+    listed, misses = listings(patch.name, configurations, tests)
+    print(f"{patch.name}: listed in {listed or 'no configuration'}, applied by {misses or 'no xfail test'}")
+    assert accepted(listed, misses), f"{patch.name} is listed in {listed} and applied by the xfail tests {misses}"
+
+
+MISS = """
+import pytest
+
+
+@pytest.mark.xfail({arguments})
+def test_the_fault_is_caught(tmp_path):
+    apply(tmp_path, "planted.patch")
+"""
+LISTED = 'patch = "tests/faults/planted.patch"'
+
+
+@pytest.mark.parametrize("configurations, tests, expected", [
+    ({"a.toml": LISTED, "b.toml": ""}, {}, True),
+    ({"a.toml": ""}, {"test_a.py": MISS.format(arguments='strict=True, reason="no row"')}, True),
+    ({"a.toml": ""}, {}, False),
+    ({"a.toml": LISTED, "b.toml": LISTED}, {}, False),
+    ({"a.toml": LISTED}, {"test_a.py": MISS.format(arguments='strict=True, reason="no row"')}, False),
+    ({"a.toml": ""}, {"test_a.py": MISS.format(arguments='reason="no row"')}, False),
+    ({"a.toml": ""}, {"test_a.py": MISS.format(arguments='strict=False, reason="no row"')}, False),
+    ({"a.toml": ""}, {"test_a.py": MISS.replace("@pytest.mark.xfail({arguments})\n", "")}, False),
+], ids=["one configuration", "one listed miss", "nowhere", "two configurations", "configuration and miss",
+        "xfail not strict", "xfail strict false", "plain test"])
+def test_a_patch_is_accepted_in_one_configuration_or_as_a_listed_miss(configurations, tests, expected):
+    listed, misses = listings("planted.patch", configurations, tests)
+    print(f"listed in {listed}, applied by {misses}")
+    assert accepted(listed, misses) is expected
 
 
 def test_tail_halved_fault_halves_the_tail_current_alone(tmp_path):

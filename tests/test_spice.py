@@ -109,3 +109,14 @@ def test_spice_run_fails_on_a_figure_it_cannot_read(tmp_path, monkeypatch, body,
     fake_ngspice(tmp_path, monkeypatch, body)
     with pytest.raises(SpiceError, match=words):
         spice.run("* deck\n.end\n", tmp_path / "run")
+
+
+def test_a_title_that_names_an_error_is_no_error():
+    log = "Circuit: * leaky integrate-and-fire neuron, reset error and supply current\nrate = 1.0\n"
+    assert spice.errors(log) == []
+
+
+@pytest.mark.parametrize("line", ["Error: measure  t5  when(WHEN) : out of interval",
+                                  " Circuit: error in the title's echo, indented, is taken as an error"])
+def test_an_error_line_is_found(line):
+    assert spice.errors(f"Circuit: * bench\n{line}\n") == [line.strip()]

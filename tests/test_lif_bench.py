@@ -1,0 +1,278 @@
+"""Tests of the lif bench."""
+
+import math
+import re
+import shutil
+import subprocess
+import tomllib
+from pathlib import Path
+
+import pytest
+
+import decks
+from clue import neuron_design, spice
+from clue.design import mim_capacitance
+from clue.netlist import jinja_neuron, jinja_ota
+
+ROOT = Path(__file__).resolve().parents[1]
+BENCH = ROOT / "benches" / "lif.sp"
+STANDIN = ROOT / "tests" / "cases" / "neuron" / "standin.spice"
+DESIGN = ROOT / "design" / "neuron.toml"
+TARGETS = ROOT / "design" / "neuron_targets.toml"
+LIMITS = ROOT / "signoff" / "neuron.limits.toml"
+NETLIST = ROOT / "build" / "neuron" / "neuron.spice"
+FAULTS = ROOT / "tests" / "faults"
+VDD = 3.3
+
+# The stand-in's membrane, timer, the level left by its resets and its own supply
+MEMBRANE = 1e-12
+TIMER_CAP = 0.2e-12
+TIMER_STEP = 1.0
+LEFT = 12e-3
+OWN = 40e-6
+PUMP = 100e-12
+
+# The bench reads the membrane 5 ns after each reset, at 100 nA
+READ_DELAY = 5e-9
+READ_CURRENT = 100e-9
+TOLERANCE = 0.005
+
+# Each level of the benches, its key in the design's [ports] and that key's unit
+PORTS = {
+    "v_reset": ("v_reset", 1.0),
+    "v_threshold": ("v_threshold", 1.0),
+    "ibias": ("ibias_ua", 1e-6),
+    "icmp": ("icmp_ua", 1e-6),
+    "itimer": ("itimer_ua", 1e-6),
+    "ileak": ("ileak_na", 1e-9),
+}
+
+# The levels that each bench feeds; the loop bench has no timer
+FED = {
+    "lif.sp": tuple(PORTS),
+    "loop.sp": ("v_reset", "v_threshold", "ibias", "icmp", "ileak"),
+}
+
+SCALE = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+SPICE_NUMBER = re.compile(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[fpnumkg])?", re.IGNORECASE)
+
+
+def spice_number(text):
+    match = SPICE_NUMBER.fullmatch(text.strip())
+    if not match:
+        raise ValueError(f"cannot read {text!r} as a number")
+    value, scale = match.groups()
+    return float(value) * SCALE.get((scale or "").lower(), 1.0)
+
+
+def levels(deck):
+    """Every .param of a deck by its name."""
+    found = {}
+    for line in deck.splitlines():
+        if not line.lower().startswith(".param "):
+            continue
+        for pair in line.split()[1:]:
+            name, equals, value = pair.partition("=")
+            if not equals:
+                raise ValueError(f"cannot read {pair!r} in '{line}'")
+            found[name.lower()] = spice_number(value)
+    return found
+
+
+def level_mismatches(deck, design, names):
+    """Each of the named levels that the deck leaves out or sets apart from the design's [ports]."""
+    ports = tomllib.loads(Path(design).read_text())["ports"]
+    found = levels(deck)
+    wrong = []
+    for name in names:
+        key, unit = PORTS[name]
+        if name not in found:
+            wrong.append(f"{name} is not set")
+        elif not math.isclose(found[name], ports[key] * unit, rel_tol=1e-9):
+            wrong.append(f"{name} = {found[name]:g}, but {key} = {ports[key]:g}")
+    return wrong
+
+
+def changed_design(tmp_path, key, value):
+    """A copy of design/neuron.toml with one key of [ports] set to a new value."""
+    text = DESIGN.read_text()
+    line = re.compile(rf"^{key} = .*$", re.M).search(text, text.index("[ports]"))
+    assert line, f"no {key} in [ports]"
+    path = tmp_path / "neuron.toml"
+    path.write_text(text[:line.start()] + f"{key} = {value}" + text[line.end():])
+    return path
+
+
+def lif(head, changes=()):
+    """benches/lif.sp with lines after its title, text replaced where asked, and the supply set at its end."""
+    text = decks.deck("lif.sp", head, list(changes))
+    end = text.rindex("\n.end")
+    return f"{text[:end]}\n.param vdd={VDD:g}{text[end:]}"
+
+
+def cut(deck, start, end):
+    """The deck without its lines from the one that begins with start up to the one that begins with end."""
+    first = deck.index(f"\n{start}")
+    last = deck.index(f"\n{end}", first)
+    return deck[:first] + deck[last:]
+
+
+def run_standin(tmp_path, changes=(), standin_changes=()):
+    """Run benches/lif.sp on the stand-in, with text of the bench or of the stand-in replaced where asked."""
+    standin = STANDIN
+    if standin_changes:
+        text = STANDIN.read_text()
+        for old, new in standin_changes:
+            assert old in text, old
+            text = text.replace(old, new)
+        standin = tmp_path / "standin.spice"
+        standin.write_text(text)
+    found = spice.run(lif([spice.library("tt"), f'.include "{standin}"'], changes), tmp_path, "lif")
+    print(f"stand-in: {found}")
+    return found
+
+
+def hand_figures(left=LEFT):
+    bench = levels(BENCH.read_text())
+    step = bench["v_reset"] - bench["v_threshold"]
+    reset = TIMER_CAP * TIMER_STEP / bench["itimer"]
+
+    def period(current):
+        return MEMBRANE * (step + left) / current + reset
+
+    # Draw the bench's references from VDD as well as the stand-in's own current and its charge per reset
+    bias = bench["ibias"] + bench["icmp"] + bench["itimer"] + bench["ileak"]
+    return {
+        "rate_1n_khz": 1 / period(1e-9) / 1e3,
+        "rate_100n_khz": 1 / period(100e-9) / 1e3,
+        "rate_1u_khz": 1 / period(1e-6) / 1e3,
+        # The membrane has ramped for 5 ns when the bench reads it
+        "reset_error_mv": abs(left - READ_CURRENT * READ_DELAY / MEMBRANE) * 1e3,
+        "supply_ua": (bias + OWN + PUMP * VDD / period(100e-9)) * 1e6,
+    }
+
+
+def test_lif_figures_match_the_hand_calculation(tmp_path):
+    found = run_standin(tmp_path)
+    hand = hand_figures()
+    print(f"hand calculation: {hand}")
+    for name, value in hand.items():
+        assert found[name] == pytest.approx(value, rel=TOLERANCE), name
+
+
+# Count from the first spike and the first reset on, lower numbers first so that no line moves twice
+FIRST_SPIKE = [("rise=2", "rise=1"), ("rise=4", "rise=3"), ("rise=5", "rise=4"),
+               ("fall=3", "fall=2"), ("fall=4", "fall=3"), ("fall=5", "fall=4"), ("fall=6", "fall=5")]
+
+# Take each rate and the supply between falling edges, and read the membrane after rising ones
+SWAPPED_EDGES = [("rise=", "edge="), ("fall=", "rise="), ("edge=", "fall=")]
+
+
+@pytest.mark.parametrize("changes", [FIRST_SPIKE, SWAPPED_EDGES], ids=["first spike", "swapped edges"])
+def test_a_bench_that_counts_the_wrong_spikes_misses_the_hand_calculation(tmp_path, changes):
+    found = run_standin(tmp_path, changes)
+    hand = hand_figures()
+    for name, value in hand.items():
+        print(f"{name}: {found[name]:.5g} against {value:.5g} by hand")
+        assert found[name] != pytest.approx(value, rel=TOLERANCE), name
+
+
+def test_a_neuron_that_never_spikes_fails_the_run(tmp_path):
+    # Tie the comparator's inputs so that it never sets the latch
+    with pytest.raises(spice.SpiceError, match="measure") as failed:
+        run_standin(tmp_path, standin_changes=[("sset VDD Q VTH OUT", "sset VDD Q VSS VDD")])
+    print(failed.value)
+    assert not re.search(r"^rate_100n_khz\s*=\s*[-+.\d]", (tmp_path / "lif.log").read_text(), re.M)
+
+
+def test_a_reset_error_of_the_other_sign_gives_its_magnitude(tmp_path):
+    # Leave -12 mV, which the ramp of 5 ns before the reading deepens where it shrinks +12 mV
+    found = run_standin(tmp_path, standin_changes=[("* (12m + 108m *", "* (-12m - 108m *")])
+    hand = hand_figures(-LEFT)["reset_error_mv"]
+    print(f"reset error {found['reset_error_mv']:.4f} mV, {hand:.4f} mV by hand")
+    assert found["reset_error_mv"] == pytest.approx(hand, rel=TOLERANCE)
+
+
+# The levels that the benches feed into the ports
+
+@pytest.mark.parametrize("bench", FED)
+def test_the_bench_levels_equal_the_design_ports(bench):
+    wrong = level_mismatches((ROOT / "benches" / bench).read_text(), DESIGN, FED[bench])
+    print(f"{bench}: {wrong or 'every level equals design/neuron.toml'}")
+    assert not wrong
+
+
+@pytest.mark.parametrize("name", PORTS)
+def test_a_changed_design_level_is_found_in_each_bench(tmp_path, name):
+    key, _ = PORTS[name]
+    value = tomllib.loads(DESIGN.read_text())["ports"][key]
+    for bench, names in FED.items():
+        if name not in names:
+            continue
+        deck = (ROOT / "benches" / bench).read_text()
+
+        # Move the design's value by 0.1 %, then write it back unchanged in another form
+        wrong = level_mismatches(deck, changed_design(tmp_path, key, repr(value * 1.001)), names)
+        print(f"{bench}: {wrong}")
+        assert len(wrong) == 1 and wrong[0].startswith(f"{name} = ")
+        assert not level_mismatches(deck, changed_design(tmp_path, key, f"{float(value):.6e}"), names)
+
+
+def test_a_missing_or_garbled_level_fails(tmp_path):
+    deck = BENCH.read_text()
+
+    # Leave a level out of the bench, then garble one
+    assert level_mismatches(deck.replace(" itimer=2u", ""), DESIGN, FED["lif.sp"]) == ["itimer is not set"]
+    with pytest.raises(ValueError, match="5x"):
+        level_mismatches(deck.replace("ibias=5u", "ibias=5x"), DESIGN, FED["lif.sp"])
+
+    # Leave a key out of the design's [ports]
+    text = DESIGN.read_text()
+    missing = tmp_path / "neuron.toml"
+    missing.write_text(re.sub(r"^ileak_na = .*\n", "", text, count=1, flags=re.M))
+    with pytest.raises(KeyError, match="ileak_na"):
+        level_mismatches(deck, missing, FED["lif.sp"])
+
+
+# The schematic netlist at tt
+
+def test_the_rate_at_100_na_matches_the_hand_calculation(tmp_path):
+    assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlist"
+    assert "\niin 0 MEM dc 100n\n" in BENCH.read_text()
+
+    # Run only the 100 nA part of the deck, which ends where the 1 uA part begins
+    deck = cut(lif([spice.library("tt"), f'.include "{NETLIST}"']), "* Run 1 uA", ".endc")
+    found = spice.run(deck, tmp_path, "lif_100n")
+
+    # Ramp the drawn membrane capacitor through the threshold step, then add the timer's reset
+    neuron = neuron_design.load(DESIGN)
+    capacitance = neuron.membrane.units * mim_capacitance(neuron.membrane.w, neuron.membrane.l)
+    step = neuron.ports["v_reset"] - neuron.ports["v_threshold"]
+    reset = tomllib.loads(TARGETS.read_text())["neuron"]["reset_ns"] * 1e-9
+    hand = 1 / (capacitance * step / 100e-9 + reset) / 1e3
+    print(f"rate at 100 nA {found['rate_100n_khz']:.2f} kHz, {hand:.2f} kHz by hand "
+          f"from {capacitance * 1e12:.4f} pF, {step:g} V and {reset * 1e9:g} ns")
+    assert found["rate_100n_khz"] == pytest.approx(hand, rel=0.10)
+
+
+@pytest.mark.xfail(strict=True, raises=AssertionError,
+                   reason="the latch XSET/XCLR holds every reset by itself, so the neuron without its hold MC11 "
+                          "still meets every row and no row catches it")
+def test_the_neuron_without_its_hold_misses_the_rate_at_1_na(tmp_path, monkeypatch):
+    patch = FAULTS / "neuron_hold_removed.patch"
+
+    # Patch a copy of the writers and write the netlist from the copy's template
+    copy = tmp_path / "copy"
+    shutil.copytree(ROOT / "clue" / "netlist", copy / "clue" / "netlist", ignore=shutil.ignore_patterns("__pycache__"))
+    subprocess.run(["patch", "-p1", "--batch", "-i", str(patch)], cwd=copy, check=True)
+    monkeypatch.setattr(jinja_ota, "TEMPLATES", copy / "clue" / "netlist" / "templates")
+    netlist = jinja_neuron.write(DESIGN, tmp_path / "neuron.spice")
+    if "XMC11" in netlist.read_text():
+        pytest.fail(f"{netlist} still holds MC11")
+
+    # Run only the 1 nA part of the deck, which follows the other two
+    deck = cut(lif([spice.library("tt"), f'.include "{netlist}"']), "* Run 100 nA", "* Run 1 nA")
+    found = spice.run(deck, tmp_path, "lif_1n")
+    row = next(row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "rate_1n")
+    print(f"rate at 1 nA without the hold {found['rate_1n_khz']:.4f} kHz, row {row['min']} to {row['max']} kHz")
+    assert not row["min"] <= found["rate_1n_khz"] <= row["max"]

@@ -1,6 +1,6 @@
 # clue
 
-clue sizes analog cells on SKY130 by the classic folded-cascode procedure, corrects the sizes with gm/ID data, and proves each block by simulation, layout and extraction. Its first block is a 3.3 V folded-cascode OTA for leaky integrate-and-fire neurons, built from the kit's `nfet_g5v0d10v5` and `pfet_g5v0d10v5` devices and working from a 3.0 V to 3.6 V rail at -40 C to 125 C.
+clue sizes analog cells on SKY130 by the classic folded-cascode procedure, corrects the sizes with gm/ID data, and proves each block by simulation, layout and extraction. Its first block is a 3.3 V folded-cascode OTA for leaky integrate-and-fire neurons, built from the kit's `nfet_g5v0d10v5` and `pfet_g5v0d10v5` devices and working from a 3.0 V to 3.6 V rail at -40 C to 125 C. `make` also signs off, on its schematic, the leaky integrate-and-fire neuron built around a copy of the OTA ([Leaky integrate-and-fire neuron](doc/neuron.md)).
 
 ## Quick start
 
@@ -38,16 +38,19 @@ You can run each `clue` command as `.venv/bin/clue` once `make venv` has made th
 | `clue sweep` (`make tables`) | build/tables/*.csv, the ngspice sweeps of both 5 V devices at five processes and three temperatures |
 | `clue devices-doc` (`make devices-doc`) | doc/devices.md, KN, KP and VTH at every process and temperature, with gm/ID plots |
 | `clue size` (`make size`) | design/ota.toml, from the rows, load and supply budget of design/ota_targets.toml and the sweeps: the tail and fold currents in whole reference units, the eight steps of the folded-cascode procedure, the gm/ID correction, the offset budget, the cascode bias branches and the predicted phase margin, with a MIM at OUT where the load alone cannot hold it; it refuses a target over its supply budget and prints the design's guaranteed figures of merit and its least load |
+| `clue size --neuron` (`make size-neuron`) | design/ota_neuron.toml and design/neuron.toml, from design/neuron_targets.toml and the sweeps: the membrane and timing capacitors, the leak at threshold, and the neuron's OTA sized for the reset's slew and bandwidth within what the comparator and timer leave of the neuron's supply row, with its phase margin predicted with the reset switch open and closed; it refuses a neuron over its row |
 | `clue sizing-study` (`make sizing-study`) | doc/sizing-study.md, from a grid of targets in tests/cases/targets, each sized and simulated on its schematic at three corners with the ac, step and op benches at its own load; not part of `make test` |
 | `clue check-prediction` (`make check-prediction`) | both sizings against the ngspice operating point at tt, and the predicted UGB and phase margin against the ac bench at tt, and doc/prediction.md (`make prediction-doc`) |
 | `clue check-slewing` (`make check-slewing`) | nothing; fails when a cascode of the output branches starves while the follower slews |
 | `clue check-offset` (`make check-offset`) | nothing; fails when the offset budget and 200 mismatch samples of the schematic disagree |
 | `clue netlist` (`make netlist`) | build/ota/ota.spice from design/ota.toml, written by Hdl21 in .venv-hdl21; when that venv is absent, `--writer auto` falls back to the Jinja2 template and says so |
+| `clue netlist --neuron` (part of `make netlist`) | build/neuron/neuron.spice from design/neuron.toml and design/ota_neuron.toml, written by Hdl21 with the same Jinja2 fallback |
 | `clue crosscheck` (`make crosscheck`) | nothing but the operating point in build/crosscheck; reads build/signoff/ota and fails when an extracted slew edge at tt is more than 20 % from its slewing current over CL, or the ac UGB at any corner more than 15 % from the step bench's small-step figure |
 | `clue layout` | build/ota/ota.tcl, the batch Magic script, drawn from design/ota.toml with the rows, rings and dummies of its [layout] table, and build/ota/ota.layout.json, which declares the rings and dummies drawn |
 | `make layout` | build/ota/ota.gds, by running the script in Magic with the kit's magicrc |
 | `clue check-layout` (`make check-layout`) | nothing; finds every guard ring and dummy of build/ota/ota.gds from its shapes and nets with KLayout, and fails when they, or the arrangement of a matched line, differ from the [layout] table of design/ota.toml |
 | `make signoff` | the sign-off report in build/signoff/ota/ |
+| `make signoff-neuron` | the neuron's sign-off report on its schematic in build/signoff/neuron/; part of `make` and `make test`, after the OTA's run |
 | `make mc500` | 500 mismatch samples of the offset bench on the extracted netlist at tt, through `signoff sim`, in build/signoff/ota.sim.offset/; not part of `make test` |
 | `clue mc-summary` | nothing, or with --csv the 500 sample values (doc/datasheet/offset_500.csv, which `make mc500` writes); prints the sigma, the worst sample and the share within 3 mV of that run, and fails when its sigma is not the one that signoff printed |
 | `make light-loads` | doc/datasheet/light_loads.csv, the ac bench at tt on the extracted netlist at 0.65 pF to 3 pF, through `signoff sim` and `clue light-loads`; not part of `make test` |

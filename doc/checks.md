@@ -66,6 +66,21 @@ Each of these turns off or bends one part of a check, and the unit tests of that
 
 Every one of these 37 planted changes is caught, as are the 10 faults in the design, its layout and its views, in the faults-only sign-off run of 2026-12-25 on the model's commit. No case of the own checks is a listed miss.
 
+## Faults of the neuron
+
+signoff/neuron.toml plants these in the neuron's sizing, its design loader and its writers.
+
+| Where | Planted change | Fault | Caught by |
+|---|---|---|---|
+| neuron's writers | the hold of the reset (MC11) and the latch's feedback both dropped, so every reset ends as soon as the comparator lets go | neuron_runt_guard_removed | spec:rate_1n on the schematic |
+| neuron sizing | a neuron over its supply row never refused | neuron_supply_never_refused | tests/test_sizing_neuron.py |
+| neuron sizing | the closed switch's pole left out of the phase margin | neuron_feedback_pole_dropped | tests/test_sizing_neuron.py |
+| neuron sizing | the leak at threshold set without the leak's mismatch | neuron_leak_mismatch_dropped | tests/test_sizing_neuron.py |
+| neuron sizing | the membrane capacitor doubled | neuron_membrane_doubled | tests/test_sizing_neuron.py |
+| neuron design loader | an unknown device accepted | neuron_loader_accepts_unknown_device | tests/test_netlist_neuron.py |
+
+One planted change is a listed miss. tests/faults/neuron_hold_removed.patch drops MC11 alone, and no row fails, because the latch holds each reset by itself. It runs in the strict xfail test `test_the_neuron_without_its_hold_misses_the_rate_at_1_na`, which tests/test_faults.py accepts in place of a `[[fault]]` entry.
+
 ## Hand figures
 
 Three figures that signoff does not simulate are each compared once with a hand calculation, tightly enough that a factor of 2 or a swapped sense fails.
