@@ -156,7 +156,7 @@ The lif and loop benches run at seven corners. The last four are the crossings t
 | ff_3v6_m40c_mim_high | ff | 3.6 V | -40 C | high |
 | ss_3v0_125c_mim_low | ss | 3.0 V | 125 C | low |
 
-Run: `signoff run signoff/neuron.toml`, signoff 1.6c, on the schematic of commit 04c4089 on 2026-12-25, with the sizes of this page. Its last line was `SIGNOFF OPEN neuron (not signed off): 2 passed; open: spec; not applicable: drc, lvs, pex, lef, rebuilt, goals`. Every binding row was met on the schematic at all seven corners, so spec is open only for the rows that wait for the layout, and the five faults of signoff/neuron.toml were each caught. The same figures came from `signoff sim signoff/neuron.toml lif --schematic --samples 0` and `signoff sim signoff/neuron.toml loop --schematic` on the same design.
+Run: `signoff run signoff/neuron.toml`, signoff 1.6c, on the schematic of commit 18ece71 on 2026-12-26, with the sizes of this page (a first run at commit 04c4089, with the same design, gave the same figures). Its last line was `SIGNOFF OPEN neuron (not signed off): 2 passed; open: spec; not applicable: drc, lvs, pex, lef, rebuilt, goals`. Every binding row was met on the schematic at all seven corners, so spec is open only for the rows that wait for the layout, and the six faults of signoff/neuron.toml were each caught. The same figures came from `signoff sim signoff/neuron.toml lif --schematic --samples 0` and `signoff sim signoff/neuron.toml loop --schematic` on the same design.
 
 | Row | Figure | Limit | tt_3v3_27c | ss_3v0_125c | ff_3v6_m40c | ss_3v0_m40c | ff_3v0_125c | ff_3v6_m40c_mim_high | ss_3v0_125c_mim_low |
 |---|---|---|---|---|---|---|---|---|---|
