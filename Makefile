@@ -117,6 +117,24 @@ sizing-study: $(TABLES)/done
 	@echo "== sizing-study at $$(date +%T)"
 	$(CLUE) sizing-study --cases tests/cases/targets --tables $(TABLES) --out build/sizing-study --doc doc/sizing-study.md
 
+# The neuron's spike rate against input current over process, temperature and supply, with mismatch
+# samples at tt; not part of make test, whose unit tests run its short form
+.PHONY: neuron-study
+neuron-study: build/neuron/neuron.spice
+	@echo "== neuron-study at $$(date +%T)"
+	$(CLUE) neuron-study --netlist build/neuron/neuron.spice --out build/neuron-study --plot doc/neuron/rate.png \
+		$(if $(JOBS),--jobs $(JOBS))
+
+# The same study at tt and 27 C, once on the transistor-level OTA and once on its checked Verilog-A model
+.PHONY: neuron-study-model
+neuron-study-model: build/neuron/neuron.spice check-model-neuron
+	@echo "== neuron-study-model at $$(date +%T)"
+	$(CLUE) neuron-study --netlist build/neuron/neuron.spice --corner tt_3v0_27c tt_3v3_27c tt_3v6_27c --samples 0 \
+		--out build/neuron-study-tt --plot build/neuron-study-tt/rate.png $(if $(JOBS),--jobs $(JOBS))
+	$(CLUE) neuron-study --netlist build/neuron/neuron.spice --corner tt_3v0_27c tt_3v3_27c tt_3v6_27c --samples 0 \
+		--ota-model build/views/ota_neuron.spice --osdi build/views/ota_neuron.osdi \
+		--out build/neuron-study-model --plot build/neuron-study-model/rate.png $(if $(JOBS),--jobs $(JOBS))
+
 # The OTA's xschem symbol, from the ports of the design
 .PHONY: symbol check-symbol
 symbol: $(VENV)/installed
@@ -192,11 +210,25 @@ check-model: $(TABLES)/done
 	@echo "== check-model at $$(date +%T)"
 	$(CLUE) check-model --run build/signoff/ota --model views/ota.va --osdi build/views/ota.osdi --out build/model-check
 
+# The neuron's OTA from its schematic at tt with the neuron's load on OUT, with a copy of the run for the unit
+# tests, and the committed set held to that schematic with the neuron's load, twice that and 100 kohm to VDD/2
+.PHONY: model-neuron check-model-neuron
+model-neuron: $(TABLES)/done
+	$(CLUE) model --neuron --run build/model-neuron/schematic --out views/ota_neuron.va \
+		$(if $(JOBS),--jobs $(JOBS))
+	cp build/model-neuron/schematic/spec/values.csv tests/cases/model_neuron/run/spec/values.csv
+	cp build/model-neuron/schematic/inputs.json tests/cases/model_neuron/run/inputs.json
+
+check-model-neuron: $(TABLES)/done
+	@echo "== check-model-neuron at $$(date +%T)"
+	$(CLUE) check-model --neuron --model views/ota_neuron.va --osdi build/views/ota_neuron.osdi --out build/model-neuron-check \
+		$(if $(JOBS),--jobs $(JOBS))
+
 unit: netlist layout $(HDL21_VENV)/installed
 	@echo "== unit tests at $$(date +%T)"
 	$(PYTHON) -m pytest -q
 
-test: unit check-layout check-devices-doc check-sizing check-symbol check-prediction check-slewing check-offset signoff crosscheck check-datasheet check-model signoff-neuron
+test: unit check-layout check-devices-doc check-sizing check-symbol check-prediction check-slewing check-offset signoff crosscheck check-datasheet check-model check-model-neuron signoff-neuron
 
 clean:
 	rm -rf build

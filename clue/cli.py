@@ -156,17 +156,73 @@ def light_loads(args):
     print(f"clue light-loads: wrote {sheet.write_light(args.values, args.out)}")
 
 
+# The defaults of the model commands for the 3 pF OTA and, with --neuron, for the neuron's OTA
+MODEL_DEFAULTS = {
+    False: {"folder": "build/signoff/ota", "design": "design/ota.toml", "targets": "design/ota_targets.toml",
+            "samples": "doc/datasheet/offset_500.csv", "out": "views/ota.va", "op": "build/model/op"},
+    True: {"folder": "build/model-neuron/schematic", "design": "design/ota_neuron.toml",
+           "targets": "design/neuron_targets.toml", "out": "views/ota_neuron.va", "op": "build/model-neuron/op"},
+}
+CHECK_DEFAULTS = {
+    False: {"folder": "build/signoff/ota", "model": "views/ota.va", "osdi": "build/views/ota.osdi",
+            "out": "build/model-check", "design": "design/ota.toml", "targets": "design/ota_targets.toml",
+            "samples": "doc/datasheet/offset_500.csv"},
+    True: {"model": "views/ota_neuron.va", "osdi": "build/views/ota_neuron.osdi", "out": "build/model-neuron-check",
+           "design": "design/ota_neuron.toml", "targets": "design/neuron_targets.toml"},
+}
+
+
+def with_defaults(args, defaults):
+    """Fill the options left out from the defaults of the OTA chosen; one that the OTA does not use fails."""
+    chosen = defaults[args.neuron]
+    for name in {key for table in defaults.values() for key in table}:
+        if getattr(args, name) is None:
+            setattr(args, name, chosen.get(name))
+        elif name not in chosen:
+            raise ModelError(f"--{'run' if name == 'folder' else name} is for the 3 pF OTA, not with --neuron")
+    return args
+
+
 def model(args):
     from clue.views import model as behavioural
+    from clue.views import model_check
 
-    behavioural.write(args.folder, args.design, args.targets, args.tables, args.samples, args.out, args.op)
+    args = with_defaults(args, MODEL_DEFAULTS)
+    if not args.neuron:
+        behavioural.write(args.folder, args.design, args.targets, args.tables, args.samples, args.out, args.op)
+        return 0
+    out, found, _ = model_check.write_neuron(args.design, args.targets, args.tables, args.out, args.folder, args.op,
+                                             args.jobs or len(os.sched_getaffinity(0)))
+    for parameter in found:
+        print(f"  {parameter.name} = {parameter.value:.6g} {parameter.unit}: {parameter.source}")
+    print(f"clue model: wrote {out}")
+    return 0
 
 
 def check_model(args):
     from clue.views import model_check
 
+    args = with_defaults(args, CHECK_DEFAULTS)
+    jobs = args.jobs or len(os.sched_getaffinity(0))
+    if args.neuron:
+        if args.study:
+            raise ModelError("--study is for the 3 pF OTA, not with --neuron")
+        return model_check.run_neuron(args.model, args.osdi, args.out, args.design, args.targets, args.tables, jobs)
     return model_check.run(args.folder, args.model, args.osdi, args.out, args.design, args.targets, args.tables,
-                           args.samples, args.jobs or len(os.sched_getaffinity(0)), args.study)
+                           args.samples, jobs, args.study)
+
+
+def neuron_study(args):
+    from clue import neuron_study as study
+
+    if args.short:
+        conditions, currents, samples = [study.TYPICAL], study.SHORT_CURRENTS_NA, 0
+    else:
+        conditions = args.corner or [condition.name for condition in study.GRID]
+        currents, samples = args.currents or study.CURRENTS_NA, args.samples
+    return study.run(args.out, args.plot, args.netlist, args.design, args.targets, args.bench,
+                     [study.condition_named(name) for name in conditions], currents, samples, args.jobs,
+                     args.finer, args.ota_model, args.osdi)
 
 
 def build_parser():
@@ -302,33 +358,74 @@ def build_parser():
     command.set_defaults(run=light_loads)
 
     command = commands.add_parser("model", help="write the OTA's Verilog-A model from a sign-off run and the schematic")
-    command.add_argument("--run", dest="folder", default="build/signoff/ota",
-                         help="folder of the sign-off run, with report.json and spec/values.csv")
-    command.add_argument("--design", default="design/ota.toml", help="design file, for the operating point")
-    command.add_argument("--targets", default="design/ota_targets.toml", help="sizing targets, for the poles")
+    command.add_argument("--neuron", action="store_true",
+                         help="the neuron's OTA, from its own schematic runs at the neuron's load")
+    command.add_argument("--run", dest="folder",
+                         help="folder of the sign-off run, with report.json and spec/values.csv (default "
+                              "build/signoff/ota); with --neuron, the folder to run the schematic in (default "
+                              "build/model-neuron/schematic)")
+    command.add_argument("--design", help="design file, for the operating point (default design/ota.toml, with "
+                                          "--neuron design/ota_neuron.toml)")
+    command.add_argument("--targets", help="sizing targets, for the poles (default design/ota_targets.toml, with "
+                                           "--neuron design/neuron_targets.toml, also for the neuron's load)")
     command.add_argument("--tables", default="build/tables", help="folder of the sweep tables, for the poles")
-    command.add_argument("--samples", default="doc/datasheet/offset_500.csv",
-                         help="offset of each Monte Carlo sample of the extracted netlist, for the mean offset")
-    command.add_argument("--out", default="views/ota.va", help="Verilog-A file to write")
-    command.add_argument("--op", default="build/model/op", help="folder for the operating point")
+    command.add_argument("--samples", help="offset of each Monte Carlo sample of the extracted netlist, for the "
+                                           "mean offset (default doc/datasheet/offset_500.csv; not with --neuron)")
+    command.add_argument("--out", help="Verilog-A file to write (default views/ota.va, with --neuron "
+                                       "views/ota_neuron.va)")
+    command.add_argument("--op", help="folder for the operating point (default build/model/op, with --neuron "
+                                      "build/model-neuron/op)")
+    command.add_argument("--jobs", type=int,
+                         help="ngspice runs at once with --neuron (default: one per core that this process may run on)")
     command.set_defaults(run=model)
 
     command = commands.add_parser("check-model", help="the Verilog-A model against the extracted netlist at tt")
-    command.add_argument("--run", dest="folder", default="build/signoff/ota",
-                         help="folder of the sign-off run, whose ac and step decks are run again")
-    command.add_argument("--model", default="views/ota.va", help="Verilog-A model to check")
-    command.add_argument("--osdi", default="build/views/ota.osdi", help="where OpenVAF writes the compiled model")
-    command.add_argument("--out", default="build/model-check", help="folder for the runs")
-    command.add_argument("--design", default="design/ota.toml", help="design file, for the operating point")
-    command.add_argument("--targets", default="design/ota_targets.toml", help="sizing targets, for the poles")
+    command.add_argument("--neuron", action="store_true",
+                         help="the neuron's OTA, against its schematic at the neuron's load")
+    command.add_argument("--run", dest="folder",
+                         help="folder of the sign-off run, whose ac and step decks are run again (default "
+                              "build/signoff/ota; not with --neuron, which runs the schematic in --out)")
+    command.add_argument("--model", help="Verilog-A model to check (default views/ota.va, with --neuron "
+                                         "views/ota_neuron.va)")
+    command.add_argument("--osdi", help="where OpenVAF writes the compiled model (default build/views/ota.osdi, "
+                                        "with --neuron build/views/ota_neuron.osdi and its wrapper beside it)")
+    command.add_argument("--out", help="folder for the runs (default build/model-check, with --neuron "
+                                       "build/model-neuron-check)")
+    command.add_argument("--design", help="design file, for the operating point (default design/ota.toml, with "
+                                          "--neuron design/ota_neuron.toml)")
+    command.add_argument("--targets", help="sizing targets, for the poles (default design/ota_targets.toml, with "
+                                           "--neuron design/neuron_targets.toml)")
     command.add_argument("--tables", default="build/tables", help="folder of the sweep tables, for the poles")
-    command.add_argument("--samples", default="doc/datasheet/offset_500.csv",
-                         help="offset of each Monte Carlo sample of the extracted netlist, for the mean offset")
+    command.add_argument("--samples", help="offset of each Monte Carlo sample of the extracted netlist, for the "
+                                           "mean offset (default doc/datasheet/offset_500.csv; not with --neuron)")
     command.add_argument("--study", nargs="+", default=[], metavar="CORNER",
                          help="corners of the sign-off run to print the same table at, not judged")
     command.add_argument("--jobs", type=int,
                          help="ngspice runs at once (default: one per core that this process may run on)")
     command.set_defaults(run=check_model)
+
+    command = commands.add_parser("neuron-study", help="the neuron's spike rate against input current over "
+                                  "process, temperature and supply")
+    command.add_argument("--out", default="build/neuron-study", help="folder for the runs and the CSV files")
+    command.add_argument("--plot", default="doc/neuron/rate.png", help="plot of the rate to write")
+    command.add_argument("--netlist", default="build/neuron/neuron.spice", help="the neuron's netlist")
+    command.add_argument("--design", default="design/neuron.toml", help="the neuron's design file")
+    command.add_argument("--targets", default="design/neuron_targets.toml",
+                         help="the neuron's sizing targets, for the reset time")
+    command.add_argument("--bench", default="benches/lif.sp", help="bench whose circuit drives the neuron")
+    command.add_argument("--short", action="store_true",
+                         help="three currents at tt_3v3_27c only, without mismatch samples")
+    command.add_argument("--corner", nargs="+", metavar="NAME", help="only these conditions, such as tt_3v3_27c")
+    command.add_argument("--currents", nargs="+", type=float, metavar="NA", help="only these input currents, nA")
+    command.add_argument("--samples", type=int, default=30,
+                         help="mismatch samples at 1 nA and 100 nA, tt_3v3_27c (0 for none)")
+    command.add_argument("--finer", type=int, default=1, help="divide every time step by this factor")
+    command.add_argument("--ota-model", help="netlist whose ota_neuron subcircuit takes the place of the neuron's")
+    command.add_argument("--osdi", nargs="+", default=[], metavar="FILE",
+                         help="compiled Verilog-A models to load with pre_osdi, for --ota-model")
+    command.add_argument("--jobs", type=int,
+                         help="ngspice runs at once (default: one per core that this process may run on)")
+    command.set_defaults(run=neuron_study)
 
     return parser
 

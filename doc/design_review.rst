@@ -216,9 +216,9 @@ you can repeat them with the commands named there.
        ``test_the_leak_at_threshold_takes_the_tables_at_its_own_bias``,
        ``test_a_threshold_over_the_swept_body_takes_the_top_of_the_sweep``);
        the fault neuron_leak_mismatch_dropped of signoff/neuron.toml; the
-       rate_1n row at all seven corners, 0.880 kHz to 1.138 kHz. The spread
-       of the 1 nA rate over mismatch samples belongs to the neuron study,
-       which is not built yet (clue:neuron-study).
+       rate_1n row at all seven corners, 0.880 kHz to 1.138 kHz. Over the
+       30 mismatch samples of the neuron study the 1 nA rate spreads by a
+       sigma/mean of 0.0130 (Leaky integrate-and-fire neuron, Study).
    * - N3
      - The reset error read at the reset's edge depends on the time step.
        At ss_3v0_125c with a starved OTA it read 37.6, 37.6 and 14.4 mV on
@@ -261,9 +261,50 @@ you can repeat them with the commands named there.
        The rate curves can still agree, because the timer and not the OTA
        sets the reset time, and would seem to confirm the wrong model.
      - medium
-     - Not built yet. The model's writer is to give a parameter set for the
-       neuron's OTA from its schematic results at tt, and
-       ``clue check-model`` is to hold that set at the neuron's load before
-       the study uses it.
-     - open; the neuron study is listed in signoff/pending as
-       clue:neuron-study.
+     - ``clue model --neuron`` writes views/ota_neuron.va from the neuron
+       OTA's own schematic runs at tt with its 5 uA reference and the
+       171.4 fF that the neuron puts on OUT, and
+       ``clue check-model --neuron`` holds it there, at twice that load and
+       with 100 kohm, before ``make neuron-study-model`` uses it. At the
+       neuron's load the 3 pF OTA's set gives a UGB of 129.6 MHz and slew
+       rates of 174 V/us and 148 V/us against 33.8 MHz, 38.0 V/us and
+       30.1 V/us on the schematic, and still gives rates within 1.1 % of
+       the transistor level.
+     - tests/test_model_neuron.py
+       (``test_the_3_pf_set_misses_the_neurons_ota_at_its_load``,
+       ``test_each_parameter_follows_the_neurons_own_run``); the fault
+       model_neuron_from_3pf of signoff/neuron.toml; ``make
+       check-model-neuron`` in ``make test``.
+
+Found while the neuron study was run
+------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 22 8 30 35
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Covered by
+   * - N6
+     - clue's own ngspice runs go without the kit's start-up file, which
+       selects the HSPICE compatibility mode (``ngbehavior=hsa``) that the
+       kit's models are written for and that signoff runs in. The same
+       study deck gave 1867.6 kHz without the mode and 1845.4 kHz with it
+       at ff_3v6_125c and 2 uA (1.2 %), and 0.8907 kHz against 0.8781 kHz
+       at ss_3v0_m40c and 1 nA (1.4 %). The neuron OTA's ac and step decks
+       at tt differ by 0.10 dB and 0.7 % at most. A seed also draws another
+       mismatch sample in each mode.
+     - medium
+     - ``clue neuron-study`` writes the kit's start-up file into each run
+       folder, so its rates and mismatch samples are those of the mode
+       that signoff uses, and its 100 nA spread equals the sign-off's
+       rate_spread. The other runs of clue/spice.py still go without it,
+       and their committed figures (the prediction, the offset check, the
+       model checks) were not rerun in that mode.
+     - open for clue/spice.py; tests/test_neuron_study.py
+       (``test_the_short_study_runs_end_to_end`` reads the mode from each
+       run's log, and
+       ``test_the_kit_start_up_file_missing_or_without_its_mode_fails``).

@@ -13,7 +13,7 @@ from clue import crosscheck, montecarlo, runs, spice
 from clue import design as ota_design
 from clue.devices.tables import TableError, Tables
 from clue.netlist import jinja_ota
-from clue.sizing import gmid, poles, predict
+from clue.sizing import gmid, neuron, poles, predict
 from clue.sizing.targets import SizingError
 from clue.sizing.targets import load as load_targets
 
@@ -50,10 +50,10 @@ class Parameter:
     source: str
 
 
-def wrapper(name=ota_design.CELL):
+def wrapper(name=ota_design.CELL, card=MODEL_CARD, module=MODULE):
     """The subcircuit that places the compiled model with the cell's ports."""
     ports = " ".join(ota_design.PORTS)
-    return [f".subckt {name} {ports}", f"nmodel {ports} {MODEL_CARD}", f".model {MODEL_CARD} {MODULE}",
+    return [f".subckt {name} {ports}", f"nmodel {ports} {card}", f".model {card} {module}",
             f".ends {name}"]
 
 
@@ -222,16 +222,16 @@ def pole_factor(ugb, margin, gm, rout, predicted):
     return math.sqrt(low * high)
 
 
-def predicted_poles(design, op, targets_path, tables_folder):
+def predicted_poles(design, op, targets_path, tables_folder, derived=None, load=BENCH_LOAD):
     """The fold, mirror and source poles from the tt tables at the operating point's currents, Hz."""
     try:
-        targets = load_targets(targets_path)
+        targets = load_targets(targets_path, derived)
         targets = replace(targets, ibias=design.ibias_ua * 1e-6, tail_units=design["M3"].units,
                           fold_units=design["M4"].units)
         correction = gmid.Correction(Tables(tables_folder), targets)
         currents = {name: values["id"] for name, values in op.items()}
         devices = dict(design.devices)
-        found = poles.predict(correction, devices, currents, gmid.TYPICAL, BENCH_LOAD, poles.kit_capacitances())
+        found = poles.predict(correction, devices, currents, gmid.TYPICAL, load, poles.kit_capacitances())
     except (SizingError, TableError) as error:
         raise ModelError(str(error)) from error
     return found.fold, found.mirror, found.source
@@ -239,8 +239,8 @@ def predicted_poles(design, op, targets_path, tables_folder):
 
 # Every parameter and its source
 
-def parameters(run, op, vbias, design, predicted, offset, bench_range):
-    """The model's parameters from the extracted figures at tt and the schematic operating point."""
+def parameters(run, op, vbias, design, predicted, offset, bench_range, load=BENCH_LOAD, source="extracted"):
+    """The model's parameters from the figures of a run at tt and the schematic operating point."""
     figures = run["figures"]
     _, samples, vos = offset
     low, headroom = bench_range
@@ -250,42 +250,42 @@ def parameters(run, op, vbias, design, predicted, offset, bench_range):
     factor = pole_factor(ugb, figures["phase_margin"], gm, rout, predicted)
     fold, mirror, far = (pole * factor for pole in predicted)
     total = capacitance_at(ugb, gm, rout, (fold, mirror, far))
-    if total <= BENCH_LOAD:
-        raise ModelError(f"the extracted UGB of {figures['ugb']:g} MHz needs {total * 1e12:.3f} pF at OUT, "
-                         f"less than the bench's {BENCH_LOAD * 1e12:g} pF")
+    if total <= load:
+        raise ModelError(f"the {source} UGB of {figures['ugb']:g} MHz needs {total * 1e12:.3f} pF at OUT, "
+                         f"less than the bench's {load * 1e12:g} pF")
     rising, falling = crosscheck.slewing_currents(op)
     ibias = design.ibias_ua * 1e-6
     supply = figures["supply_current"] * 1e-6 - ibias
     if supply <= 0:
-        raise ModelError(f"the extracted supply current of {figures['supply_current']:g} uA is no more than the "
+        raise ModelError(f"the {source} supply current of {figures['supply_current']:g} uA is no more than the "
                          f"{design.ibias_ua:g} uA reference")
-    scale = f"x {factor:.3f} for the extracted phase margin of {figures['phase_margin']:g} deg"
+    scale = f"x {factor:.3f} for the {source} phase margin of {figures['phase_margin']:g} deg"
     found = [
         Parameter("gm", gm, "S", "gm of M1 at the operating point"),
         Parameter("rout", rout, "ohm", "M7 over M5 and M2 parallel with M9 over M11, from gm, gmbs and gds "
                                        "at the operating point"),
-        Parameter("cout", total - BENCH_LOAD, "F",
-                  f"the {total * 1e12:.3f} pF at OUT that puts the unity gain at the extracted "
-                  f"{figures['ugb']:g} MHz, less the bench's {BENCH_LOAD * 1e12:g} pF"),
+        Parameter("cout", total - load, "F",
+                  f"the {total * 1e12:.3f} pF at OUT that puts the unity gain at the {source} "
+                  f"{figures['ugb']:g} MHz, less the bench's {load * 1e12:g} pF"),
         Parameter("fold_hz", fold, "Hz", f"folding node, {predicted[0] / 1e6:.1f} MHz from the tables {scale}"),
         Parameter("mirror_hz", mirror, "Hz", f"mirror gate, {predicted[1] / 1e6:.1f} MHz from the tables {scale}"),
         Parameter("source_hz", far, "Hz", f"source of M9, {predicted[2] / 1e6:.1f} MHz from the tables {scale}"),
         Parameter("islew_rise", figures["slew_rise"] * 1e6 * total, "A",
-                  f"the extracted rising slew of {figures['slew_rise']:g} V/us x {total * 1e12:.3f} pF, where the "
+                  f"the {source} rising slew of {figures['slew_rise']:g} V/us x {total * 1e12:.3f} pF, where the "
                   f"operating point's I3 + I5 - I4 gives {rising * 1e6:.1f} uA"),
         Parameter("islew_fall", figures["slew_fall"] * 1e6 * total, "A",
-                  f"the extracted falling slew of {figures['slew_fall']:g} V/us x {total * 1e12:.3f} pF, where the "
+                  f"the {source} falling slew of {figures['slew_fall']:g} V/us x {total * 1e12:.3f} pF, where the "
                   f"operating point's I3 + I4 - I5 gives {falling * 1e6:.1f} uA"),
-        Parameter("vos", vos, "V", f"mean OUT - INP of the {samples} extracted offset samples"),
-        Parameter("isupply", supply, "A", f"the extracted {figures['supply_current']:g} uA less the "
+        Parameter("vos", vos, "V", f"mean OUT - INP of the {samples} {source} offset samples"),
+        Parameter("isupply", supply, "A", f"the {source} {figures['supply_current']:g} uA less the "
                                           f"{design.ibias_ua:g} uA reference that the bench draws from VDD"),
         Parameter("ibranch", op["M7"]["id"], "A", "drain current of M7 at the operating point"),
         Parameter("vcm_low", low, "V", "lowest input of the op bench, where the saturation row holds"),
         Parameter("cm_headroom", headroom, "V", "VDD less the highest input of the op bench"),
         Parameter("vdsat_tail", op["M3"]["vdsat"], "V", "VDSAT of M3 at the operating point"),
         Parameter("vdsat_pair", op["M1"]["vdsat"], "V", "VDSAT of M1 at the operating point"),
-        Parameter("vout_low", figures["swing_low"], "V", "extracted swing_low"),
-        Parameter("vout_high", figures["swing_high"], "V", "extracted swing_high"),
+        Parameter("vout_low", figures["swing_low"], "V", f"{source} swing_low"),
+        Parameter("vout_high", figures["swing_high"], "V", f"{source} swing_high"),
         Parameter("vdsat_top", op["M7"]["vdsat"], "V", "VDSAT of M7 at the operating point"),
         Parameter("vdsat_bottom", op["M9"]["vdsat"], "V", "VDSAT of M9 at the operating point"),
         Parameter("ibias_ref", ibias, "A", "the reference current of the design"),
@@ -298,11 +298,11 @@ def parameters(run, op, vbias, design, predicted, offset, bench_range):
 # The Verilog-A text
 
 HEAD = """\
-// OTA behavioural model
+// {title}
 //
 {provenance}
 //
-// Compile it with `openvaf ota.va -o ota.osdi`, load it in ngspice with `pre_osdi ota.osdi` in a .control
+// Compile it with `openvaf {stem}.va -o {stem}.osdi`, load it in ngspice with `pre_osdi {stem}.osdi` in a .control
 // section, and place it through a subcircuit with the cell's ports:
 {wrapper}
 
@@ -422,11 +422,11 @@ def parameter_line(parameter):
             f"    parameter real {parameter.name} = {parameter.value:.6e}{bounds};")
 
 
-def render(found, provenance):
+def render(found, provenance, title="OTA behavioural model", stem="ota", placed=None, module=MODULE):
     """The Verilog-A text of the model with these parameters."""
     check_parameters(found)
-    head = HEAD.format(provenance="\n".join(f"// {line}" for line in provenance),
-                       wrapper="\n".join(f"//   {line}" for line in wrapper()), module=MODULE)
+    head = HEAD.format(title=title, stem=stem, provenance="\n".join(f"// {line}" for line in provenance),
+                       wrapper="\n".join(f"//   {line}" for line in placed or wrapper()), module=module)
     return head + "\n\n".join(parameter_line(parameter) for parameter in found) + "\n" + BODY
 
 
@@ -502,3 +502,238 @@ def differences(committed, fresh, where, tolerance):
         elif name in theirs and not math.isclose(ours[name], theirs[name], rel_tol=tolerance, abs_tol=1e-15):
             found.append(f"{where}: {name} = {ours[name]:.6g}, the writer gives {theirs[name]:.6g} from this run")
     return found
+
+
+# The neuron's OTA
+
+NEURON_CELL = "ota_neuron"
+NEURON_MODULE = "ota_neuron_behavioural"
+NEURON_CARD = "ota_neuron_model"
+NEURON_TITLE = "Behavioural model of the neuron's OTA"
+SCHEMATIC = "schematic"
+SCHEMATIC_BENCHES = ("ac", "step", "offset", "swing")
+# The reference and load of the OTA's benches, which the schematic run replaces by the neuron's
+BENCH_REFERENCE = "ibias VDD IBIAS 10u"
+BENCH_CLOAD = "cload=3p"
+# Each row of the schematic run: its bench, the figure that the bench prints and its unit
+SCHEMATIC_ROWS = {
+    "dc_gain": ("ac", "dc_gain_db", "dB"),
+    "ugb": ("ac", "ugb_mhz", "MHz"),
+    "phase_margin": ("ac", "pm_deg", "deg"),
+    "slew_rise": ("step", "slew_rise_v_us", "V/us"),
+    "slew_fall": ("step", "slew_fall_v_us", "V/us"),
+    "offset": ("offset", "vos_mv", "mV"),
+    "swing_low": ("swing", "vout_low_v", "V"),
+    "swing_high": ("swing", "vout_high_v", "V"),
+    "supply_current": ("op", "supply_ua", "uA"),
+    "saturation_margin": ("op", "sat_margin_mv", "mV"),
+}
+LOAD_ROW = "load"
+INPUTS = "inputs.json"
+# The devices whose operating point the writer reads
+OP_DEVICES = ("M1", "M2", "M3", "M4", "M5", "M7", "M9", "M11", "MB1")
+
+
+def neuron_wrapper(name=NEURON_CELL):
+    return wrapper(name, NEURON_CARD, NEURON_MODULE)
+
+
+def bench_load(total):
+    """The neuron's load rounded to 0.1 fF, as the decks carry it, F."""
+    return round(total * 1e16) / 1e16
+
+
+def load_text(load):
+    return f"{load * 1e15:.1f}f"
+
+
+def neuron_load(targets_path, tables_folder, design, op):
+    """The load that the neuron puts on OUT, added up as `clue size` does with M2's gate at the operating
+    point, and the figures that the neuron's sizing works out for its targets."""
+    try:
+        targets_neuron = neuron.read_neuron(targets_path)
+        tables = Tables(tables_folder)
+        kit = poles.kit_capacitances()
+        step = targets_neuron.step
+        membrane = neuron.drawn(neuron.membrane_capacitance(targets_neuron.rate, step), "membrane capacitor")[2]
+        flows = neuron.branches(targets_neuron, 0.0)
+        comparator = neuron.comparator_gate(targets_neuron, tables.get("pfet", *neuron.TYPICAL[:2]), kit,
+                                            flows["comparator"]["MC4"])
+        first = neuron.neuron_load(targets_neuron.devices, kit, comparator, 0.0, membrane)
+        slew = neuron.reset_slew(step, targets_neuron.slew_share, targets_neuron.reset)
+        bandwidth = neuron.reset_bandwidth(step, targets_neuron.error, targets_neuron.slew_share,
+                                           targets_neuron.reset)
+        supply = neuron.budget(targets_neuron, {name: sum(part.values()) for name, part in flows.items()})
+
+        # Take M2's gate at the operating point's currents, where the sizing takes it at its own
+        targets = load_targets(targets_path, neuron.derived(slew, bandwidth, first.total, supply))
+        targets = replace(targets, ibias=design.ibias_ua * 1e-6, tail_units=design["M3"].units,
+                          fold_units=design["M4"].units)
+        correction = gmid.Correction(tables, targets)
+        currents = {name: values["id"] for name, values in op.items()}
+        bias = poles.points(correction, dict(design.devices), currents, gmid.TYPICAL)
+        pair = neuron.gate(design["M2"], bias["M2"], correction.table("nfet", gmid.TYPICAL), kit)
+        found = neuron.neuron_load(targets_neuron.devices, kit, comparator, pair, membrane)
+    except (SizingError, TableError) as error:
+        raise ModelError(str(error)) from error
+    return found, neuron.derived(slew, bandwidth, found.total, supply)
+
+
+# The schematic run of the neuron's OTA
+
+def neuron_bench(bench, ibias_ua, load, benches=ROOT / "benches"):
+    """The title and text of one of the OTA's benches with the neuron's reference and load."""
+    path = Path(benches) / f"{bench}.sp"
+    if not path.is_file():
+        raise ModelError(f"{path}: no bench")
+    title, text = path.read_text().split("\n", 1)
+    for old, new in ((BENCH_REFERENCE, f"ibias VDD IBIAS {ibias_ua:g}u"), (BENCH_CLOAD, f"cload={load_text(load)}")):
+        if text.count(old) != 1:
+            raise ModelError(f"{path}: '{old}' {text.count(old)} times, not once")
+        text = text.replace(old, new)
+    return title, text
+
+
+def schematic_deck(bench, ibias_ua, load, pdk_root=None):
+    """One of the OTA's benches at tt with the neuron's reference and load, on the cells beside it."""
+    title, text = neuron_bench(bench, ibias_ua, load)
+    try:
+        library = spice.library("tt", pdk_root)
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from error
+    return "\n".join([title, library, f".temp {predict.TEMP}", ".include cells.spice", text])
+
+
+def schematic_decks(design_path, load, folder, pdk_root=None):
+    """Each bench's folder of the run, laid out as a sign-off run's, with the OTA's schematic and the deck,
+    or for the op bench the kit's header."""
+    try:
+        design = ota_design.load(design_path)
+        library = spice.library("tt", pdk_root)
+    except (ota_design.DesignError, spice.SpiceError) as error:
+        raise ModelError(str(error)) from error
+    folders = {}
+    for bench in (*SCHEMATIC_BENCHES, "op"):
+        where = Path(folder) / "spec" / bench / TYPICAL
+        jinja_ota.write(design_path, where / "cells.spice")
+        if bench == "op":
+            header = [f"* {TYPICAL}", library, f".temp {predict.TEMP}", f".param vdd={predict.SUPPLY:g}"]
+            (where / "header.spice").write_text("\n".join(header) + "\n")
+        else:
+            (where / "run.sp").write_text(schematic_deck(bench, design.ibias_ua, load, pdk_root))
+        folders[bench] = where
+    return design, folders
+
+
+def schematic_values(figures, load, path):
+    """Write the run's figures as a sign-off run's spec/values.csv."""
+    lines = ["row,where,value,unit,netlist", f"{LOAD_ROW},{TYPICAL},{load * 1e15:.6g},fF,{SCHEMATIC}"]
+    for row, (_, _, unit) in SCHEMATIC_ROWS.items():
+        lines.append(f"{row},{TYPICAL},{figures[row]:.7g},{unit},{SCHEMATIC}")
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def read_schematic(run_folder, load):
+    """The figures of a schematic run at tt, which must have been made with this load."""
+    table = Path(run_folder) / "spec" / "values.csv"
+    try:
+        values = runs.values(table)
+    except runs.RunError as error:
+        raise ModelError(str(error)) from error
+    figures = {}
+    for row in (LOAD_ROW, *SCHEMATIC_ROWS):
+        if (row, TYPICAL) not in values:
+            raise ModelError(f"{table}: no {row} at {TYPICAL}")
+        figures[row] = values[row, TYPICAL]
+    if not math.isclose(figures[LOAD_ROW] * 1e-15, load, rel_tol=1e-6):
+        raise ModelError(f"{table}: the run has {figures[LOAD_ROW]:g} fF on OUT, the neuron puts "
+                         f"{load * 1e15:.1f} fF there; run it again")
+    for row in ("ugb", "phase_margin", "slew_rise", "slew_fall", "supply_current", "saturation_margin"):
+        if figures[row] <= 0:
+            raise ModelError(f"{table}: {row} at {TYPICAL} is {figures[row]:g}, not positive")
+    if not 0 < figures["swing_low"] < figures["swing_high"]:
+        raise ModelError(f"{table}: swing from {figures['swing_low']:g} V to {figures['swing_high']:g} V")
+    return {"corner": TYPICAL, "load": load, "figures": figures}
+
+
+def write_inputs(run_folder, load, op, vbias, predicted):
+    """Keep the load, operating point and predicted poles beside the run's figures, so that the set can be
+    written again from the run's folder alone."""
+    path = Path(run_folder) / INPUTS
+    path.parent.mkdir(parents=True, exist_ok=True)
+    path.write_text(json.dumps({"load": load, "op": op, "vbias": vbias, "predicted": list(predicted)}, indent=1) + "\n")
+    return path
+
+
+def read_inputs(run_folder):
+    """The load, operating point, IBIAS and predicted poles kept with a schematic run."""
+    path = Path(run_folder) / INPUTS
+    if not path.is_file():
+        raise ModelError(f"{path}: no inputs of the run; run `make model-neuron`")
+    try:
+        found = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: {error}") from error
+    if not isinstance(found, dict) or set(found) != {"load", "op", "vbias", "predicted"}:
+        raise ModelError(f"{path}: not the load, op, vbias and predicted of a run")
+
+    # Check every number that the writer reads
+    numbers = [("load", found["load"]), ("vbias", found["vbias"])]
+    if not isinstance(found["predicted"], list) or len(found["predicted"]) != 3:
+        raise ModelError(f"{path}: predicted must hold the fold, mirror and source poles")
+    numbers += [(f"predicted[{index}]", value) for index, value in enumerate(found["predicted"])]
+    op = found["op"]
+    if not isinstance(op, dict):
+        raise ModelError(f"{path}: op is not a table of devices")
+    for device in OP_DEVICES:
+        values = op.get(device)
+        if not isinstance(values, dict):
+            raise ModelError(f"{path}: no operating point of {device}")
+        for quantity in QUANTITIES:
+            numbers.append((f"{device}.{quantity}", values.get(quantity)))
+    for name, value in numbers:
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{path}: {name} is {value!r}, not a finite number")
+    return found["load"], op, found["vbias"], tuple(found["predicted"])
+
+
+def neuron_set(run_folder, design_path):
+    """The parameters of the neuron's OTA from a schematic run's folder: its figures and its inputs."""
+    try:
+        design = ota_design.load(design_path)
+    except ota_design.DesignError as error:
+        raise ModelError(str(error)) from error
+    load, op, vbias, predicted = read_inputs(run_folder)
+    return neuron_parameters(run_folder, load, op, vbias, design, predicted)
+
+
+def neuron_parameters(run_folder, load, op, vbias, design, predicted):
+    """The parameters of the neuron's OTA from its schematic run and operating point."""
+    run = read_schematic(run_folder, load)
+    figures = run["figures"]
+    offset = (None, 1, figures["offset"] * 1e-3)
+    found = parameters(run, op, vbias, design, predicted, offset, op_bench_range(), load, SCHEMATIC)
+    sources = {
+        "vos": "OUT - INP of the schematic on the offset bench, a follower at VDD/2",
+        "vcm_low": f"lowest input of the op bench, over which the schematic keeps "
+                   f"{figures['saturation_margin']:.0f} mV of saturation margin",
+    }
+    return run, [replace(parameter, source=sources.get(parameter.name, parameter.source)) for parameter in found]
+
+
+def neuron_provenance(run_folder, design_path, load):
+    return [
+        "Generated by `clue model --neuron` (clue/views/model.py, `make model-neuron`); do not edit it by hand.",
+        f"Runs: the ac, step, offset, swing and op benches on the schematic of {design_path} at {TYPICAL} in",
+        f"{run_folder}, with the design's reference on IBIAS and the neuron's {load * 1e15:.1f} fF on OUT, and",
+        f"the schematic operating point at tt, {predict.TEMP} C, {predict.SUPPLY} V, which {Path(run_folder) / INPUTS} "
+        "keeps with the load",
+        "and the predicted poles.",
+    ]
+
+
+def render_neuron(found, provenance):
+    return render(found, provenance, NEURON_TITLE, NEURON_CELL, neuron_wrapper(), NEURON_MODULE)

@@ -4,11 +4,13 @@ import os
 import re
 import shutil
 import subprocess
+import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 from dataclasses import dataclass
 from pathlib import Path
 
 from clue import runs, spice
+from clue.sizing import predict
 from clue.views import model
 from clue.views.model import ModelError
 
@@ -43,6 +45,19 @@ LOADS = (
     Load("1.5p", "1.5 pF", "1.5p"),
     Load("3p_100k", "3 pF and 100 kohm to VDD/2", "3p", True),
 )
+
+
+@dataclass(frozen=True)
+class Setup:
+    """What the model is held against: the netlist, the load that the run's decks carry, the wrapper that
+    takes the netlist's place, and the run that made the decks."""
+    reference: str
+    own: str
+    placed: tuple
+    run: str
+
+
+THREE_PF = Setup("extracted", "3p", tuple(model.wrapper()), "sign-off")
 
 
 @dataclass(frozen=True)
@@ -135,10 +150,10 @@ def once(text, old, where):
         raise ModelError(f"{where}: '{old}' {count} times, not once")
 
 
-def with_load(text, load, where):
+def with_load(text, load, where, own="3p"):
     """The deck with its load on OUT."""
-    once(text, "cload=3p", where)
-    text = text.replace("cload=3p", f"cload={load.cload}")
+    once(text, f"cload={own}", where)
+    text = text.replace(f"cload={own}", f"cload={load.cload}")
     if load.resistor:
         once(text, "cload OUT 0 {cload}", where)
         text = text.replace("cload OUT 0 {cload}", "cload OUT 0 {cload}\nrload OUT vmid 100k\nvmid vmid 0 {vdd/2}")
@@ -177,21 +192,21 @@ class Run:
     folder: Path
 
 
-def prepare(run, corner, osdi, out, loads=LOADS):
-    """Each bench at each load on the extracted netlist and on the model, in its own folder."""
+def prepare(run, corner, osdi, out, loads=LOADS, setup=THREE_PF):
+    """Each bench at each load on the netlist and on the model, in its own folder."""
     prepared = []
     for bench in BENCHES:
         source, text = bench_deck(run, bench, corner)
         where = source / "run.sp"
         for load in loads:
-            for dut in ("extracted", "model"):
+            for dut in (setup.reference, "model"):
                 folder = Path(out) / corner / dut / f"{bench}_{load.name}"
                 if folder.exists():
                     shutil.rmtree(folder)
                 folder.mkdir(parents=True)
-                deck = with_includes(with_load(text, load, where), source, where, dut)
+                deck = with_includes(with_load(text, load, where, setup.own), source, where, dut)
                 if dut == "model":
-                    (folder / WRAPPER).write_text("\n".join(model.wrapper()) + "\n")
+                    (folder / WRAPPER).write_text("\n".join(setup.placed) + "\n")
                     deck = with_model(deck, osdi, where)
                 prepared.append((Run(dut, bench, load, folder), deck))
     if not prepared:
@@ -242,36 +257,36 @@ def read_log(path, bench):
     return read_figures(printed, bench, path)
 
 
-def compare(found, loads=LOADS):
-    """A line for every figure at every load, the model against the extracted netlist."""
+def compare(found, loads=LOADS, reference="extracted"):
+    """A line for every figure at every load, the model against the netlist."""
     lines = []
     for load in loads:
         for bench, names in BENCHES.items():
             for name in names:
-                extracted = found["extracted", bench, load.name][name]
+                extracted = found[reference, bench, load.name][name]
                 lines.append(judge(load.label, name, found["model", bench, load.name][name], extracted))
     return lines
 
 
-def check_rerun(found, run, corner, loads=LOADS):
-    """The extracted netlist at the bench's own load must give the sign-off run's figures."""
+def check_rerun(found, run, corner, loads=LOADS, setup=THREE_PF):
+    """The netlist at the bench's own load must give the run's own figures."""
     table = Path(run) / "spec" / "values.csv"
     try:
         values = runs.values(table)
     except runs.RunError as error:
         raise ModelError(str(error)) from error
-    own = next((load for load in loads if load.cload == "3p" and not load.resistor), None)
+    own = next((load for load in loads if load.cload == setup.own and not load.resistor), None)
     if own is None:
-        raise ModelError("no run at the bench's own load of 3 pF")
+        raise ModelError(f"no run at the bench's own load of {setup.own}")
     for bench, names in BENCHES.items():
         for name in names:
             row = FIGURES[name][0]
             if (row, corner) not in values:
                 raise ModelError(f"{table}: no {row} at {corner}")
-            ours, theirs = found["extracted", bench, own.name][name], values[row, corner]
+            ours, theirs = found[setup.reference, bench, own.name][name], values[row, corner]
             if abs(ours - theirs) > RERUN_TOLERANCE * abs(theirs):
-                raise ModelError(f"the rerun of the {bench} deck at {corner} gives {name} = {ours:g}, the sign-off "
-                                 f"run gave {theirs:g}; run the sign-off again")
+                raise ModelError(f"the rerun of the {bench} deck at {corner} gives {name} = {ours:g}, the "
+                                 f"{setup.run} run gave {theirs:g}; run the {setup.run} again")
 
 
 # The table
@@ -286,8 +301,9 @@ def difference_text(line):
     return f"{100 * line.difference:+.1f} %", f"{100 * line.limit:g} %"
 
 
-def table(lines, judged=True):
-    rows = ["| Load | Figure | Model | Extracted | Difference | Limit | Verdict |", "|---|---|---|---|---|---|---|"]
+def table(lines, judged=True, reference="extracted"):
+    rows = [f"| Load | Figure | Model | {reference.capitalize()} | Difference | Limit | Verdict |",
+            "|---|---|---|---|---|---|---|"]
     for line in lines:
         difference, limit = difference_text(line)
         if judged:
@@ -299,11 +315,22 @@ def table(lines, judged=True):
     return rows
 
 
-def check_corner(run, corner, osdi, out, jobs, loads=LOADS, report=print):
-    prepared = prepare(run, corner, osdi, out, loads)
+def check_corner(run, corner, osdi, out, jobs, loads=LOADS, report=print, setup=THREE_PF):
+    prepared = prepare(run, corner, osdi, out, loads, setup)
     report(f"clue check-model: {len(prepared)} ngspice runs at {corner} in {Path(out) / corner}, {jobs} at a time")
     found = simulate(prepared, jobs, report)
-    return found, compare(found, loads)
+    return found, compare(found, loads, setup.reference)
+
+
+def held_to_writer(model_path, fresh, command, run_folder, remedy, report):
+    """The failures of a committed model that is not the writer's text from the run."""
+    stale = model.differences(Path(model_path).read_text(), fresh.read_text(), model_path, PARAMETER_TOLERANCE)
+    for text in stale:
+        report(f"  {text}")
+    if stale:
+        return [f"{model_path} is not what `{command}` writes from {run_folder}; run `{remedy}`"]
+    report(f"clue check-model: {model_path} is what `{command}` writes from {run_folder}")
+    return []
 
 
 def run(run_folder, model_path, osdi, out, design, targets, tables, samples, jobs, study=(), report=print):
@@ -316,13 +343,7 @@ def run(run_folder, model_path, osdi, out, design, targets, tables, samples, job
                         report=lambda text: None)
     if not Path(model_path).is_file():
         raise ModelError(f"{model_path}: no model; run `make model`")
-    stale = model.differences(Path(model_path).read_text(), fresh.read_text(), model_path, PARAMETER_TOLERANCE)
-    for text in stale:
-        report(f"  {text}")
-    if stale:
-        failed.append(f"{model_path} is not what `clue model` writes from {run_folder}; run `make model`")
-    else:
-        report(f"clue check-model: {model_path} is what `clue model` writes from {run_folder}")
+    failed += held_to_writer(model_path, fresh, "clue model", run_folder, "make model", report)
 
     compile_model(model_path, osdi)
     report(f"clue check-model: compiled {model_path} into {osdi} with OpenVAF")
@@ -348,4 +369,149 @@ def run(run_folder, model_path, osdi, out, design, targets, tables, samples, job
         report("clue check-model: FAIL, " + "; ".join(failed))
         return 1
     report(f"clue check-model: the model holds every figure at {model.TYPICAL} with {len(LOADS)} loads")
+    return 0
+
+
+# The neuron's OTA against its own schematic
+
+OP_BENCH = model.ROOT / "benches" / "op.py"
+SWING_POST = model.ROOT / "benches" / "swing.py"
+
+
+def bench_script(script, arguments, folder, environment=()):
+    """Run one of the benches' scripts with the project's Python in its folder, as signoff does, and return
+    what it printed; a non-zero exit fails."""
+    folder = Path(folder)
+    result = subprocess.run([sys.executable, str(script), *arguments], cwd=folder, capture_output=True, text=True,
+                            errors="replace", env=dict(os.environ, **dict(environment)))
+    log = folder / f"{Path(script).stem}.log"
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        said = [line.strip() for line in result.stderr.splitlines() if line.strip()]
+        raise ModelError(f"{log}: {Path(script).name} exited with status {result.returncode}"
+                         + (f": {said[-1]}" if said else ""))
+    try:
+        return spice.figures(result.stdout, log)
+    except spice.SpiceError as error:
+        raise ModelError(str(error)) from error
+
+
+def run_schematic(design_path, load, folder, jobs, pdk_root=None, report=print):
+    """The figures of the neuron's OTA on its schematic at tt, with its reference and this load on OUT, written
+    to spec/values.csv of the run's folder."""
+    folder = Path(folder)
+    if folder.exists():
+        shutil.rmtree(folder)
+    design, folders = model.schematic_decks(design_path, load, folder, pdk_root)
+
+    def one(bench):
+        where = folders[bench]
+        if bench == "op":
+            environment = {"SIGNOFF_NETLIST": str((where / "cells.spice").resolve()),
+                           "SIGNOFF_HEADER": str((where / "header.spice").resolve()),
+                           "SIGNOFF_DIR": str(where.resolve()), "SIGNOFF_VDD": f"{predict.SUPPLY:g}",
+                           "SIGNOFF_CORNER": model.TYPICAL}
+            arguments = ["--declared-count", "0", "--ibias", f"{design.ibias_ua:g}u", "--load", model.load_text(load)]
+            return bench, bench_script(OP_BENCH, arguments, where, environment.items())
+        try:
+            printed = spice.run((where / "run.sp").read_text(), where)
+        except spice.SpiceError as error:
+            raise ModelError(str(error)) from error
+        if bench == "swing":
+            printed = bench_script(SWING_POST, [str((where / "swing_sweep.txt").resolve())], where)
+        return bench, printed
+
+    # Run the benches
+    report(f"clue model: {len(folders)} benches on the schematic of {design_path} at {model.TYPICAL} in {folder}, "
+           f"{load * 1e15:.1f} fF on OUT, {jobs} at a time")
+    found = {}
+    with ThreadPoolExecutor(max_workers=max(1, min(jobs, len(folders)))) as pool:
+        futures = [pool.submit(one, bench) for bench in folders]
+        for count, future in enumerate(as_completed(futures), 1):
+            bench, printed = future.result()
+            report(f"  schematic {bench}: done ({count} of {len(folders)})")
+            found[bench] = printed
+
+    # Collect the rows
+    figures = {}
+    for row, (bench, name, _) in model.SCHEMATIC_ROWS.items():
+        if name not in found[bench]:
+            raise ModelError(f"{folders[bench]}: the {bench} bench printed no {name}")
+        figures[row] = found[bench][name]
+    return model.schematic_values(figures, load, folder / "spec" / "values.csv")
+
+
+def write_neuron(design_path, targets_path, tables_folder, out, run_folder, op_folder, jobs, pdk_root=None,
+                 report=print):
+    """The model of the neuron's OTA from its schematic at the neuron's load; its parameters and the load."""
+    op, vbias, design = model.operating_point(design_path, op_folder, pdk_root)
+    report(f"clue model: operating point at tt in {op_folder}: gm1 {op['M1']['gm'] * 1e6:.1f} uS, "
+           f"IBIAS at {vbias:.4f} V")
+    load_sum, derived = model.neuron_load(targets_path, tables_folder, design, op)
+    load = model.bench_load(load_sum.total)
+    report(f"clue model: the neuron puts {load * 1e15:.1f} fF on OUT: {load_sum.out * 1e15:.1f} fF there and "
+           f"{load_sum.mem * 1e15:.1f} fF on MEM through the {load_sum.membrane * 1e12:.3f} pF membrane")
+    run_schematic(design_path, load, run_folder, jobs, pdk_root, report)
+    predicted = model.predicted_poles(design, op, targets_path, tables_folder, derived, load)
+    model.write_inputs(run_folder, load, op, vbias, predicted)
+    _, found = model.neuron_set(run_folder, design_path)
+    out = Path(out)
+    out.parent.mkdir(parents=True, exist_ok=True)
+    out.write_text(model.render_neuron(found, model.neuron_provenance(run_folder, design_path, load)))
+    return out, found, load
+
+
+def neuron_loads(load):
+    """The neuron's load, twice that, and the neuron's load with 100 kohm to VDD/2."""
+    text, label = model.load_text(load), f"{load * 1e15:.1f} fF"
+    return (
+        Load("neuron", label, text),
+        Load("neuron_doubled", f"{2 * load * 1e15:.1f} fF", model.load_text(2 * load)),
+        Load("neuron_100k", f"{label} and 100 kohm to VDD/2", text, True),
+    )
+
+
+def neuron_setup(load, placed):
+    return Setup(model.SCHEMATIC, model.load_text(load), tuple(placed), model.SCHEMATIC)
+
+
+def run_neuron(model_path, osdi, out, design, targets, tables, jobs, report=print):
+    """Judge the committed model of the neuron's OTA against its schematic at tt with three loads."""
+    out = Path(out)
+    failed = []
+
+    # Hold the committed model to the writer's text from a fresh schematic run
+    if not Path(model_path).is_file():
+        raise ModelError(f"{model_path}: no model; run `make model-neuron`")
+    run_folder = out / "schematic"
+    fresh, _, load = write_neuron(design, targets, tables, out / "ota_neuron.va", run_folder, out / "op", jobs,
+                                  report=report)
+    failed += held_to_writer(model_path, fresh, "clue model --neuron", run_folder, "make model-neuron", report)
+
+    # Compile it, and place the wrapper beside it for the neuron's own netlist
+    compile_model(model_path, osdi)
+    placed = Path(osdi).with_suffix(".spice")
+    placed.write_text("\n".join(model.neuron_wrapper()) + "\n")
+    report(f"clue check-model: compiled {model_path} into {osdi} with OpenVAF, and wrote {placed}, which places "
+           f"it as {model.NEURON_CELL}")
+
+    # Run both at the three loads
+    loads = neuron_loads(load)
+    setup = neuron_setup(load, model.neuron_wrapper(model.ota_design.CELL))
+    found, lines = check_corner(run_folder, model.TYPICAL, osdi, out, jobs, loads, report, setup)
+    check_rerun(found, run_folder, model.TYPICAL, loads, setup)
+    report(f"\nThe model of the neuron's OTA against its schematic at {model.TYPICAL}:\n")
+    for row in table(lines, reference=model.SCHEMATIC):
+        report(row)
+    least = worst(lines)
+    report(f"\nworst: {least.row} with {least.load}, {100 * least.used:.0f} % of its limit")
+    misses = [line for line in lines if not line.held]
+    if misses:
+        failed.append(f"{len(misses)} of {len(lines)} figures miss, the first {misses[0].row} with {misses[0].load}")
+
+    if failed:
+        report("clue check-model: FAIL, " + "; ".join(failed))
+        return 1
+    report(f"clue check-model: the model of the neuron's OTA holds every figure at {model.TYPICAL} with "
+           f"{len(loads)} loads")
     return 0

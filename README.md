@@ -40,6 +40,7 @@ You can run each `clue` command as `.venv/bin/clue` once `make venv` has made th
 | `clue size` (`make size`) | design/ota.toml, from the rows, load and supply budget of design/ota_targets.toml and the sweeps: the tail and fold currents in whole reference units, the eight steps of the folded-cascode procedure, the gm/ID correction, the offset budget, the cascode bias branches and the predicted phase margin, with a MIM at OUT where the load alone cannot hold it; it refuses a target over its supply budget and prints the design's guaranteed figures of merit and its least load |
 | `clue size --neuron` (`make size-neuron`) | design/ota_neuron.toml and design/neuron.toml, from design/neuron_targets.toml and the sweeps: the membrane and timing capacitors, the leak at threshold, and the neuron's OTA sized for the reset's slew and bandwidth within what the comparator and timer leave of the neuron's supply row, with its phase margin predicted with the reset switch open and closed; it refuses a neuron over its row |
 | `clue sizing-study` (`make sizing-study`) | doc/sizing-study.md, from a grid of targets in tests/cases/targets, each sized and simulated on its schematic at three corners with the ac, step and op benches at its own load; not part of `make test` |
+| `clue neuron-study` (`make neuron-study`) | build/neuron-study/rate.csv and mismatch.csv and doc/neuron/rate.png, the neuron's spike rate against input current from 0.3 nA to 2 uA at tt, ss and ff, -40 C to 125 C and 3.0 V to 3.6 V against the hand line, with 30 mismatch samples at tt; not part of `make test`, which runs its short form of three currents at tt; `make neuron-study-model` runs it at tt and 27 C on the transistor-level OTA and on views/ota_neuron.va |
 | `clue check-prediction` (`make check-prediction`) | both sizings against the ngspice operating point at tt, and the predicted UGB and phase margin against the ac bench at tt, and doc/prediction.md (`make prediction-doc`) |
 | `clue check-slewing` (`make check-slewing`) | nothing; fails when a cascode of the output branches starves while the follower slews |
 | `clue check-offset` (`make check-offset`) | nothing; fails when the offset budget and 200 mismatch samples of the schematic disagree |
@@ -58,6 +59,7 @@ You can run each `clue` command as `.venv/bin/clue` once `make venv` has made th
 | `clue symbol` (`make symbol`) | views/ota.sym, the xschem symbol; `make check-symbol` holds the committed one to it in `make test` |
 | `make lef` | views/ota.lef, copied from the build/ota/ota.lef that `make layout` writes |
 | `clue model` (`make model`) and `clue check-model` (`make check-model`) | views/ota.va, the Verilog-A model, from the last sign-off run at tt and the schematic operating point; `clue check-model` writes build/views/ota.osdi and its runs in build/model-check, and fails when the committed model is not the writer's or misses the extracted netlist's DC gain, UGB, phase margin or a slew edge at tt with 3 pF, 1.5 pF or 3 pF and 100 kohm, and with `--study CORNER` it prints the same table at other corners |
+| `clue model --neuron` (`make model-neuron`) and `clue check-model --neuron` (`make check-model-neuron`) | views/ota_neuron.va, the Verilog-A model of the neuron's OTA (module ota_neuron_behavioural, placed as ota_neuron), from the ac, step, offset, swing and op benches on the schematic of design/ota_neuron.toml at tt with its 5 uA reference and the 171.4 fF that the neuron puts on OUT, run in build/model-neuron/schematic; `clue check-model --neuron` writes build/views/ota_neuron.osdi and the subcircuit build/views/ota_neuron.spice that places it, and fails when the committed model is not the writer's or misses the schematic's DC gain, UGB, phase margin or a slew edge at tt with the neuron's load, twice that, or the neuron's load and 100 kohm |
 
 ## The OTA
 

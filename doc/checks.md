@@ -68,7 +68,7 @@ Every one of these 37 planted changes is caught, as are the 10 faults in the des
 
 ## Faults of the neuron
 
-signoff/neuron.toml plants these in the neuron's sizing, its design loader and its writers.
+signoff/neuron.toml plants these in the neuron's sizing, its design loader, its writers and the writer of its OTA's Verilog-A model.
 
 | Where | Planted change | Fault | Caught by |
 |---|---|---|---|
@@ -78,15 +78,17 @@ signoff/neuron.toml plants these in the neuron's sizing, its design loader and i
 | neuron sizing | the leak at threshold set without the leak's mismatch | neuron_leak_mismatch_dropped | tests/test_sizing_neuron.py |
 | neuron sizing | the membrane capacitor doubled | neuron_membrane_doubled | tests/test_sizing_neuron.py |
 | neuron design loader | an unknown device accepted | neuron_loader_accepts_unknown_device | tests/test_netlist_neuron.py |
+| model writer of the neuron's OTA | every parameter taken from views/ota.va, the 3 pF OTA's set | model_neuron_from_3pf | tests/test_model_neuron.py |
 
 One planted change is a listed miss. tests/faults/neuron_hold_removed.patch drops MC11 alone, and no row fails, because the latch holds each reset by itself. It runs in the strict xfail test `test_the_neuron_without_its_hold_misses_the_rate_at_1_na`, which tests/test_faults.py accepts in place of a `[[fault]]` entry.
 
 ## Hand figures
 
-Three figures that signoff does not simulate are each compared once with a hand calculation, tightly enough that a factor of 2 or a swapped sense fails.
+Four figures that signoff does not simulate are each compared once with a hand calculation, tightly enough that a factor of 2 or a swapped sense fails.
 
 | Figure | Hand figure | Test |
 |---|---|---|
 | the least current of M6 while the follower slews, at tt | I4 - I3, 20 uA, within 10 % (18.8 uA simulated; the greatest over the same window, 26.9 uA, falls outside) | tests/test_sizing.py |
 | gm1 of the prediction check | the table's gm times the width of M1 over the swept 10 um, and the sum over M1's units | tests/test_sizing.py |
+| spike rate, supply current and energy per spike of `clue neuron-study` | a stand-in neuron whose period and charge per spike are known by hand, within 0.5 % for the rate and the current and 1 % for the energy | tests/test_neuron_study.py |
 | input noise at 1 MHz | thermal noise of the pair, folding sources and mirror, with the simulated power 1 to 2 times the hand power | tests/test_noise.py |

@@ -172,6 +172,106 @@ Run: `signoff run signoff/neuron.toml`, signoff 1.6c, on the schematic of commit
 
 The stretch row supply_low misses at every corner by nearly a factor of two, because the sizing gives the OTA up to 105.9 uA of the row. rate_spread is the spread of the 100 nA rate over 30 mismatch samples with fixed seeds, taken at tt alone. The loop bench's UGB lies between 26.4 MHz (ss_3v0_125c) and 50.5 MHz (ff_3v6_m40c) while the membrane integrates, and between 27.9 MHz and 54.9 MHz with the switch closed, over the 22.5 MHz that the sizing aims for.
 
+## Study
+
+`clue neuron-study` (`make neuron-study`, outside `make test`) runs the circuit of the lif bench on build/neuron/neuron.spice over input current, process, temperature and supply, and compares each spike rate with the hand line
+
+f = I / (C x dV + I x t_reset)
+
+where C is the drawn membrane capacitor (1.0026 pF, the MIM formula at 22.2 x 22.2 um), dV is v_reset less v_threshold (1 V) and t_reset is the timer's reset_ns (75 ns). The hand line gives 0.9974 kHz at 1 nA, 99.00 kHz at 100 nA and 928.0 kHz at 1 uA.
+
+The study covers tt, ss and ff, each at -40 C, 27 C and 125 C and at 3.0 V, 3.3 V and 3.6 V (27 conditions), at 16 input currents from 0.3 nA to 2 uA, with at least three a decade. ss takes the kit's high resistor and capacitor files and ff the low ones, as the sign-off's corners do. Every run is started in its own folder under build/neuron-study as one ngspice with one thread, and one run is kept going per core that the process may use (`--jobs N`, or `JOBS=N` for make, sets fewer). A line is printed as each run ends. A run that fails, or that prints no positive rate or supply current, fails the study once all runs have ended, and no table is written.
+
+Each run starts in a reset and uses Gear's method, as the lif bench does. Its .ic line also starts MEM and OUT at the reset level, so that the transistor-level OTA and its Verilog-A model start from the same state (see Study with the model). Every run folder gets the kit's ngspice start-up file as its .spiceinit, which selects the HSPICE compatibility mode that the kit's models are written for and that signoff also runs in, so that a seed draws the same mismatch sample as in the sign-off. The rate is three periods over the time from the second to the fifth rising edge of SPIKE (at VDD / 2), and the supply current is the average current from VDD over the same whole periods, the references' sources included. The length of a run is five hand periods at the input current less the leak at threshold, with 30 % margin, which fits the fifth spike at the high capacitance of ss. The time step is the largest of 1, 2, 5, 10, 20, 50 and 100 ns that is at most a ten-thousandth of the hand period. Every run from 100 nA up (66 us long and shorter) therefore takes 1 ns steps through its resets, 10 nA takes 10 ns and 1 nA and below take 100 ns. A small AC run of the membrane capacitor alone gives the kit's capacitance at each condition, 0.9990 pF at tt, 1.1234 pF at ss (1.1245 of tt) and 0.8816 pF at ff (0.8824 of tt). The hand line at a condition's own capacitance scales C by that ratio.
+
+The study writes build/neuron-study/rate.csv (one row per condition and current, with both hand lines, the deviation from each, the supply current, the energy per spike and the run's step and length), build/neuron-study/mismatch.csv and doc/neuron/rate.png, and prints the rates and their deviations as tables. `clue neuron-study --short` runs 1 nA, 100 nA and 1 uA at tt_3v3_27c without mismatch samples. tests/test_neuron_study.py runs it in `make test` and holds each of the three rates to its row of the specification and to within 10 % of the hand line, so the command is held in CI.
+
+To run the same study on a model of the OTA, you pass `--ota-model FILE`, whose ota_neuron subcircuit takes the place of the netlist's, and `--osdi FILE` for each compiled Verilog-A model, which is loaded with pre_osdi before the run.
+
+### Results
+
+Run: `make -o .venv/installed -o .venv-hdl21/installed -o build/tables/done neuron-study JOBS=5` on 2026-12-26, on the netlist of commit 919e2cb, the design of the sign-off run above. It made 519 runs (432 rates, 60 mismatch samples and 27 membrane runs), five at a time, in 52 minutes on a machine shared with other jobs, and every run passed.
+
+![Spike rate against input current, and its deviation from the hand line](neuron/rate.png)
+
+The rate in kHz at tt, at each temperature and supply, is given below.
+
+| Input | Hand line | -40 C, 3.0 V | -40 C, 3.3 V | -40 C, 3.6 V | 27 C, 3.0 V | 27 C, 3.3 V | 27 C, 3.6 V | 125 C, 3.0 V | 125 C, 3.3 V | 125 C, 3.6 V |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 0.3 nA | 0.2992 | 0.2973 | 0.2976 | 0.2978 | 0.2970 | 0.2973 | 0.2975 | 0.2837 | 0.2839 | 0.2842 |
+| 0.5 nA | 0.4987 | 0.4990 | 0.4992 | 0.4994 | 0.4988 | 0.4990 | 0.4993 | 0.4858 | 0.4860 | 0.4862 |
+| 1 nA | 0.9974 | 1.003 | 1.003 | 1.003 | 1.003 | 1.003 | 1.003 | 0.9907 | 0.9908 | 0.9909 |
+| 2 nA | 1.995 | 2.010 | 2.010 | 2.010 | 2.011 | 2.011 | 2.011 | 2.000 | 2.000 | 2.000 |
+| 3 nA | 2.992 | 3.017 | 3.017 | 3.016 | 3.019 | 3.018 | 3.018 | 3.009 | 3.009 | 3.008 |
+| 5 nA | 4.985 | 5.030 | 5.029 | 5.028 | 5.033 | 5.032 | 5.031 | 5.026 | 5.025 | 5.024 |
+| 10 nA | 9.967 | 10.06 | 10.05 | 10.05 | 10.06 | 10.06 | 10.06 | 10.06 | 10.06 | 10.06 |
+| 20 nA | 19.92 | 20.09 | 20.08 | 20.07 | 20.10 | 20.09 | 20.09 | 20.11 | 20.10 | 20.09 |
+| 30 nA | 29.86 | 30.09 | 30.08 | 30.07 | 30.11 | 30.10 | 30.09 | 30.13 | 30.12 | 30.11 |
+| 50 nA | 49.69 | 50.03 | 50.01 | 49.98 | 50.06 | 50.03 | 50.00 | 50.09 | 50.07 | 50.04 |
+| 100 nA | 99.00 | 99.47 | 99.40 | 99.30 | 99.51 | 99.43 | 99.33 | 99.56 | 99.49 | 99.38 |
+| 200 nA | 196.6 | 196.8 | 196.5 | 196.2 | 196.8 | 196.5 | 196.2 | 196.8 | 196.5 | 196.2 |
+| 300 nA | 292.7 | 292.1 | 291.6 | 291.0 | 292.1 | 291.5 | 290.9 | 292.0 | 291.4 | 290.7 |
+| 500 nA | 480.7 | 477.4 | 476.2 | 474.5 | 477.0 | 475.5 | 474.1 | 476.4 | 474.8 | 473.4 |
+| 1 uA | 928.0 | 912.2 | 908.3 | 901.9 | 910.6 | 905.7 | 899.5 | 906.9 | 902.0 | 896.6 |
+| 2 uA | 1735 | 1681 | 1668 | 1648 | 1674 | 1657 | 1639 | 1661 | 1643 | 1626 |
+
+At ss and ff the rates of the nine pairs lie close together, so the table below gives their least and greatest rate and deviation. The nominal line is the hand line at the drawn capacitor, and a condition's own line is the hand line at the kit's capacitance of that condition.
+
+| Input | ss, kHz | ss from the nominal line, % | ss from its own line, % | ff, kHz | ff from the nominal line, % | ff from its own line, % |
+|---|---|---|---|---|---|---|
+| 0.3 nA | 0.2519 to 0.2645 | -15.8 to -11.6 | -5.3 to -0.6 | 0.3221 to 0.3379 | +7.6 to +12.9 | -5.0 to -0.3 |
+| 0.5 nA | 0.4313 to 0.4435 | -13.5 to -11.1 | -2.7 to 0.0 | 0.5515 to 0.5667 | +10.6 to +13.6 | -2.4 to +0.3 |
+| 1 nA | 0.8781 to 0.8911 | -12.0 to -10.7 | -1.0 to +0.5 | 1.125 to 1.139 | +12.8 to +14.2 | -0.5 to +0.8 |
+| 2 nA | 1.776 to 1.786 | -11.0 to -10.4 | +0.1 to +0.7 | 2.270 to 2.283 | +13.8 to +14.4 | +0.4 to +1.0 |
+| 3 nA | 2.672 to 2.681 | -10.7 to -10.4 | +0.4 to +0.8 | 3.415 to 3.426 | +14.1 to +14.5 | +0.7 to +1.1 |
+| 5 nA | 4.461 to 4.470 | -10.5 to -10.3 | +0.6 to +0.8 | 5.703 to 5.712 | +14.4 to +14.6 | +1.0 to +1.1 |
+| 10 nA | 8.929 to 8.937 | -10.4 to -10.3 | +0.7 to +0.8 | 11.40 to 11.42 | +14.4 to +14.6 | +1.0 to +1.1 |
+| 20 nA | 17.83 to 17.86 | -10.5 to -10.3 | +0.7 to +0.8 | 22.78 to 22.83 | +14.4 to +14.6 | +0.9 to +1.1 |
+| 30 nA | 26.71 to 26.76 | -10.5 to -10.4 | +0.6 to +0.8 | 34.12 to 34.20 | +14.3 to +14.6 | +0.9 to +1.1 |
+| 50 nA | 44.41 to 44.49 | -10.6 to -10.5 | +0.5 to +0.6 | 56.70 to 56.86 | +14.1 to +14.4 | +0.7 to +1.0 |
+| 100 nA | 88.25 to 88.44 | -10.9 to -10.7 | +0.1 to +0.4 | 112.6 to 113.0 | +13.8 to +14.1 | +0.5 to +0.8 |
+| 200 nA | 174.4 to 174.8 | -11.3 to -11.0 | -0.4 to -0.1 | 222.6 to 223.4 | +13.2 to +13.7 | +0.1 to +0.5 |
+| 300 nA | 258.5 to 259.6 | -11.7 to -11.3 | -0.9 to -0.5 | 329.9 to 331.5 | +12.7 to +13.3 | -0.2 to +0.2 |
+| 500 nA | 421.1 to 424.3 | -12.4 to -11.7 | -1.9 to -1.1 | 537.2 to 541.9 | +11.7 to +12.7 | -0.9 to -0.1 |
+| 1 uA | 798.7 to 811.5 | -13.9 to -12.6 | -4.0 to -2.4 | 1017 to 1035 | +9.6 to +11.5 | -2.4 to -0.7 |
+| 2 uA | 1452 to 1494 | -16.3 to -13.9 | -7.3 to -4.6 | 1845 to 1912 | +6.3 to +10.2 | -4.5 to -1.1 |
+
+The study's rates at 1 nA, 100 nA and 1 uA lie within 1.5 % of the sign-off's lif rows at the same conditions. They are not the same figures, because the lif bench runs the three currents one after another in one deck with its own lengths and steps, and the study starts MEM and OUT at the reset level. The largest difference is at ss_3v0_m40c and 1 nA (0.878 kHz against 0.891 kHz). At that point the study's own rate also moves by 0.7 % with the start (0.884 kHz with only the lif bench's start of Q and CT), so the rate over three periods there is not yet free of the start. The cause was not studied.
+
+### Range within 10 %
+
+Judged against the nominal hand line, no current of the study has every point within 10 %. The MIM corners move the membrane capacitor by +12.5 % at ss and -11.8 % at ff, and the rate follows it, so ss lies 10.3 % to 16.3 % under the nominal line and ff 6.3 % to 14.6 % over it, with points past 10 % at every current. tt alone stays within 10 % of the nominal line over the whole study, from -6.3 % (2 uA, 125 C, 3.6 V) to +1.0 %.
+
+Judged against each condition's own line, every point of the study lies within 10 %, from 0.3 nA to 2 uA. The farthest points are -7.3 % at ss_3v6_125c and 2 uA, and -5.3 % at ss_3v0_125c and 0.3 nA. Between 2 nA and 100 nA the rate lies 0.1 % to 1.2 % over its own line, because the reset leaves OUT a few mV under MEM (the reset error of the sign-off, 6.23 mV at tt), which shortens each ramp slightly, and because the kit's capacitance at tt is 0.36 % under the drawn value.
+
+At low current the rate falls below the line because of the leak. At -40 C and 27 C the rate at 0.3 nA is within 1.3 % of its line, because MLK's leak falls off quickly while OUT is above the threshold. At 125 C the devices on MEM and OUT leak more. At tt_3v3_125c the rate at 0.3 nA lies 5.1 % under its line against 0.6 % at 27 C, a loss of about 13 pA of input current, and every 125 C condition lies 4.8 % to 5.3 % under its line there. The share grows as 1 / I, so the trend of the farthest 125 C points (ss_3v0_125c, 0.3 nA and 0.5 nA) crosses 10 % near 0.17 nA.
+
+At high current the rate falls below the line because of the reset time. Fitted over 100 nA to 2 uA, the period is C x dV / I plus a reset of 111 ns at tt_3v3_27c rather than the timer's 75 ns, because the comparator's delay, the latch and the follower's return to VRST add to the timer. The reset lengthens by 5 ns to 7 ns for every 0.3 V of VDD, because CT charges up to the switching threshold of XI1, which follows VDD. It ranges from 89 ns at ff_3v0_m40c to 134 ns at ss_3v6_125c. At 2 uA, where the ramp takes about 500 ns, the longer reset takes the rate 1.1 % to 7.3 % under its own line, and the fit at ss_3v6_125c crosses 10 % near 2.6 uA, above the port range of 1 uA.
+
+The step was checked once at tt_3v3_27c with every step ten times finer (`clue neuron-study --corner tt_3v3_27c --currents 0.3 2000 --samples 0 --finer 10`, before the study started MEM and OUT at the reset level and ran in the kit's compatibility mode). At 0.3 nA, 10 ns steps gave 0.29728 kHz against 0.29729 kHz with 100 ns steps. At 2 uA, 0.1 ns steps gave 1654.5 kHz against 1659.6 kHz with 1 ns steps, so the 1 ns step reads the highest rate 0.31 % high, which is small against the 10 % bound.
+
+### Mismatch
+
+30 mismatch samples with the seeds 1 to 30 (`.option seed=N` with the kit's MC_MM_SWITCH set) were run at tt_3v3_27c, at 1 nA and at 100 nA. They are the sign-off's samples of the stretch row rate_spread, because both run ngspice in the kit's compatibility mode with the same seeds.
+
+| Input | Mean | Sigma | Sigma / mean | Least and greatest sample |
+|---|---|---|---|---|
+| 1 nA | 1.001 kHz | 0.0131 kHz | 0.0130 | 0.976 kHz to 1.025 kHz |
+| 100 nA | 99.24 kHz | 1.184 kHz | 0.0119 | 96.81 kHz to 101.44 kHz |
+
+The spread at 100 nA is the sign-off's rate_spread (0.0119), and both are within the 0.03 of the stretch row. The spread at 1 nA is a little larger, because the leak and the comparator's offset count for more against the slower ramp.
+
+### Energy per spike
+
+The energy per spike is VDD times the average current from VDD over whole periods, divided by the rate, at tt_3v3_27c.
+
+| Input | Rate | Current from VDD | Energy per spike |
+|---|---|---|---|
+| 100 nA | 99.43 kHz | 114.42 uA | 3.80 nJ |
+| 1 uA | 905.7 kHz | 116.53 uA | 425 pJ |
+
+The bias of the OTA, comparator and timer flows whether the neuron fires or not, and the current from VDD rises by only 2.1 uA from 100 nA to 1 uA, so the energy per spike falls almost as 1 / rate.
+
 ## Known limits
 
 - HOLD is redundant in this design. With MC11 taken out of the schematic, the lif and loop benches met every row at all seven corners, because the SR latch holds the reset on its own. With MC11 and the latch's feedback (Q on the B input of XSET) both taken out, the lif bench read 1.50 kHz at 1 nA and a reset error of 125 mV at tt. The sign-off therefore plants both changes together as its fault of the design (tests/faults/neuron_runt_guard_removed.patch, caught by rate_1n on the schematic), and HOLD alone is a listed miss: tests/faults/neuron_hold_removed.patch runs in the strict xfail test `test_the_neuron_without_its_hold_misses_the_rate_at_1_na` of tests/test_lif_bench.py, which read 0.987 kHz at 1 nA at tt, inside the row. No row of the specification catches it; a bench that started a reset with the latch's feedback held open would.
@@ -180,4 +280,75 @@ The stretch row supply_low misses at every corner by nearly a factor of two, bec
 - The supply has a margin of about 4 % to its row. The sizing's figure, 118.9 uA, is an upper bound, because it counts MT4 and MT7 as always on and the OTA at its most, and the sizing refuses a neuron over 120 uA. A larger reference for the comparator or the timer, or a shorter reset, can take the neuron over its row, which `clue size` then refuses.
 - The rates follow the MIM's capacitance rather than the transistors. ss_3v0_125c and ff_3v6_m40c_mim_high, both with high capacitance, give nearly the same rates, and so do ff_3v6_m40c and ss_3v0_125c_mim_low with low capacitance. The 1 nA rate keeps about 9 % from its upper limit at low capacitance.
 - The predicted phase margins are optimistic. The loop bench gives its least margins at ff_3v6_m40c, 66.8 deg closed and 70.7 deg integrating, against 68.4 deg and 76.9 deg predicted at ss and -40 C. The rows, not the prediction, hold the margin.
-- The spike rate against input current over temperature and supply is not simulated yet, and signoff/pending lists it as clue:neuron-study.
+
+## Behavioural model of the neuron's OTA
+
+views/ota_neuron.va is a Verilog-A model of the neuron's own OTA for system simulation, such as arrays of neurons. It has the equations of the 3 pF OTA's model ([Folded-cascode OTA](ota.md), section Behavioural model) and a parameter set of its own, because the neuron's OTA runs on a 5 uA reference and slews with about 40 % of the current. You compile it with OpenVAF (`openvaf ota_neuron.va -o ota_neuron.osdi`), load it in ngspice with `pre_osdi ota_neuron.osdi` in a .control section, and place it through the subcircuit in its header, which takes the name ota_neuron and the cell's ports. The module is ota_neuron_behavioural, so both models can be loaded in one deck. The grounded MIM of 0.62 pF is inside the cell, so the model's cout includes it.
+
+`clue model --neuron` (`make model-neuron`) writes the model from runs on the schematic, because the neuron has no layout yet. It first adds up the load that the neuron puts on OUT as `clue size` does, with the gate of M2 taken at the schematic operating point: 12.0 fF on OUT and 189.5 fF on MEM through the 1.003 pF membrane capacitor in series, 171.4 fF in all. It then runs the ac, step, offset and swing benches and the op bench of the OTA on the schematic of design/ota_neuron.toml at tt, 27 C and 3.3 V, with 5 uA on IBIAS and 171.4 fF on OUT, in build/model-neuron/schematic. The 10 uA reference and the 3 pF load of the benches are replaced in the text of each deck, and the bench files are left as they are, so the OTA's sign-off does not change. The run's figures are written to spec/values.csv, and the operating point, the load and the poles of the tables to inputs.json beside it. Every parameter is written from these two files by the rules of the 3 pF OTA's model, except that the offset is that of the schematic's follower at VDD/2 rather than the mean of Monte Carlo samples.
+
+| Parameter | Neuron's OTA | 3 pF OTA (views/ota.va) |
+|---|---|---|
+| gm | 209.9 uS | 669.7 uS |
+| rout | 7.75 Mohm | 2.43 Mohm |
+| cout | 0.787 pF | 0.337 pF |
+| fold_hz, mirror_hz, source_hz | 460 MHz, 133 MHz, 428 MHz | 589 MHz, 77.7 MHz, 373 MHz |
+| islew_rise, islew_fall | 36.4 uA, 28.8 uA | 88.5 uA, 75.0 uA |
+| vos | -0.497 mV | -0.366 mV |
+| isupply | 101.0 uA | 230.5 uA |
+| ibranch | 25.1 uA | 61.5 uA |
+| vout_low, vout_high | 0.370 V, 2.833 V | 0.357 V, 2.871 V |
+| vdsat_tail, vdsat_pair, vdsat_top, vdsat_bottom, vdsat_bias | 234 mV, 110 mV, 138 mV, 127 mV, 234 mV | 158 mV, 94 mV, 126 mV, 117 mV, 158 mV |
+| ibias_ref, vbias_ref | 5 uA, 1.069 V | 10 uA, 0.980 V |
+
+vcm_low and cm_headroom are the op bench's input range for both, 1.4 V and 0.6 V. The schematic keeps 117 mV of saturation margin over that range.
+
+### Model check
+
+`clue check-model --neuron` (`make check-model-neuron`, part of `make test` after `make check-model`) runs the schematic again in build/model-neuron-check and fails when the committed model is not what the writer gives from that run. It compiles the model into build/views/ota_neuron.osdi with OpenVAF and writes build/views/ota_neuron.spice, the subcircuit that places it as ota_neuron, beside it. It then runs the ac and step decks of that run at tt on the model and on the schematic with three loads: the neuron's 171.4 fF, twice that, and 171.4 fF with 100 kohm to VDD/2. The limits are those of the 3 pF OTA's check: the DC gain within 1 dB, the UGB within 10 %, the phase margin within 5 deg and each slew edge within 10 %. Run: `make check-model-neuron JOBS=2` on 2026-12-26, on the schematic of the committed design.
+
+| Load | Figure | Model | Schematic | Difference | Limit | Verdict |
+|---|---|---|---|---|---|---|
+| 171.4 fF | dc_gain | 64.23 dB | 64.10 dB | +0.13 dB | 1 dB | held |
+| 171.4 fF | ugb | 33.85 MHz | 33.84 MHz | +0.0 % | 10 % | held |
+| 171.4 fF | phase_margin | 74.28 deg | 74.28 deg | -0.00 deg | 5 deg | held |
+| 171.4 fF | slew_rise | 37.93 V/us | 37.96 V/us | -0.1 % | 10 % | held |
+| 171.4 fF | slew_fall | 30.09 V/us | 30.05 V/us | +0.1 % | 10 % | held |
+| 342.8 fF | dc_gain | 64.23 dB | 64.10 dB | +0.13 dB | 1 dB | held |
+| 342.8 fF | ugb | 28.93 MHz | 28.85 MHz | +0.3 % | 10 % | held |
+| 342.8 fF | phase_margin | 76.51 deg | 76.62 deg | -0.11 deg | 5 deg | held |
+| 342.8 fF | slew_rise | 32.17 V/us | 31.30 V/us | +2.8 % | 10 % | held |
+| 342.8 fF | slew_fall | 25.52 V/us | 25.46 V/us | +0.3 % | 10 % | held |
+| 171.4 fF and 100 kohm to VDD/2 | dc_gain | 26.33 dB | 26.20 dB | +0.13 dB | 1 dB | held |
+| 171.4 fF and 100 kohm to VDD/2 | ugb | 33.81 MHz | 33.81 MHz | +0.0 % | 10 % | held |
+| 171.4 fF and 100 kohm to VDD/2 | phase_margin | 77.11 deg | 77.12 deg | -0.01 deg | 5 deg | held |
+| 171.4 fF and 100 kohm to VDD/2 | slew_rise | 35.22 V/us | 34.53 V/us | +2.0 % | 10 % | held |
+| 171.4 fF and 100 kohm to VDD/2 | slew_fall | 32.59 V/us | 32.49 V/us | +0.3 % | 10 % | held |
+
+The slew rows with 171.4 fF hold by construction, since the limits are taken there. The other loads are the model's own prediction.
+
+The 3 pF OTA's model does not describe this amplifier. On the same decks with 171.4 fF it gives a UGB of 129.6 MHz, a phase margin of 39.3 deg and slew rates of 174.0 V/us and 147.9 V/us, against 33.84 MHz, 74.28 deg, 37.96 V/us and 30.05 V/us on the schematic. In the neuron, however, the timer and not the OTA sets the reset time, so the rate alone hardly tells the two models apart (see below). The model must therefore be held to the OTA at the neuron's load, and not to the neuron's rate.
+
+### Study with the model
+
+`make neuron-study-model` runs `clue neuron-study` at tt and 27 C, at 3.0 V, 3.3 V and 3.6 V and the 16 currents, twice: on the transistor-level netlist into build/neuron-study-tt, and with `--ota-model build/views/ota_neuron.spice --osdi build/views/ota_neuron.osdi` into build/neuron-study-model, after `make check-model-neuron` has written both files and held the model at the neuron's load. You can pass the same two options to any run of the study.
+
+The model follows the transistor-level rate within 0.2 % at every point. The largest difference is +0.196 % at 3.3 V and 2 uA (1660.3 kHz against 1657.0 kHz), where the rate is taken over only three periods after the first spike and the reset is a quarter of the period. Up to 200 nA every point is within 0.05 %. The supply current differs by 1.1 % at most (119.3 uA against 120.6 uA at 3.6 V and 2 uA). With one ngspice at a time, the 51 runs of the three conditions took 1485 s with the transistor-level OTA and 807 s with the model, a speed-up of 1.84. The OTA's cell holds 50 of the neuron's 109 transistors, and the comparator, timer and logic still run at transistor level.
+
+| Current | 3.0 V, transistors, kHz | 3.0 V, model | 3.3 V, transistors, kHz | 3.3 V, model | 3.6 V, transistors, kHz | 3.6 V, model |
+|---|---|---|---|---|---|---|
+| 0.3 nA | 0.2970 | +0.03 % | 0.2973 | +0.03 % | 0.2975 | +0.02 % |
+| 1 nA | 1.0031 | +0.03 % | 1.0032 | +0.02 % | 1.0034 | +0.01 % |
+| 10 nA | 10.063 | +0.04 % | 10.060 | +0.03 % | 10.057 | +0.03 % |
+| 100 nA | 99.51 | +0.03 % | 99.43 | +0.02 % | 99.33 | +0.01 % |
+| 200 nA | 196.79 | +0.04 % | 196.51 | +0.03 % | 196.20 | +0.02 % |
+| 1 uA | 910.6 | +0.08 % | 905.7 | -0.04 % | 899.5 | +0.09 % |
+| 2 uA | 1674.0 | +0.12 % | 1657.0 | +0.20 % | 1639.1 | -0.06 % |
+
+Run: `make -o .venv/installed -o .venv-hdl21/installed -o build/tables/done -o check-model-neuron neuron-study-model JOBS=1` on 2026-12-26, with the model of this section and five runs of the full study on the machine's other cores.
+
+The study starts MEM and OUT at the reset level because of the model. An earlier run of the model at tt_3v3_27c on 2026-12-26, with only the lif bench's start of Q and CT, failed from 200 nA up, because no spike was counted. The bench starts the neuron in a reset, with MEM on OUT. The model takes the top of the op bench's range (VDD - 0.6 V) as the end of its input range, and its gm and slewing currents fall to zero once the higher input is VDSAT of M1 (110 mV) above it. With the OTA off, the input current can leave only through rout, so over about 150 nA ((2.81 V - VDD/2) / 7.75 Mohm) the operating point has a second solution with OUT and MEM at VDD/2 + I x rout, 3.2 V at 200 nA. ngspice found it, and the transient stayed there. The transistor-level OTA has no such state, because its pair keeps carrying the tail current above that range. The model misses by more than 5 % only there, and only from that start. The transistor-level rates with and without the start of MEM and OUT differ by 0.15 % at most, at 2 uA.
+
+The 3 pF OTA's model, placed as ota_neuron with the same start, gave 1.0034 kHz at 1 nA, 99.50 kHz at 100 nA, 911.2 kHz at 1 uA and 1674.4 kHz at 2 uA at tt_3v3_27c, within 1.1 % of the transistor-level rate, although its supply current (244 uA against 114 uA) and its loop are those of the other amplifier. That run was made on 2026-12-26 with the start given in a copy of the lif bench passed with `--bench`.
+
+tests/test_model_neuron.py writes the set from a made-up schematic run, checks each parameter against that run's figures, and runs the written set and tests/cases/model_neuron/standin.sp, a single pole of 200 uS and 0.8 pF that sources 36 uA and sinks 28 uA, at the three loads of the check. A missing or garbled figure, load or input of the run, a bench without the reference or load that the writer replaces, and a run made at another load each fail. It also runs views/ota.va and views/ota_neuron.va on the schematic's decks at 171.4 fF, where the first misses the UGB and both slew rows and the second holds, and holds the committed views/ota_neuron.va to the writer's text from the recorded run in tests/cases/model_neuron/run, which `make model-neuron` copies from build/model-neuron/schematic. tests/faults/model_neuron_from_3pf.patch makes the writer take every value from views/ota.va, and the sign-off plants it as a fault.
