@@ -322,6 +322,19 @@ def check_corner(run, corner, osdi, out, jobs, loads=LOADS, report=print, setup=
     return found, compare(found, loads, setup.reference)
 
 
+def judge_table(lines, against, reference, report, subject="The model"):
+    """Print the judged table and its worst line; return the failure of any figure that misses."""
+    report(f"\n{subject} against {against}:\n")
+    for row in table(lines, reference=reference):
+        report(row)
+    least = worst(lines)
+    report(f"\nworst: {least.row} with {least.load}, {100 * least.used:.0f} % of its limit")
+    misses = [line for line in lines if not line.held]
+    if misses:
+        return [f"{len(misses)} of {len(lines)} figures miss, the first {misses[0].row} with {misses[0].load}"]
+    return []
+
+
 def held_to_writer(model_path, fresh, command, run_folder, remedy, report):
     """The failures of a committed model that is not the writer's text from the run."""
     stale = model.differences(Path(model_path).read_text(), fresh.read_text(), model_path, PARAMETER_TOLERANCE)
@@ -349,14 +362,7 @@ def run(run_folder, model_path, osdi, out, design, targets, tables, samples, job
     report(f"clue check-model: compiled {model_path} into {osdi} with OpenVAF")
     found, lines = check_corner(run_folder, model.TYPICAL, osdi, out, jobs, report=report)
     check_rerun(found, run_folder, model.TYPICAL)
-    report(f"\nThe model against the extracted netlist at {model.TYPICAL}:\n")
-    for row in table(lines):
-        report(row)
-    least = worst(lines)
-    report(f"\nworst: {least.row} with {least.load}, {100 * least.used:.0f} % of its limit")
-    misses = [line for line in lines if not line.held]
-    if misses:
-        failed.append(f"{len(misses)} of {len(lines)} figures miss, the first {misses[0].row} with {misses[0].load}")
+    failed += judge_table(lines, f"the extracted netlist at {model.TYPICAL}", "extracted", report)
 
     # Print the corners of the study, where the tt model is not expected to hold
     for corner in study:
@@ -500,14 +506,7 @@ def run_neuron(model_path, osdi, out, design, targets, tables, jobs, report=prin
     setup = neuron_setup(load, model.neuron_wrapper(model.ota_design.CELL))
     found, lines = check_corner(run_folder, model.TYPICAL, osdi, out, jobs, loads, report, setup)
     check_rerun(found, run_folder, model.TYPICAL, loads, setup)
-    report(f"\nThe model of the neuron's OTA against its schematic at {model.TYPICAL}:\n")
-    for row in table(lines, reference=model.SCHEMATIC):
-        report(row)
-    least = worst(lines)
-    report(f"\nworst: {least.row} with {least.load}, {100 * least.used:.0f} % of its limit")
-    misses = [line for line in lines if not line.held]
-    if misses:
-        failed.append(f"{len(misses)} of {len(lines)} figures miss, the first {misses[0].row} with {misses[0].load}")
+    failed += judge_table(lines, f"its schematic at {model.TYPICAL}", model.SCHEMATIC, report, "The model of the neuron's OTA")
 
     if failed:
         report("clue check-model: FAIL, " + "; ".join(failed))
