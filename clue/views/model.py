@@ -59,16 +59,20 @@ def wrapper(name=ota_design.CELL, card=MODEL_CARD, module=MODULE):
 
 # Reading the sign-off run
 
+def read_json(path, missing):
+    if not path.is_file():
+        raise ModelError(f"{path}: {missing}")
+    try:
+        return json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ModelError(f"{path}: {error}") from error
+
+
 def read_run(run, corner=TYPICAL):
     """Verdict, version and time of a sign-off run, and the figures of the model's rows at one corner."""
     run = Path(run)
     path = run / "report.json"
-    if not path.is_file():
-        raise ModelError(f"{path}: no report; run `signoff run signoff/ota.toml` first")
-    try:
-        report = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ModelError(f"{path}: {error}") from error
+    report = read_json(path, "no report; run `signoff run signoff/ota.toml` first")
     if not isinstance(report, dict) or report.get("verdict") not in ("PASS", "OPEN"):
         verdict = report.get("verdict") if isinstance(report, dict) else None
         raise ModelError(f"{path}: verdict {verdict}, not that of a whole run that ended PASS or OPEN")
@@ -671,12 +675,7 @@ def write_inputs(run_folder, load, op, vbias, predicted):
 def read_inputs(run_folder):
     """The load, operating point, IBIAS and predicted poles kept with a schematic run."""
     path = Path(run_folder) / INPUTS
-    if not path.is_file():
-        raise ModelError(f"{path}: no inputs of the run; run `make model-neuron`")
-    try:
-        found = json.loads(path.read_text())
-    except json.JSONDecodeError as error:
-        raise ModelError(f"{path}: {error}") from error
+    found = read_json(path, "no inputs of the run; run `make model-neuron`")
     if not isinstance(found, dict) or set(found) != {"load", "op", "vbias", "predicted"}:
         raise ModelError(f"{path}: not the load, op, vbias and predicted of a run")
 
