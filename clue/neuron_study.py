@@ -13,6 +13,8 @@ from pathlib import Path
 
 from clue import neuron_design, spice
 from clue.design import DesignError, mim_capacitance
+from clue.sizing.offset import sample_sigma
+from clue.sizing.targets import SizingError
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "lif.sp"
@@ -447,12 +449,13 @@ def farthest(points, key="deviation"):
 
 def spread(rates):
     """The mean, sigma and sigma over mean of the mismatch samples."""
-    if len(rates) < 2:
-        raise StudyError("fewer than two mismatch samples")
     if any(not math.isfinite(rate) or rate <= 0 for rate in rates):
         raise StudyError("a mismatch sample has no positive rate")
+    try:
+        sigma = sample_sigma(rates)
+    except SizingError as error:
+        raise StudyError(str(error)) from error
     mean = sum(rates) / len(rates)
-    sigma = math.sqrt(sum((rate - mean) ** 2 for rate in rates) / (len(rates) - 1))
     return mean, sigma, sigma / mean
 
 
