@@ -20,7 +20,8 @@ SECTIONS = ("Ports", "Operating conditions", "Specification", "Figures at every 
 PORTS = {
     "VDD": ("supply", "{vdd}"),
     "VSS": ("supply", "ground and substrate"),
-    "INP": ("input", "non-inverting input, 1.4 V to VDD - 0.6 V"),
+    "INP": ("input", "non-inverting input, 1.4 V to VDD - 0.6 V. The gain rows are taken at VDD/2, and with a 3.0 V "
+                      "supply the DC gain fails 55 dB near VDD - 0.6 V."),
     "INN": ("input", "inverting input"),
     "OUT": ("output", "needs a grounded load of {least} or more, which compensates the amplifier (see Load range)"),
     "IBIAS": ("input", "{ibias} sunk from an external reference connected to VDD; with IBIAS open, "

@@ -69,7 +69,7 @@ The OTA is an NMOS-input, single-ended folded cascode with a wide-swing bottom m
 |---|---|---|
 | VDD | supply | 3.0 V to 3.6 V |
 | VSS | supply | ground and substrate |
-| INP | input | non-inverting input, 1.4 V to VDD - 0.6 V |
+| INP | input | non-inverting input, 1.4 V to VDD - 0.6 V. The gain rows are taken at VDD/2, and with a 3.0 V supply the DC gain fails 55 dB near VDD - 0.6 V. |
 | INN | input | inverting input |
 | OUT | output | needs a load of 3 pF or more to ground, because the load compensates the amplifier |
 | IBIAS | input | 10 uA sunk from an external reference; with IBIAS open, no branch carries current and OUT is undefined |

@@ -137,6 +137,8 @@ Every figure below is on the netlist that `signoff` extracts from the layout wit
 
 The least saturation margin falls on a pfet at every corner, with the input at 2.4 V to 3.0 V, at the top of its sweep. Extraction renumbers the devices, so the bench names them by their extracted instances (x46 and x70) and not as M5 or M7. The offset row is taken at tt alone, on 30 mismatch samples, as the specification asks.
 
+The ac bench holds INP at VDD/2. With INP at VDD - 0.6 V and a 3.0 V supply, the DC gain fails the 55 dB of its row, because M5 and M7 then share 0.6 V.
+
 The stretch row swing_high misses at the three corners of 3.0 V, where the highest output within the 1 % band is 2.48 V to 2.63 V against the row's 2.8 V. The output can rise only to VDD less the saturation voltages of M5 and M7 and their margins, and the eight steps sized that stack for an output of 2.4 V at 3.0 V, the extreme that the procedure takes from the saturation row, so the row cannot be met at 3.0 V without a different output stage. The row is a stretch row and gates nothing.
 
 ## Offset
