@@ -1,4 +1,4 @@
-* Leaky integrate-and-fire neuron, spike rate, reset error and supply current
+* Leaky integrate-and-fire neuron at 100 nA, spike rate, reset error and supply current
 .param vdd=3.3 v_reset=2.0 v_threshold=1.0 ibias=5u icmp=1u itimer=2u ileak=0.0591n
 
 xdut VDD 0 MEM VRST VTH IBIAS IBCMP ITIMER ILEAK SPIKE neuron
@@ -48,21 +48,5 @@ meas tran e5 find membrane at=$&a5
 meas tran e6 find membrane at=$&a6
 let reset_error_mv = 1000*abs(e3 + e4 + e5 + e6)/4
 echo "reset_error_mv = $&reset_error_mv"
-
-* Run 1 uA, where the reset time takes its share
-alter iin dc = 1u
-tran 1n 9u 0 1n
-meas tran u2 when v(spike)=1.5 rise=2
-meas tran u5 when v(spike)=1.5 rise=5
-let rate_1u_khz = 3/(u5 - u2)/1e3
-echo "rate_1u_khz = $&rate_1u_khz"
-
-* Run 1 nA. With Gear's method a step of 100 ns gives the rate of a 10 ns step within 0.1 %.
-alter iin dc = 1n
-tran 100n 6m 0 100n
-meas tran n2 when v(spike)=1.5 rise=2
-meas tran n4 when v(spike)=1.5 rise=4
-let rate_1n_khz = 2/(n4 - n2)/1e3
-echo "rate_1n_khz = $&rate_1n_khz"
 .endc
 .end

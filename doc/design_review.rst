@@ -227,12 +227,15 @@ you can repeat them with the commands named there.
      - medium
      - benches/lif.sp reads OUT less MEM 5 ns after each reset has ended,
        once the switch is fully open, on the resets of the second to fifth
-       spikes, and averages them. The 100 nA and 1 uA runs hold the step to
-       1 ns. The run starts in a reset, through .ic on Q and CT, and uses
-       Gear's method, because the trapezoidal rule rang on the logic's
-       edges with long steps and miscounted the 1 nA rate.
-     - tests/test_lif_bench.py; the reset_error row at all seven corners,
-       5.36 mV to 7.78 mV.
+       spikes, and averages them. The 100 nA run and the 1 uA run of
+       benches/lif_1u.sp hold the step to 1 ns. Each lif bench starts in a
+       reset, through .ic on Q and CT, and uses Gear's method, because the
+       trapezoidal rule rang on the logic's edges with long steps and
+       miscounted the 1 nA rate.
+     - tests/test_lif_bench.py; reset_error/schematic at all seven
+       corners, 5.36 mV to 7.78 mV. The locked row now names the next
+       ramp's start extrapolated back to the switch's opening, which the
+       bench does not read yet (signoff/pending).
    * - N4
      - In a neuron of one cell the membrane and the OTA's inverting input
        are one net and the timer drives the switch, so no bench can insert

@@ -1,4 +1,4 @@
-"""Tests of the lif bench."""
+"""Tests of the lif benches."""
 
 import math
 import re
@@ -9,13 +9,20 @@ from pathlib import Path
 
 import pytest
 
-import decks
 from clue import neuron_design, spice
 from clue.design import mim_capacitance
 from clue.netlist import jinja_neuron, jinja_ota
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "lif.sp"
+
+# The three lif benches, each with the figures that it prints
+LIF = {
+    "lif.sp": ("rate_100n_khz", "supply_ua", "reset_error_mv"),
+    "lif_1n.sp": ("rate_1n_khz",),
+    "lif_1u.sp": ("rate_1u_khz",),
+}
+INPUTS = {"lif.sp": "100n", "lif_1n.sp": "1n", "lif_1u.sp": "1u"}
 STANDIN = ROOT / "tests" / "cases" / "neuron" / "standin.spice"
 DESIGN = ROOT / "design" / "neuron.toml"
 TARGETS = ROOT / "design" / "neuron_targets.toml"
@@ -49,7 +56,7 @@ PORTS = {
 
 # The levels that each bench feeds; the loop bench has no timer
 FED = {
-    "lif.sp": tuple(PORTS),
+    **{bench: tuple(PORTS) for bench in LIF},
     "loop.sp": ("v_reset", "v_threshold", "ibias", "icmp", "ileak"),
 }
 
@@ -103,22 +110,29 @@ def changed_design(tmp_path, key, value):
     return path
 
 
-def lif(head, changes=()):
-    """benches/lif.sp with lines after its title, text replaced where asked, and the supply set at its end."""
-    text = decks.deck("lif.sp", head, list(changes))
+def supplied(text, head):
+    """A deck's text with lines after its title and the supply set at its end."""
+    title, body = text.split("\n", 1)
+    text = "\n".join([title, *head, body])
     end = text.rindex("\n.end")
     return f"{text[:end]}\n.param vdd={VDD:g}{text[end:]}"
 
 
-def cut(deck, start, end):
-    """The deck without its lines from the one that begins with start up to the one that begins with end."""
-    first = deck.index(f"\n{start}")
-    last = deck.index(f"\n{end}", first)
-    return deck[:first] + deck[last:]
+def lif(head, bench="lif.sp"):
+    """A lif bench with lines after its title and the supply set at its end."""
+    return supplied((ROOT / "benches" / bench).read_text(), head)
 
 
-def run_standin(tmp_path, changes=(), standin_changes=()):
-    """Run benches/lif.sp on the stand-in, with text of the bench or of the stand-in replaced where asked."""
+def circuit(text):
+    """A deck's lines from its second up to its control block."""
+    return text.split("\n", 1)[1].split("\n.control\n", 1)[0]
+
+
+def run_standin(tmp_path, changes=(), standin_changes=(), benches=tuple(LIF)):
+    """Run the three lif benches on the stand-in, with text of the benches or of the stand-in replaced where asked.
+
+    Each change is made in every bench that holds its text, and must be made in one of them at least.
+    """
     standin = STANDIN
     if standin_changes:
         text = STANDIN.read_text()
@@ -127,8 +141,23 @@ def run_standin(tmp_path, changes=(), standin_changes=()):
             text = text.replace(old, new)
         standin = tmp_path / "standin.spice"
         standin.write_text(text)
-    found = spice.run(lif([spice.library("tt"), f'.include "{standin}"'], changes), tmp_path, "lif")
-    print(f"stand-in: {found}")
+
+    # Make each change in turn, in every bench that holds its text at that point
+    texts = {bench: (ROOT / "benches" / bench).read_text() for bench in benches}
+    for old, new in changes:
+        holding = [bench for bench, text in texts.items() if old in text]
+        assert holding, f"no lif bench holds {old!r}"
+        for bench in holding:
+            texts[bench] = texts[bench].replace(old, new)
+
+    # Run each bench in a folder of its own
+    found = {}
+    for bench, text in texts.items():
+        folder = tmp_path / Path(bench).stem
+        folder.mkdir()
+        figures = spice.run(supplied(text, [spice.library("tt"), f'.include "{standin}"']), folder, "lif")
+        print(f"stand-in, {bench}: {figures}")
+        found.update(figures)
     return found
 
 
@@ -177,12 +206,14 @@ def test_a_bench_that_counts_the_wrong_spikes_misses_the_hand_calculation(tmp_pa
         assert found[name] != pytest.approx(value, rel=TOLERANCE), name
 
 
-def test_a_neuron_that_never_spikes_fails_the_run(tmp_path):
+@pytest.mark.parametrize("bench", LIF)
+def test_a_neuron_that_never_spikes_fails_the_run(tmp_path, bench):
     # Tie the comparator's inputs so that it never sets the latch
     with pytest.raises(spice.SpiceError, match="measure") as failed:
-        run_standin(tmp_path, standin_changes=[("sset VDD Q VTH OUT", "sset VDD Q VSS VDD")])
+        run_standin(tmp_path, standin_changes=[("sset VDD Q VTH OUT", "sset VDD Q VSS VDD")], benches=[bench])
     print(failed.value)
-    assert not re.search(r"^rate_100n_khz\s*=\s*[-+.\d]", (tmp_path / "lif.log").read_text(), re.M)
+    log = (tmp_path / Path(bench).stem / "lif.log").read_text()
+    assert not re.search(rf"^{LIF[bench][0]}\s*=\s*[-+.\d]", log, re.M)
 
 
 def test_a_reset_error_of_the_other_sign_gives_its_magnitude(tmp_path):
@@ -191,6 +222,15 @@ def test_a_reset_error_of_the_other_sign_gives_its_magnitude(tmp_path):
     hand = hand_figures(-LEFT)["reset_error_mv"]
     print(f"reset error {found['reset_error_mv']:.4f} mV, {hand:.4f} mV by hand")
     assert found["reset_error_mv"] == pytest.approx(hand, rel=TOLERANCE)
+
+
+def test_the_lif_benches_share_one_circuit_but_for_the_input():
+    common = circuit(BENCH.read_text()).replace("\niin 0 MEM dc 100n\n", "\niin\n")
+    for bench, current in INPUTS.items():
+        own = circuit((ROOT / "benches" / bench).read_text())
+        print(f"{bench}: {current}A into MEM")
+        assert own.count(f"\niin 0 MEM dc {current}\n") == 1
+        assert own.replace(f"\niin 0 MEM dc {current}\n", "\niin\n") == common
 
 
 # The levels that the benches feed into the ports
@@ -240,9 +280,7 @@ def test_the_rate_at_100_na_matches_the_hand_calculation(tmp_path):
     assert NETLIST.is_file(), f"{NETLIST} is missing; run make netlist"
     assert "\niin 0 MEM dc 100n\n" in BENCH.read_text()
 
-    # Run only the 100 nA part of the deck, which ends where the 1 uA part begins
-    deck = cut(lif([spice.library("tt"), f'.include "{NETLIST}"']), "* Run 1 uA", ".endc")
-    found = spice.run(deck, tmp_path, "lif_100n")
+    found = spice.run(lif([spice.library("tt"), f'.include "{NETLIST}"']), tmp_path, "lif")
 
     # Ramp the drawn membrane capacitor through the threshold step, then add the timer's reset
     neuron = neuron_design.load(DESIGN)
@@ -270,9 +308,7 @@ def test_the_neuron_without_its_hold_misses_the_rate_at_1_na(tmp_path, monkeypat
     if "XMC11" in netlist.read_text():
         pytest.fail(f"{netlist} still holds MC11")
 
-    # Run only the 1 nA part of the deck, which follows the other two
-    deck = cut(lif([spice.library("tt"), f'.include "{netlist}"']), "* Run 100 nA", "* Run 1 nA")
-    found = spice.run(deck, tmp_path, "lif_1n")
+    found = spice.run(lif([spice.library("tt"), f'.include "{netlist}"'], "lif_1n.sp"), tmp_path, "lif_1n")
     row = next(row for row in tomllib.loads(LIMITS.read_text())["spec"] if row["name"] == "rate_1n")
     print(f"rate at 1 nA without the hold {found['rate_1n_khz']:.4f} kHz, row {row['min']} to {row['max']} kHz")
     assert not row["min"] <= found["rate_1n_khz"] <= row["max"]

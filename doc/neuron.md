@@ -128,13 +128,19 @@ Another rate transfer, reset time, threshold step or row is sized by the same st
 
 ### Spike rate, reset error and supply
 
-benches/lif.sp runs the whole neuron with the levels and currents of the port table and a current into MEM. It prints five figures, in this order:
+Three benches run the whole neuron with the levels and currents of the port table and a current into MEM. They hold the same circuit and differ only in the input current and its run.
 
-- rate_100n_khz, supply_ua and reset_error_mv, at 100 nA
-- rate_1u_khz, at 1 uA
-- rate_1n_khz, at 1 nA
+| Bench | Input | Run | Figures |
+|---|---|---|---|
+| benches/lif.sp | 100 nA | 72 us, step held to 1 ns | rate_100n_khz, supply_ua, reset_error_mv |
+| benches/lif_1u.sp | 1 uA | 9 us, step held to 1 ns | rate_1u_khz |
+| benches/lif_1n.sp | 1 nA | 6 ms, steps of 100 ns | rate_1n_khz |
 
-The run starts in a reset with the timer empty, through .ic on Q and CT. At 100 nA it lasts 72 us with the step held to 1 ns. The rate is three periods over the time from the second to the fifth rising edge of SPIKE, and the supply current is the average current from VDD over the same time. The reset error is OUT less MEM 5 ns after each of the resets of the second to fifth spikes has ended, averaged and taken as a magnitude. It is read once the switch is fully open rather than at the reset's edge, where it depends on the time step. At 1 uA the run lasts 9 us with the same step, and the rate is taken in the same way. At 1 nA the run lasts 6 ms with steps of 100 ns, and the rate is two periods from the second to the fourth rising edge. The same 1 nA run with 10 ns steps, rerun in ngspice from the decks of the sign-off run, gave 1.00319 kHz at tt_3v3_27c, 1.13820 kHz at ff_3v6_m40c and 0.87968 kHz at ss_3v0_125c, against 1.00319, 1.13819 and 0.87969 kHz with 100 ns steps.
+Each run starts in a reset with the timer empty, through .ic on Q and CT. The rate is three periods over the time from the second to the fifth rising edge of SPIKE, and at 1 nA two periods from the second to the fourth. The supply current is the average current from VDD over the 100 nA rate's periods. The reset error is OUT less MEM 5 ns after each of the resets of the second to fifth spikes has ended, averaged and taken as a magnitude. It is read once the switch is fully open rather than at the reset's edge, where it depends on the time step. The 1 nA run with 10 ns steps, rerun in ngspice from the decks of a sign-off run, gave 1.00319 kHz at tt_3v3_27c, 1.13820 kHz at ff_3v6_m40c and 0.87968 kHz at ss_3v0_125c, against 1.00319, 1.13819 and 0.87969 kHz with 100 ns steps.
+
+signoff runs a whole deck for every mismatch sample and every fault, so the split keeps each of those runs to the current that its row reads. The 30 samples of rate_spread run benches/lif.sp alone, and the runt-guard fault benches/lif_1n.sp alone.
+
+The specification's reset_error row now names another reading: OUT less VRST where the next ramp, extrapolated back, meets the opening of the switch. benches/lif.sp does not make that reading yet, so reset_error/schematic still judges the reading above, and the row stays in signoff/pending with that reason. The specification's first_spike row (lif_1n.first_spike_ms, from the operating point that the neuron settles to with no input) and overload row (the overload bench) are not built either, and both stand in signoff/pending with their schematic items.
 
 ### Loop gain
 
@@ -144,7 +150,7 @@ benches/loop.sp measures the loop gain of the integrator cell alone, with Tian's
 
 `make signoff-neuron` runs `signoff run signoff/neuron.toml` after the OTA's run, in both `make` and `make test`. The neuron has no layout yet, so lvs, drc, pex and lef report N/A, and the rows run on build/neuron/neuron.spice. The binding rows are held on the schematic until the neuron is laid out in the next release, and signoff/pending lists each of them (neuron:spec:NAME). The stretch rows supply_low (60 uA) and rate_spread are printed and gate nothing.
 
-The lif and loop benches run at seven corners. The last four are the crossings that the ranges allow beyond the specification's three corners. The rate goes as 1/C, so the MIM crossings pair high capacitance with fast transistors and low capacitance with slow ones.
+The three lif benches and the loop bench run at seven corners. The last four are the crossings that the ranges allow beyond the specification's three corners. The rate goes as 1/C, so the MIM crossings pair high capacitance with fast transistors and low capacitance with slow ones.
 
 | Corner | Process | VDD | Temperature | Resistors and capacitors |
 |---|---|---|---|---|
@@ -236,7 +242,7 @@ At ss and ff the rates of the nine pairs lie close together, so the table below 
 | 1 uA | 798.7 to 811.5 | -13.9 to -12.6 | -4.0 to -2.4 | 1017 to 1035 | +9.6 to +11.5 | -2.4 to -0.7 |
 | 2 uA | 1452 to 1494 | -16.3 to -13.9 | -7.3 to -4.6 | 1845 to 1912 | +6.3 to +10.2 | -4.5 to -1.1 |
 
-The study's rates at 1 nA, 100 nA and 1 uA lie within 1.5 % of the sign-off's lif rows at the same conditions. They are not the same figures, because the lif bench runs the three currents one after another in one deck with its own lengths and steps, and the study starts MEM and OUT at the reset level. The largest difference is at ss_3v0_m40c and 1 nA (0.878 kHz against 0.891 kHz). At that point the study's own rate also moves by 0.7 % with the start (0.884 kHz with only the lif bench's start of Q and CT), so the rate over three periods there is not yet free of the start. The cause was not studied.
+The study's rates at 1 nA, 100 nA and 1 uA lie within 1.5 % of the sign-off's lif rows at the same conditions. They are not the same figures, because the lif benches have their own lengths and steps, and the study starts MEM and OUT at the reset level. The largest difference is at ss_3v0_m40c and 1 nA (0.878 kHz against 0.891 kHz). At that point the study's own rate also moves by 0.7 % with the start (0.884 kHz with only the lif bench's start of Q and CT), so the rate over three periods there is not yet free of the start. The cause was not studied.
 
 ### Range within 10 %
 
@@ -276,7 +282,7 @@ The bias of the OTA, comparator and timer flows whether the neuron fires or not,
 
 - HOLD is redundant in this design. With MC11 taken out of the schematic, the lif and loop benches met every row at all seven corners, because the SR latch holds the reset on its own. With MC11 and the latch's feedback (Q on the B input of XSET) both taken out, the lif bench read 1.50 kHz at 1 nA and a reset error of 125 mV at tt. The sign-off therefore plants both changes together as its fault of the design (tests/faults/neuron_runt_guard_removed.patch, caught by rate_1n on the schematic), and HOLD alone is a listed miss: tests/faults/neuron_hold_removed.patch runs in the strict xfail test `test_the_neuron_without_its_hold_misses_the_rate_at_1_na` of tests/test_lif_bench.py, which read 0.987 kHz at 1 nA at tt, inside the row. No row of the specification catches it; a bench that started a reset with the latch's feedback held open would.
 - The reset error is read 5 ns after SPIKE falls, when OUT has already ramped by I x 5 ns / C, 0.5 mV at 100 nA. The reading is biased by that much towards negative errors, so the neuron's own error, which is negative, reads up to 0.5 mV large.
-- The lif bench depends on its .ic and on Gear's method. Without the .ic, the operating point can balance the latch, the switch and the comparator half way, and a transient without noise stays there. With the trapezoidal rule the logic's edges ring when the step is long, and the 1 nA rate was miscounted.
+- The lif benches depend on their .ic and on Gear's method. Without the .ic, the operating point can balance the latch, the switch and the comparator half way, and a transient without noise stays there. With the trapezoidal rule the logic's edges ring when the step is long, and the 1 nA rate was miscounted.
 - The supply has a margin of about 4 % to its row. The sizing's figure, 118.9 uA, is an upper bound, because it counts MT4 and MT7 as always on and the OTA at its most, and the sizing refuses a neuron over 120 uA. A larger reference for the comparator or the timer, or a shorter reset, can take the neuron over its row, which `clue size` then refuses.
 - The rates follow the MIM's capacitance rather than the transistors. ss_3v0_125c and ff_3v6_m40c_mim_high, both with high capacitance, give nearly the same rates, and so do ff_3v6_m40c and ss_3v0_125c_mim_low with low capacitance. The 1 nA rate keeps about 9 % from its upper limit at low capacitance.
 - The predicted phase margins are optimistic. The loop bench gives its least margins at ff_3v6_m40c, 66.8 deg closed and 70.7 deg integrating, against 68.4 deg and 76.9 deg predicted at ss and -40 C. The rows, not the prediction, hold the margin.
