@@ -218,7 +218,7 @@ def test_a_neuron_that_never_spikes_fails_the_run(tmp_path, bench):
 
 def test_a_reset_error_of_the_other_sign_gives_its_magnitude(tmp_path):
     # Leave -12 mV, which the ramp of 5 ns before the reading deepens where it shrinks +12 mV
-    found = run_standin(tmp_path, standin_changes=[("* (12m + 108m *", "* (-12m - 108m *")])
+    found = run_standin(tmp_path, standin_changes=[("* (12m + 108m *", "* (-12m - 108m *")], benches=["lif.sp"])
     hand = hand_figures(-LEFT)["reset_error_mv"]
     print(f"reset error {found['reset_error_mv']:.4f} mV, {hand:.4f} mV by hand")
     assert found["reset_error_mv"] == pytest.approx(hand, rel=TOLERANCE)
