@@ -155,7 +155,7 @@ def run_standin(tmp_path, changes=(), standin_changes=(), benches=tuple(LIF)):
     for bench, text in texts.items():
         folder = tmp_path / Path(bench).stem
         folder.mkdir()
-        figures = spice.run(supplied(text, [spice.library("tt"), f'.include "{standin}"']), folder, "lif")
+        figures = spice.run(supplied(text, [f'.include "{standin}"']), folder, "lif")
         print(f"stand-in, {bench}: {figures}")
         found.update(figures)
     return found
