@@ -162,17 +162,19 @@ The three lif benches and the loop bench run at seven corners. The last four are
 | ff_3v6_m40c_mim_high | ff | 3.6 V | -40 C | high |
 | ss_3v0_125c_mim_low | ss | 3.0 V | 125 C | low |
 
-Run: `signoff run signoff/neuron.toml`, signoff 1.6c, on the schematic of commit 18ece71 on 2026-12-26, with the sizes of this page (a first run at commit 04c4089, with the same design, gave the same figures). Its last line was `SIGNOFF OPEN neuron (not signed off): 2 passed; open: spec; not applicable: drc, lvs, pex, lef, rebuilt, goals`. Every binding row was met on the schematic at all seven corners, so spec is open only for the rows that wait for the layout, and the six faults of signoff/neuron.toml were each caught. The same figures came from `signoff sim signoff/neuron.toml lif --schematic --samples 0` and `signoff sim signoff/neuron.toml loop --schematic` on the same design.
+Run: `signoff run signoff/neuron.toml`, signoff 1.6c, within `.ci/run` on a clean clone of commit 84ce6e4 on 2026-12-26, on the schematic with the sizes of this page. Its last line was `SIGNOFF OPEN neuron (not signed off): 2 passed; open: spec; not applicable: drc, lvs, pex, lef, rebuilt, goals`. Every binding row that has a bench was met on the schematic at all seven corners, so spec is open only for the rows that wait for the layout and for first_spike and overload, whose benches are not built, and the seven faults of signoff/neuron.toml were each caught. The figures of the three lif benches equal, to the six digits that ngspice prints, those of the single lif bench that they were split from, run with `signoff sim` at the same seven corners on the same day.
 
 | Row | Figure | Limit | tt_3v3_27c | ss_3v0_125c | ff_3v6_m40c | ss_3v0_m40c | ff_3v0_125c | ff_3v6_m40c_mim_high | ss_3v0_125c_mim_low |
 |---|---|---|---|---|---|---|---|---|---|
-| rate_1n | lif.rate_1n_khz | 0.75 kHz to 1.25 kHz | 1.003 | 0.880 | 1.138 | 0.891 | 1.125 | 0.892 | 1.123 |
+| rate_1n | lif_1n.rate_1n_khz | 0.75 kHz to 1.25 kHz | 1.003 | 0.880 | 1.138 | 0.891 | 1.125 | 0.892 | 1.123 |
 | rate_100n | lif.rate_100n_khz | 75 kHz to 125 kHz | 99.4 | 88.4 | 112.7 | 88.4 | 113.0 | 88.4 | 112.8 |
-| rate_1u | lif.rate_1u_khz | 700 kHz to 1250 kHz | 905 | 806 | 1025 | 811 | 1030 | 804 | 1025 |
-| reset_error | lif.reset_error_mv | <= 20 mV | 6.23 | 5.80 | 6.97 | 5.36 | 7.78 | 5.42 | 7.33 |
+| rate_1u | lif_1u.rate_1u_khz | 700 kHz to 1250 kHz | 905 | 806 | 1025 | 811 | 1030 | 804 | 1025 |
+| reset_error, the reading before the locked one | lif.reset_error_mv | <= 20 mV | 6.23 | 5.80 | 6.97 | 5.36 | 7.78 | 5.42 | 7.33 |
 | pm_integrate | loop.pm_integrate_deg | >= 60 deg | 72.9 | 75.1 | 70.7 | 73.1 | 72.7 | 73.6 | 72.4 |
 | pm_reset | loop.pm_reset_deg | >= 60 deg | 69.1 | 71.9 | 66.8 | 69.5 | 68.8 | 70.5 | 68.4 |
 | supply_current | lif.supply_ua | <= 120 uA | 114.4 | 114.2 | 115.1 | 114.0 | 114.3 | 115.1 | 114.2 |
+| first_spike | lif_1n.first_spike_ms | <= 1.33 ms | not measured | | | | | | |
+| overload | overload.rate_ratio | >= 1 | not measured | | | | | | |
 | supply_low (stretch) | lif.supply_ua | <= 60 uA | **114.4** | **114.2** | **115.1** | **114.0** | **114.3** | **115.1** | **114.2** |
 | rate_spread (stretch), sigma/mean of 30 samples | lif.rate_100n_khz | <= 0.03 | 0.0119 | | | | | | |
 
