@@ -15,14 +15,6 @@ from clue.netlist import jinja_neuron, jinja_ota
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCH = ROOT / "benches" / "lif.sp"
-
-# The three lif benches, each with the figures that it prints
-LIF = {
-    "lif.sp": ("rate_100n_khz", "supply_ua", "reset_error_mv"),
-    "lif_1n.sp": ("rate_1n_khz",),
-    "lif_1u.sp": ("rate_1u_khz",),
-}
-INPUTS = {"lif.sp": "100n", "lif_1n.sp": "1n", "lif_1u.sp": "1u"}
 STANDIN = ROOT / "tests" / "cases" / "neuron" / "standin.spice"
 DESIGN = ROOT / "design" / "neuron.toml"
 TARGETS = ROOT / "design" / "neuron_targets.toml"
@@ -43,6 +35,13 @@ PUMP = 100e-12
 READ_DELAY = 5e-9
 READ_CURRENT = 100e-9
 TOLERANCE = 0.005
+
+# The three lif benches, each with its input current and the first figure that it prints
+LIF = {
+    "lif.sp": ("100n", "rate_100n_khz"),
+    "lif_1n.sp": ("1n", "rate_1n_khz"),
+    "lif_1u.sp": ("1u", "rate_1u_khz"),
+}
 
 # Each level of the benches, its key in the design's [ports] and that key's unit
 PORTS = {
@@ -213,7 +212,7 @@ def test_a_neuron_that_never_spikes_fails_the_run(tmp_path, bench):
         run_standin(tmp_path, standin_changes=[("sset VDD Q VTH OUT", "sset VDD Q VSS VDD")], benches=[bench])
     print(failed.value)
     log = (tmp_path / Path(bench).stem / "lif.log").read_text()
-    assert not re.search(rf"^{LIF[bench][0]}\s*=\s*[-+.\d]", log, re.M)
+    assert not re.search(rf"^{LIF[bench][1]}\s*=\s*[-+.\d]", log, re.M)
 
 
 def test_a_reset_error_of_the_other_sign_gives_its_magnitude(tmp_path):
@@ -226,7 +225,7 @@ def test_a_reset_error_of_the_other_sign_gives_its_magnitude(tmp_path):
 
 def test_the_lif_benches_share_one_circuit_but_for_the_input():
     common = circuit(BENCH.read_text()).replace("\niin 0 MEM dc 100n\n", "\niin\n")
-    for bench, current in INPUTS.items():
+    for bench, (current, _) in LIF.items():
         own = circuit((ROOT / "benches" / bench).read_text())
         print(f"{bench}: {current}A into MEM")
         assert own.count(f"\niin 0 MEM dc {current}\n") == 1
