@@ -140,7 +140,7 @@ Each run starts in a reset with the timer empty, through .ic on Q and CT. The ra
 
 signoff runs a whole deck for every mismatch sample and every fault, so the split keeps each of those runs to the current that its row reads. The 30 samples of rate_spread run benches/lif.sp alone, and the runt-guard fault benches/lif_1n.sp alone.
 
-The specification's reset_error row now names another reading: OUT less VRST where the next ramp, extrapolated back, meets the opening of the switch. benches/lif.sp does not make that reading yet, so reset_error/schematic still judges the reading above, and the row stays in signoff/pending with that reason. The specification's first_spike row (lif_1n.first_spike_ms, from the operating point that the neuron settles to with no input) and overload row (the overload bench) are not built either, and both stand in signoff/pending with their schematic items.
+The specification's reset_error row now names another reading: OUT less VRST where the next ramp, extrapolated back, meets the opening of the switch. benches/lif.sp does not make that reading yet, so reset_error/schematic still judges the reading above, and the row stays in signoff/pending with that reason. The overload row (the overload bench) is not built. The first_spike row (lif_1n.first_spike_ms, from the operating point that the neuron settles to with no input) fails, because OUT drifts towards VDD while the neuron idles. Its bench and a clamp of OUT are not built. Both rows stand in signoff/pending.
 
 ### Loop gain
 
@@ -173,7 +173,7 @@ Run: `signoff run signoff/neuron.toml`, signoff 1.6c, within `.ci/run` on a clea
 | pm_integrate | loop.pm_integrate_deg | >= 60 deg | 72.9 | 75.1 | 70.7 | 73.1 | 72.7 | 73.6 | 72.4 |
 | pm_reset | loop.pm_reset_deg | >= 60 deg | 69.1 | 71.9 | 66.8 | 69.5 | 68.8 | 70.5 | 68.4 |
 | supply_current | lif.supply_ua | <= 120 uA | 114.4 | 114.2 | 115.1 | 114.0 | 114.3 | 115.1 | 114.2 |
-| first_spike | lif_1n.first_spike_ms | <= 1.33 ms | not measured | | | | | | |
+| first_spike | lif_1n.first_spike_ms | <= 1.33 ms | fails. With no input OUT drifts towards VDD, fastest at 125 C, so the first spike comes late. No bench of the project measures it yet. | | | | | | |
 | overload | overload.rate_ratio | >= 1 | not measured | | | | | | |
 | supply_low (stretch) | lif.supply_ua | <= 60 uA | **114.4** | **114.2** | **115.1** | **114.0** | **114.3** | **115.1** | **114.2** |
 | rate_spread (stretch), sigma/mean of 30 samples | lif.rate_100n_khz | <= 0.03 | 0.0119 | | | | | | |
@@ -287,6 +287,7 @@ The bias of the OTA, comparator and timer flows whether the neuron fires or not,
 - The lif benches depend on their .ic and on Gear's method. Without the .ic, the operating point can balance the latch, the switch and the comparator half way, and a transient without noise stays there. With the trapezoidal rule the logic's edges ring when the step is long, and the 1 nA rate was miscounted.
 - The supply has a margin of about 4 % to its row. The sizing's figure, 118.9 uA, is an upper bound, because it counts MT4 and MT7 as always on and the OTA at its most, and the sizing refuses a neuron over 120 uA. A larger reference for the comparator or the timer, or a shorter reset, can take the neuron over its row, which `clue size` then refuses.
 - The rates follow the MIM's capacitance rather than the transistors. ss_3v0_125c and ff_3v6_m40c_mim_high, both with high capacitance, give nearly the same rates, and so do ff_3v6_m40c and ss_3v0_125c_mim_low with low capacitance. The 1 nA rate keeps about 9 % from its upper limit at low capacitance.
+- With no input, OUT drifts above VRST towards VDD, fastest at 125 C. The first spike after an idle spell then comes late, so the first_spike row fails.
 - The predicted phase margins are optimistic. The loop bench gives its least margins at ff_3v6_m40c, 66.8 deg closed and 70.7 deg integrating, against 68.4 deg and 76.9 deg predicted at ss and -40 C. The rows, not the prediction, hold the margin.
 
 ## Behavioural model of the neuron's OTA
